@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical venv test signoff pending check clean results
+.PHONY: all typical venv test signoff pending check clean results crossings
 
 all: typical
 
@@ -36,3 +36,14 @@ clean:
 # README results table from the last whole run: make results RUN="words naming the run"
 results:
 	$(PYTHON_BASE) tools/results_table.py "$(RUN)"
+
+# Crossings of the specification's ranges, outside CI; each bench's figures in build/crossings/
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_lowrc,ff_cold_highrc
+MIXED := sf_cold,fs_cold
+
+crossings:
+	mkdir -p build/crossings
+	signoff sim crossings/lowfeed.toml tgate clockgen comparator ota1 ota2 settle --corner $(CROSSINGS) --samples 0 -j 6 \
+		--out build/crossings/ranges > build/crossings/ranges.txt; status=$$?; cat build/crossings/ranges.txt; exit $$status
+	signoff sim crossings/lowfeed.toml tgate clockgen comparator --corner $(MIXED) --samples 0 -j 6 \
+		--out build/crossings/mixed > build/crossings/mixed.txt; status=$$?; cat build/crossings/mixed.txt; exit $$status

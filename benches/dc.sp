@@ -1,12 +1,10 @@
-Lowfeed DC input, 200 bits after reset
+Lowfeed DC input, 200 bits after 16 cycles of reset
 .include ../circuits/lowfeed.spice
 
 .param xin=0.5 slow=0
 .param tclk={slow > 0.5 ? 400n : 100n}
-.param trst={4.25*tclk}
-.param tfirst={5*tclk}
-.param tlast={204*tclk}
-.param tstop={205.5*tclk}
+.param trst={16.25*tclk}
+.param tstop={217.5*tclk}
 
 * SUPPLIES AND BENCH SOURCES
 vdd vdd 0 {vdd}
@@ -53,7 +51,7 @@ wrdata dc.txt v(clk) v(dout) v(rst) v(xin) i(vdd) w1p w1n w2p w2n
 
 * COMMON MODES AT THE FIRST COUNTED EDGE
 let tclk = vecmax(v(tclkv))
-let tfirst = 5*tclk
+let tfirst = 17*tclk
 let icm1 = (v(xdut.xint1.sp) + v(xdut.xint1.sn))/2
 let ocm1 = (v(xdut.w1p) + v(xdut.w1n))/2
 let icm2 = (v(xdut.xint2.sp) + v(xdut.xint2.sn))/2
@@ -66,7 +64,7 @@ meas tran ota2_ocm_v find ocm2 at=$&tfirst
 meas tran comp_icm_v find ccm at=$&tfirst
 
 * LEAST TAIL VSD OVER THE COUNTED BITS
-let tlast = 205*tclk
+let tlast = 217*tclk
 let vsd1 = v(vdd) - v(xdut.xint1.xota.tail)
 let vsd2 = v(vdd) - v(xdut.xint2.xota.tail)
 meas tran ota1_tail_vsd_v min vsd1 from=$&tfirst to=$&tlast

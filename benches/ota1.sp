@@ -3,11 +3,16 @@ OTA1 loop gain in both switch states of the first integrator
 .include ../circuits/bias.spice
 .include ../circuits/ota1.spice
 .include ../circuits/cmfb.spice
+.include ../circuits/ota2.spice
+.include ../circuits/int1_network.spice
+.include ../circuits/int2_network.spice
+.include ../circuits/summer.spice
 
 .param slow=0
 
 * FIRST INTEGRATOR, BOTH HALVES
-* ap and an are the OTA outputs, bp and bn the same nets beyond the loop break.
+* ap and an are the OTA outputs, bp and bn the same nets beyond the loop break. Everything beyond the
+* break is the integrator's own network and CMFB, and the next stage's own network and summer.
 * Gate pins: s1 sample, s1e early sample, s2 integrate, dp and dn the two DAC decisions, rst reset.
 .subckt loop1 ap an bp bn refp refn vinp vinn w2 s1 s1b s1e s1eb s2 s2b dp dpb dn dnb rst rstb
 + vdd vss slow vddbias vddota
@@ -15,73 +20,20 @@ iref vdd ibias 10u
 xbias ibias slow vbp vbpc vbnc vbn vcmb vddbias vss bias
 xota sump sumn ap an ctl vbp vbpc vbnc vbn vddota vss ota1
 xcmfb bp bn ctl vcmb refp refn s1 s1b s2 s2b vdd vss cmfb
+xnet vinp vinn w2 w2 sump sumn bp bn refp refn s1 s1b s1e s1eb s2 s2b dp dpb dn dnb rst rstb vdd vss
++ int1_network
 
-* C1 = 2 pF, DAC path about 1.2 kohm at ss_hot on the refp side
-xinp vinp c1lp s1 s1b vdd vss tgate wn=4 wp=4
-xinn vinn c1ln s1 s1b vdd vss tgate wn=4 wp=4
-xc1p c1lp c1rp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1n c1ln c1rn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xdacpp c1lp refp dp dpb vdd vss tgate wn=6 wp=6
-xdacpn c1lp refn dn dnb vdd vss tgate wn=6 wp=6
-xdacnp c1ln refp dn dnb vdd vss tgate wn=6 wp=6
-xdacnn c1ln refn dp dpb vdd vss tgate wn=6 wp=6
-xr1p c1rp refn s1e s1eb vdd vss tgate wn=4 wp=4
-xr1n c1rn refn s1e s1eb vdd vss tgate wn=4 wp=4
-xr2p c1rp sumn s2 s2b vdd vss tgate wn=4 wp=4
-xr2n c1rn sump s2 s2b vdd vss tgate wn=4 wp=4
+* NEXT STAGE, OTA2 HELD AT ITS OPERATING POINT
+xnet2 bp bn w2 w2 sum2p sum2n refp refn s1 s1b s1e s1eb s2 s2b rst rstb vdd vss int2_network
+xsummer vinp vinn bp bn w2 w2 cmpp cmpn refp refn s1 s1b s2 s2b vdd vss summer
 
-* Cg = 13 fF, from w2 crossed in phase 1
-xcgp cglp cgrp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xcgn cgln cgrn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xg1p cglp w2 s1 s1b vdd vss tgate wn=1 wp=1
-xg1n cgln w2 s1 s1b vdd vss tgate wn=1 wp=1
-xg2p cglp refp s2 s2b vdd vss tgate wn=1 wp=1
-xg2n cgln refn s2 s2b vdd vss tgate wn=1 wp=1
-xg3p cgrp refn s1e s1eb vdd vss tgate wn=1 wp=1
-xg3n cgrn refn s1e s1eb vdd vss tgate wn=1 wp=1
-xg4p cgrp sumn s2 s2b vdd vss tgate wn=1 wp=1
-xg4n cgrn sump s2 s2b vdd vss tgate wn=1 wp=1
-
-* Ci1 = 8 pF, each output back to the opposite summing node
-xcip bp sumn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-xcin bn sump sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-
-* reset switches, open
-xrsto bp bn rst rstb vdd vss tgate wn=2 wp=2
-xrstp sump refn rst rstb vdd vss tgate wn=2 wp=2
-xrstn sumn refn rst rstb vdd vss tgate wn=2 wp=2
-
-* C2 = 0.5 pF of the second integrator, loads the output in phase 1
-xs2lp bp c2lp s1 s1b vdd vss tgate wn=4 wp=4
-xs2ln bn c2ln s1 s1b vdd vss tgate wn=4 wp=4
-xc2p c2lp c2rp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc2n c2ln c2rn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xs2sp c2lp refp s2 s2b vdd vss tgate wn=2 wp=2
-xs2sn c2ln refp s2 s2b vdd vss tgate wn=2 wp=2
-xs2rp c2rp refn s1e s1eb vdd vss tgate wn=4 wp=4
-xs2rn c2rn refn s1e s1eb vdd vss tgate wn=4 wp=4
-xs2vp c2rp refn s2 s2b vdd vss tgate wn=4 wp=4
-xs2vn c2rn refn s2 s2b vdd vss tgate wn=4 wp=4
-
-* summer, Cw1 = 0.4 pF in series with Cx + Cw2 = 0.45 pF in phase 1
-xswp bp cwlp s1 s1b vdd vss tgate wn=2 wp=2
-xswn bn cwln s1 s1b vdd vss tgate wn=2 wp=2
-xcwp cwlp sup sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcwn cwln sun sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcxp sup refn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
-xcxn sun refn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
-xsrp cwlp refp s2 s2b vdd vss tgate wn=2 wp=2
-xsrn cwln refp s2 s2b vdd vss tgate wn=2 wp=2
-xsup sup refn s2 s2b vdd vss tgate wn=2 wp=2
-xsun sun refn s2 s2b vdd vss tgate wn=2 wp=2
-
-* WIRE ESTIMATES
-cwap ap vss 20f
-cwan an vss 20f
-cwbp bp vss 30f
-cwbn bn vss 30f
-cwsp sump vss 20f
-cwsn sumn vss 20f
+* WIRE LOADS
+* The OTA outputs carry the 32 Ci1 bottom plates and their wiring (160 fF, to be replaced by the
+* extracted figure) and the route to the next stage (30 fF).
+cwbp bp vss 190f
+cwbn bn vss 190f
+cwsp sump vss 15f
+cwsn sumn vss 15f
 
 * DC-ONLY HELPERS
 * The summing nodes, the summer and ctl have no DC path in an AC analysis. A 1e12 ohm resistor there lets the
@@ -94,8 +46,10 @@ lhp hp sump 1e12
 lhn hn sumn 1e12
 bhc hc 0 v = v(vcmb) + 0.5*(v(ap) + v(an)) - 0.8*v(refp) - 0.2*v(refn)
 lhc hc ctl 1e12
-lhsp sup refn 1e12
-lhsn sun refn 1e12
+lhs2p sum2p refn 1e12
+lhs2n sum2n refn 1e12
+lhcp cmpp refn 1e12
+lhcn cmpn refn 1e12
 .ends loop1
 
 * SUPPLIES AND REFERENCES

@@ -3,74 +3,32 @@ OTA2 loop gain in both switch states of the second integrator
 .include ../circuits/bias.spice
 .include ../circuits/ota2.spice
 .include ../circuits/cmfb.spice
+.include ../circuits/int1_network.spice
+.include ../circuits/int2_network.spice
+.include ../circuits/summer.spice
 
 .param slow=0
 
 * SECOND INTEGRATOR, BOTH HALVES
-* ap and an are the OTA outputs, bp and bn the same nets beyond the loop break.
+* ap and an are the OTA outputs, bp and bn the same nets beyond the loop break. Everything beyond the
+* break is the integrator's own network and CMFB, the first integrator's network through Cg, and the summer.
 * Gate pins: s1 sample, s1e early sample, s2 integrate, rst reset.
-.subckt loop2 ap an bp bn refp refn w1 w2 s1 s1b s1e s1eb s2 s2b rst rstb vdd vss slow vddbias vddota
+.subckt loop2 ap an bp bn refp refn w1 vin s1 s1b s1e s1eb s2 s2b rst rstb vdd vss slow vddbias vddota
 iref vdd ibias 10u
 xbias ibias slow vbp vbpc vbnc vbn vcmb vddbias vss bias
 xota sump sumn ap an ctl vbp vbpc vbnc vbn vddota vss ota2
 xcmfb bp bn ctl vcmb refp refn s1 s1b s2 s2b vdd vss cmfb
+xnet w1 w1 bp bn sump sumn refp refn s1 s1b s1e s1eb s2 s2b rst rstb vdd vss int2_network
 
-* C2 = 0.5 pF, left plate split 4 : 1, sampled from w1
-xc2hp c2hp c2rp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xc2lp c2lp c2rp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xc2hn c2hn c2rn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xc2ln c2ln c2rn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xa1hp c2hp w1 s1 s1b vdd vss tgate wn=4 wp=4
-xa1lp c2lp w1 s1 s1b vdd vss tgate wn=1 wp=1
-xa1hn c2hn w1 s1 s1b vdd vss tgate wn=4 wp=4
-xa1ln c2ln w1 s1 s1b vdd vss tgate wn=1 wp=1
-xa2hp c2hp refp s2 s2b vdd vss tgate wn=4 wp=4
-xa2lp c2lp refn s2 s2b vdd vss tgate wn=1 wp=1
-xa2hn c2hn refp s2 s2b vdd vss tgate wn=4 wp=4
-xa2ln c2ln refn s2 s2b vdd vss tgate wn=1 wp=1
-xr1p c2rp refn s1e s1eb vdd vss tgate wn=4 wp=4
-xr1n c2rn refn s1e s1eb vdd vss tgate wn=4 wp=4
-xr2p c2rp sumn s2 s2b vdd vss tgate wn=4 wp=4
-xr2n c2rn sump s2 s2b vdd vss tgate wn=4 wp=4
+* FIRST INTEGRATOR AND SUMMER, OTA1 HELD AT ITS OPERATING POINT
+* The DAC gates stay open, as they are in phase 1 and for one of the two in phase 2.
+xnet1 vin vin bp bn sum1p sum1n w1 w1 refp refn s1 s1b s1e s1eb s2 s2b vss vdd vss vdd rst rstb vdd vss
++ int1_network
+xsummer vin vin w1 w1 bp bn cmpp cmpn refp refn s1 s1b s2 s2b vdd vss summer
 
-* Ci2 = 1 pF, each output back to the opposite summing node
-xcip bp sumn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcin bn sump sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* reset switches, open
-xrsto bp bn rst rstb vdd vss tgate wn=2 wp=2
-xrstp sump refn rst rstb vdd vss tgate wn=2 wp=2
-xrstn sumn refn rst rstb vdd vss tgate wn=2 wp=2
-
-* Cg = 13 fF into the first integrator, fed crossed in phase 1
-xgsp bn cglp s1 s1b vdd vss tgate wn=1 wp=1
-xgsn bp cgln s1 s1b vdd vss tgate wn=1 wp=1
-xcgp cglp cgrp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xcgn cgln cgrn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xg2p cglp refp s2 s2b vdd vss tgate wn=1 wp=1
-xg2n cgln refn s2 s2b vdd vss tgate wn=1 wp=1
-xg3p cgrp refn s1e s1eb vdd vss tgate wn=1 wp=1
-xg3n cgrn refn s1e s1eb vdd vss tgate wn=1 wp=1
-xg4p cgrp refn s2 s2b vdd vss tgate wn=1 wp=1
-xg4n cgrn refn s2 s2b vdd vss tgate wn=1 wp=1
-
-* summer, Cw2 = 0.4 pF in series with Cx + Cw1 = 0.45 pF in phase 1
-xswp bp cwlp s1 s1b vdd vss tgate wn=2 wp=2
-xswn bn cwln s1 s1b vdd vss tgate wn=2 wp=2
-xcwp cwlp sup sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcwn cwln sun sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcxp sup refn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
-xcxn sun refn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
-xsrp cwlp refp s2 s2b vdd vss tgate wn=2 wp=2
-xsrn cwln refp s2 s2b vdd vss tgate wn=2 wp=2
-xsup sup refn s2 s2b vdd vss tgate wn=2 wp=2
-xsun sun refn s2 s2b vdd vss tgate wn=2 wp=2
-
-* WIRE ESTIMATES
-cwap ap vss 20f
-cwan an vss 20f
-cwbp bp vss 30f
-cwbn bn vss 30f
+* WIRE LOADS, AS IN INT2 AND THE TOP LEVEL
+cwbp bp vss 55f
+cwbn bn vss 55f
 cwsp sump vss 10f
 cwsn sumn vss 10f
 
@@ -85,8 +43,10 @@ lhp hp sump 1e12
 lhn hn sumn 1e12
 bhc hc 0 v = v(vcmb) + 0.5*(v(ap) + v(an)) - 0.8*v(refp) - 0.2*v(refn)
 lhc hc ctl 1e12
-lhsp sup refn 1e12
-lhsn sun refn 1e12
+lhs1p sum1p refn 1e12
+lhs1n sum1n refn 1e12
+lhcp cmpp refn 1e12
+lhcn cmpn refn 1e12
 .ends loop2
 
 * SUPPLIES AND REFERENCES
@@ -97,7 +57,7 @@ vrefn refn0 0 0.1
 rrefp refp0 refp 50
 rrefn refn0 refn 50
 vw1 w1 0 0.5
-vw2 w2 0 0.5
+vin vin 0 0.35
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -110,7 +70,7 @@ vlo lo 0 0
 * PHASE 1 COPY (sample)
 vdd1 vdd vdd1 0
 vbias1 vdd vbias1 0
-xph1 a1p a1n b1p b1n refp refn w1 w2 hi lo hi lo lo hi lo hi vdd 0 slowin vbias1 vdd1 loop2
+xph1 a1p a1n b1p b1n refp refn w1 vin hi lo hi lo lo hi lo hi vdd 0 slowin vbias1 vdd1 loop2
 vinj1p b1p a1p dc 0 ac 0
 vinj1n b1n a1n dc 0 ac 0
 iinj1p 0 b1p dc 0 ac 0
@@ -119,7 +79,7 @@ iinj1n 0 b1n dc 0 ac 0
 * PHASE 2 COPY (integrate)
 vdd2 vdd vdd2 0
 vbias2 vdd vbias2 0
-xph2 a2p a2n b2p b2n refp refn w1 w2 lo hi lo hi hi lo lo hi vdd 0 slowin vbias2 vdd2 loop2
+xph2 a2p a2n b2p b2n refp refn w1 vin lo hi lo hi hi lo lo hi vdd 0 slowin vbias2 vdd2 loop2
 vinj2p b2p a2p dc 0 ac 0
 vinj2n b2n a2n dc 0 ac 0
 iinj2p 0 b2p dc 0 ac 0

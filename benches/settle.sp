@@ -1,9 +1,9 @@
 First integrator settling after a full DAC step
 .include ../circuits/lowfeed.spice
 
-* The comparator reads -1 mV for five cycles, so the DAC gives -FS against x = -FS and w1 stays
-* at zero. Then it reads +1 mV, the DAC steps to +FS, and clk is held low for 600 ns so that
-* the final value is read where nothing moves any more.
+* After 16 cycles of reset, the comparator reads -1 mV for four cycles, so the DAC gives -FS
+* against x = -FS and w1 stays at zero. Then it reads +1 mV, the DAC steps to +FS, and clk is
+* held low for 600 ns so that the final value is read where nothing moves any more.
 
 * SUPPLIES AND BENCH SOURCES
 vdd vdd 0 {vdd}
@@ -19,16 +19,16 @@ rinn inns inn 100
 iibias vdd ibias 10u
 vslow slow 0 0
 vck ck 0 pulse(0 1 0 1n 1n 49n 100n)
-bclk clks 0 v = time < 660n ? v(vdd)*v(ck) : 0
+bclk clks 0 v = time < 2060n ? v(vdd)*v(ck) : 0
 rclk clks clk 50
-vrst rsts 0 pwl(0 {vdd} 225n {vdd} 226n 0)
+vrst rsts 0 pwl(0 {vdd} 1625n {vdd} 1626n 0)
 rrst rsts rst 50
 
 * COMPARATOR INPUT, 1 MV AROUND REFN
 * Each side comes through 2 kohm onto 0.85 pF, like a summer output, so kickback is not absorbed.
-vcp cps 0 pwl(0 0.0995 605n 0.0995 606n 0.1005)
+vcp cps 0 pwl(0 0.0995 2005n 0.0995 2006n 0.1005)
 rcp cps cmpp 2k
-vcn cns 0 pwl(0 0.1005 605n 0.1005 606n 0.0995)
+vcn cns 0 pwl(0 0.1005 2005n 0.1005 2006n 0.0995)
 rcn cns cmpn 2k
 xccp cmpp 0 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47
 xccn cmpn 0 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47
@@ -44,23 +44,33 @@ xcomp cmpp cmpn clkc outp outn dout vdd 0 comparator
 xload sump sumn clkc loadp loadn loadd vdd 0 comparator
 xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
-.tran 2n 1250n
+* ROUTES BETWEEN BLOCKS, AS IN THE TOP LEVEL
+cwinp inp 0 20f
+cwinn inn 0 20f
+cww1p w1p 0 30f
+cww1n w1n 0 30f
+cww2p w2p 0 15f
+cww2n w2n 0 15f
+cwrefp refp 0 30f
+cwrefn refn 0 30f
+
+.tran 2n 2650n
 
 .control
 save v(vdd) v(p2) v(w1p) v(w1n)
 run
 let w1 = v(w1p) - v(w1n)
 let p2n = v(p2)/v(vdd)
-meas tran tp2 when p2n=0.5 rise=1 from=650n
-meas tran w1start find w1 at=648n
-meas tran w1final find w1 at=1249n
+meas tran tp2 when p2n=0.5 rise=1 from=2050n
+meas tran w1start find w1 at=2048n
+meas tran w1final find w1 at=2649n
 let band = 0.001*abs(w1final - w1start)
 let upper = w1final + band
 let lower = w1final - band
 let tupper = 0
 let tlower = 0
-meas tran tupper when w1=$&upper cross=LAST from=650n
-meas tran tlower when w1=$&lower cross=LAST from=650n
+meas tran tupper when w1=$&upper cross=LAST from=2050n
+meas tran tlower when w1=$&lower cross=LAST from=2050n
 let tlast = tupper
 if tlower > tupper
   let tlast = tlower

@@ -4,8 +4,8 @@ Lowfeed -6 dBFS sine, 2048 bits after 64 settling cycles
 * Five cycles of the input in 2048 clock periods, so the record is coherent.
 .param tclk=100n
 .param fin={5/(2048*tclk)}
-.param trst={4.25*tclk}
-.param tstop={2117*tclk}
+.param trst={16.25*tclk}
+.param tstop={2129*tclk}
 
 * SUPPLIES AND BENCH SOURCES
 vdd vdd 0 {vdd}

@@ -22,7 +22,9 @@ bibias vdd ibias i = 10u*min(v(vdd)/1.62, 1)
 vck ck 0 pulse(0 1 0 1n 1n {tclk/2-1n} {tclk})
 bclk clks 0 v = v(vdd)*v(ck)
 rclk clks clk 50
-vrst rst 0 0
+* Reset is held through the ramp and for 16 cycles after it, as the datasheet asks of a user.
+brst rsts 0 v = time < {tramp + 16*tclk} ? v(vdd) : 0
+rrst rsts rst 50
 vtclk tclkv 0 {tclk}
 rtclk tclkv 0 1meg
 bslow slows 0 v = {slow}*v(vdd)

@@ -43,13 +43,4 @@ xsn3 srn vcmb p1 p1b vdd vss tgate wn=1 wp=1
 xsn4 shn outn p2 p2b vdd vss tgate wn=1 wp=1
 xsn5 sln outn p2 p2b vdd vss tgate wn=1 wp=1
 xsn6 srn ctl p2 p2b vdd vss tgate wn=1 wp=1
-
-* WIRE ESTIMATES
-cw_shp shp vss 1f ; wire estimate
-cw_slp slp vss 1f ; wire estimate
-cw_srp srp vss 1f ; wire estimate
-cw_shn shn vss 1f ; wire estimate
-cw_sln sln vss 1f ; wire estimate
-cw_srn srn vss 1f ; wire estimate
-cw_ctl ctl vss 5f ; wire estimate, to both PMOS load gates
 .ends cmfb

@@ -7,4 +7,16 @@ xint1 inp inn w2p w2n w1p w1n refp refn p1 p1b p1e p1eb p2 p2b dacp dacpb dacn d
 xint2 w1p w1n w2p w2n refp refn p1 p1b p1e p1eb p2 p2b rsti rstb vbp vbpc vbnc vbn vcmb vdd vss int2
 xsummer inp inn w1p w1n w2p w2n cmpp cmpn refp refn p1 p1b p2d p2db vdd vss summer
 xcomp cmpp cmpn clkc outp outn dout vdd vss comparator
+
+* ROUTES BETWEEN BLOCKS
+* The first integrator's own wiring comes from its extracted layout. These are the routes
+* to the second integrator, the summer and the pins.
+cwinp inp vss 20f        $ pin to int1 and summer
+cwinn inn vss 20f
+cww1p w1p vss 30f        $ int1 to int2 and summer
+cww1n w1n vss 30f
+cww2p w2p vss 15f        $ int2 back to Cg and summer
+cww2n w2n vss 15f
+cwrefp refp vss 30f
+cwrefn refn vss 30f
 .ends lowfeed

@@ -21,13 +21,4 @@ xloadn top_n ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20.25 l=1.5 nf=15 ad=5.8725 a
 * OUTPUT COMPENSATION
 xcompp outp vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 ; 150 fF, holds phase-1 margin when C1 leaves
 xcompn outn vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 ; matches xcompp
-
-* WIRE ESTIMATES
-cw_tail tail vss 5f ; wire estimate, common source of the pair
-cw_fold_p fold_p vss 5f ; wire estimate
-cw_fold_n fold_n vss 5f ; wire estimate
-cw_top_p top_p vss 3f ; wire estimate
-cw_top_n top_n vss 3f ; wire estimate
-cw_outp outp vss 10f ; wire estimate, output bus to the switches
-cw_outn outn vss 10f ; wire estimate, output bus to the switches
 .ends ota1
