@@ -3,13 +3,30 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical venv test signoff pending check clean results crossings
+.PHONY: all typical layout venv test signoff pending check clean results crossings
 
 all: typical
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(wildcard layout/*.tcl)
+
 # Modulator at typical, fast and slow mode
-typical:
+typical: layout
 	signoff sim signoff/lowfeed.toml dc --corner tt
+
+# First integrator, drawn; the area is printed from the run's log
+layout: build/int1.gds
+
+build/int1.gds: $(LAYOUT)
+	mkdir -p build
+	rm -f $@ build/*.mag
+	cd build && $(MAGIC) ../layout/int1.tcl < /dev/null > int1.log 2>&1
+	@test -s $@ || { tail -20 build/int1.log; echo "layout: build/int1.gds was not written"; exit 1; }
+	@grep 'int1 area' build/int1.log
+
+# Picture of the built layout for the docs
+doc/int1_layout.png: build/int1.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py build/int1.gds $@
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -22,7 +39,7 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; the last line of each run is its verdict
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

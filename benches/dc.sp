@@ -38,7 +38,7 @@ xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 .tran 5n {tstop}
 
 .control
-save v(vdd) v(clk) v(dout) v(rst) v(xin) i(vdd) v(tclkv) xdut.xint1.xota.tail xdut.xint2.xota.tail xdut.xint1.sp xdut.xint1.sn xdut.w1p xdut.w1n
+save v(vdd) v(clk) v(dout) v(rst) v(xin) i(vdd) v(tclkv) xdut.xint1.xota_tail xdut.xint2.xota.tail xdut.xint1.sp xdut.xint1.sn xdut.w1p xdut.w1n
 + xdut.xint2.sp xdut.xint2.sn xdut.w2p xdut.w2n xdut.cmpp xdut.cmpn
 run
 set wr_singlescale
@@ -65,7 +65,7 @@ meas tran comp_icm_v find ccm at=$&tfirst
 
 * LEAST TAIL VSD OVER THE COUNTED BITS
 let tlast = 217*tclk
-let vsd1 = v(vdd) - v(xdut.xint1.xota.tail)
+let vsd1 = v(vdd) - v(xdut.xint1.xota_tail)
 let vsd2 = v(vdd) - v(xdut.xint2.xota.tail)
 meas tran ota1_tail_vsd_v min vsd1 from=$&tfirst to=$&tlast
 meas tran ota2_tail_vsd_v min vsd2 from=$&tfirst to=$&tlast

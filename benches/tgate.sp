@@ -13,10 +13,10 @@ xinput a b en enb vdd 0 tgate wn=8 wp=4
 * PHASE-2 PATH: DAC SWITCH AT REFP, RIGHT-PLATE SWITCH AT REFN
 vdac dac 0 0.6
 bdac dacb 0 v=v(dac)-1m
-xdac dac dacb en enb vdd 0 tgate wn=8 wp=4
+xdac dac dacb en enb vdd 0 tgate wn=16 wp=8
 vplate plate 0 0.1
 bplate plateb 0 v=v(plate)-1m
-xplate plate plateb en enb vdd 0 tgate wn=8 wp=2
+xplate plate plateb en enb vdd 0 tgate wn=16 wp=2
 
 * CMFB SWITCH AT 0.8 V, WHERE ITS CONTROL SITS IN SLOW MODE AT 1.98 V
 vcm cm 0 0.8

@@ -5,10 +5,10 @@
 * C1, POSITIVE BRANCH INTO SN
 * Samples inp and dumps against the positive-side DAC level, so w1p gains a1 (inp - vdac).
 xsip inp c1lp p1 p1b vdd vss tgate wn=8 wp=4          $ input path under 1 kohm at ss_cold
-xsdpp refp c1lp dacp dacpb vdd vss tgate wn=8 wp=4    $ 0.6 V reference, widest
+xsdpp refp c1lp dacp dacpb vdd vss tgate wn=16 wp=8   $ 0.6 V reference, widest; sized for the extracted layout's settling
 xsdnp refn c1lp dacn dacnb vdd vss tgate wn=4 wp=2    $ 0.1 V, NMOS strong
 xsr1p c1rp refn p1e p1eb vdd vss tgate wn=4 wp=2      $ bottom-plate switch opens first
-xsr2p c1rp sn p2 p2b vdd vss tgate wn=8 wp=2          $ in the phase-2 series path
+xsr2p c1rp sn p2 p2b vdd vss tgate wn=16 wp=2         $ in the phase-2 series path, as wide as the DAC switch
 xc1p1 c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03   $ 8 units of 250 fF, top plate on the summing side
 xc1p2 c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xc1p3 c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -21,9 +21,9 @@ xc1p8 c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * C1, NEGATIVE BRANCH INTO SP
 xsin inn c1ln p1 p1b vdd vss tgate wn=8 wp=4
 xsdpn refn c1ln dacp dacpb vdd vss tgate wn=4 wp=2
-xsdnn refp c1ln dacn dacnb vdd vss tgate wn=8 wp=4
+xsdnn refp c1ln dacn dacnb vdd vss tgate wn=16 wp=8
 xsr1n c1rn refn p1e p1eb vdd vss tgate wn=4 wp=2
-xsr2n c1rn sp p2 p2b vdd vss tgate wn=8 wp=2
+xsr2n c1rn sp p2 p2b vdd vss tgate wn=16 wp=2
 xc1n1 c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xc1n2 c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xc1n3 c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

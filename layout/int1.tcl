@@ -1,0 +1,172 @@
+# First integrator: capacitor arrays, OTA1 and the switch row, joined through one channel.
+# Run from build/ with the kit's magicrc; writes int1.gds there.
+
+set layout [file dirname [file normalize [info script]]]
+source [file join $layout caps.tcl]
+source [file join $layout ota1.tcl]
+source [file join $layout switches.tcl]
+
+drc off
+draw_caps
+draw_ota1
+draw_switches
+
+namespace eval int1 {
+    # PLACEMENT
+    # The OTA's top edge lines up with the arrays', and the switch row sits over the channel
+    # so that its stubs fall between the array stubs below.
+    variable caps_at {0 0}
+    variable caps_top 195.16
+    variable ota_at {225 143.16}
+    variable ota_top 195.16
+    variable switches_x 115
+    variable channel_y 195.16
+
+    # PIN STUBS ON THE CHANNEL, IN EACH CELL'S OWN X
+    variable caps_pins {
+        vss 19.09 21.09   sn 140.70 141.50   c1rp 143.50 144.30   vss 146.30 147.10
+        c1rn 149.10 149.90   sp 151.90 152.70   w1p 154.70 155.50   c1lp 157.50 158.30
+        c1ln 160.30 161.10   w1n 163.10 163.90   cglp 167.40 168.20   cgrp 170.20 171.00
+        cgln 173.00 173.80   cgrn 175.80 176.60   w1p 178.60 179.40   w1n 181.40 182.20
+        ctl 184.20 185.00   shp 187.00 187.80   slp 189.80 190.60   srp 192.60 193.40
+        shn 195.40 196.20   sln 198.20 199.00   srn 201.00 201.80
+    }
+    variable ota_pins {
+        sp 6.5 7.5   sn 9.5 10.5   w1p 41.5 42.5   w1n 44.5 45.5   ctl 53.5 54.5
+        vss 82.0 84.0   vdd 88.6 90.6
+    }
+    variable ota_bias_pins {vbpc 56.5 57.5   vbnc 59.5 60.5   vbn 62.5 63.5   vbp 69.5 70.5}
+    variable switches_pins {
+        c1lp 7.515 8.315   c1rp 17.22 18.02   cgrp 23.51 24.31   cglp 28.59 29.39
+        cgln 31.39 32.19   cgrn 36.1 36.9   sn 38.9 39.7   c1rn 42.61 43.41   sp 49.23 50.03
+        c1ln 52.315 53.115   vss 66.5 68.5   vdd 70.5 72.5   w1p 74.5 75.3   shp 77.39 78.19
+        slp 80.19 80.99   w1n 82.99 83.79   srp 85.79 86.59   ctl 88.59 89.39
+        srn 91.39 92.19   shn 96.83 97.63   sln 99.63 100.43
+    }
+
+    # Left-edge tracks of the switch row that are ports: net, bottom and top in the row's own y
+    variable switches_tracks {
+        vdd 17.1 19.1   p1 19.5 19.9   p1b 20.3 20.7   p1e 21.1 21.5   p1eb 21.9 22.3
+        p2 22.7 23.1   p2b 23.5 23.9   dacp 24.3 24.7   dacpb 25.1 25.5   dacn 25.9 26.3
+        dacnb 26.7 27.1   rsti 27.5 27.9   rstb 28.3 28.7   refp 29.1 29.5   refn 29.9 30.3
+        vcmb 30.7 31.1   inp 31.5 31.9   inn 32.3 32.7   w2p 33.1 33.5   w2n 33.9 34.3
+        vss 34.7 36.7
+    }
+
+    # CHANNEL TRACKS, BOTTOM FIRST
+    # A drop from a lower stub must end below any track that an upper stub at the same x
+    # drops to, so the order follows those pairs (cglp above c1rp, vss above w1n, and so on).
+    variable tracks {
+        c1lp c1rp cgrp cglp c1rn c1ln ctl shn slp w1p sn sln w1n vss cgln sp cgrn srn srp shp vdd
+    }
+    variable power {vdd vss}
+}
+
+proc int1::um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc int1::rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc int1::port {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
+proc int1::place {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+}
+
+# Stubs of one cell shifted into int1's x
+proc int1::shifted {pins dx} {
+    set out {}
+    foreach {net x1 x2} $pins {
+        lappend out $net [expr {$x1 + $dx}] [expr {$x2 + $dx}]
+    }
+    return $out
+}
+
+proc int1::draw {} {
+    variable caps_at
+    variable caps_top
+    variable ota_at
+    variable ota_top
+    variable switches_x
+    variable channel_y
+    variable caps_pins
+    variable ota_pins
+    variable ota_bias_pins
+    variable switches_pins
+    variable switches_tracks
+    variable tracks
+    variable power
+
+    load int1 -silent
+
+    # TRACK HEIGHTS
+    set y [expr {$channel_y + 1.5}]
+    foreach net $tracks {
+        set width [expr {$net in $power ? 2.0 : 0.6}]
+        set low($net) $y
+        set high($net) [expr {$y + $width}]
+        set y [expr {$y + $width + 0.8}]
+    }
+    set switches_y [expr {$y + 0.7}]
+
+    # CELLS
+    place int1_caps {*}$caps_at
+    place int1_ota {*}$ota_at
+    place int1_switches $switches_x $switches_y
+
+    # STUBS IN INT1'S X
+    set below [concat [shifted $caps_pins [lindex $caps_at 0]] [shifted $ota_pins [lindex $ota_at 0]]]
+    set above [shifted $switches_pins $switches_x]
+
+    # TRACKS AND DROPS
+    foreach net $tracks {
+        set left 1e9
+        set right -1e9
+        foreach {name x1 x2} [concat $below $above] {
+            if {$name ne $net} continue
+            set left [expr {min($left, $x1)}]
+            set right [expr {max($right, $x2)}]
+        }
+        rect metal2 $left $low($net) $right $high($net)
+        foreach {name x1 x2} $below {
+            if {$name ne $net} continue
+            rect metal3 $x1 $caps_top $x2 $high($net)
+            rect via2 [expr {$x1 + 0.1}] [expr {$low($net) + 0.1}] [expr {$x2 - 0.1}] [expr {$high($net) - 0.1}]
+        }
+        foreach {name x1 x2} $above {
+            if {$name ne $net} continue
+            rect metal3 $x1 $low($net) $x2 $switches_y
+            rect via2 [expr {$x1 + 0.1}] [expr {$low($net) + 0.1}] [expr {$x2 - 0.1}] [expr {$high($net) - 0.1}]
+        }
+    }
+
+    # PORTS
+    foreach {net y1 y2} $switches_tracks {
+        port $net metal2 $switches_x [expr {$switches_y + $y1}] [expr {$switches_x + 1}] [expr {$switches_y + $y2}]
+    }
+    foreach {net x1 x2} [shifted $ota_bias_pins [lindex $ota_at 0]] {
+        port $net metal3 $x1 [expr {$ota_top - 1}] $x2 $ota_top
+    }
+    foreach net {w1p w1n} {
+        foreach {name x1 x2} $below {
+            if {$name eq $net} break
+        }
+        port $net metal2 $x1 $low($net) $x2 $high($net)
+    }
+
+    select top cell
+    set area [box size]
+    puts [format "int1 area: %.2f x %.2f um" [expr {[lindex $area 0] / 200.0}] [expr {[lindex $area 1] / 200.0}]]
+}
+
+int1::draw
+gds write int1
+quit -noprompt

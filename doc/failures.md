@@ -17,7 +17,8 @@ Each entry is a failure met while building the first cut, with its cause and its
 ## Integrators
 
 - **Common mode not settled after reset.** The SC CMFB control node has no DC path, so the operating point left it wherever the solver put it, and 2 to 4 cycles of reset could not bring the OTA1 output common mode near 0.5 V (0.33 V at the first step in the settle bench, with the summing nodes dragged to 0.27 V). The first settle run read 114 ns at tt, most of it a slow drift of the common mode.
-- **Output common mode at 1.2 V in reset.** The first fix tied each CMFB control to vcmb in reset. With the CM loop open, the small current imbalance of the folded cascode drove the shorted outputs to 1.2 V, and after reset the CMFB pulled them down 0.7 V and dragged the summing nodes to -0.22 V. Reset now ties the control to the shorted outputs instead, which diode-connects the PMOS loads, so the outputs sit near 0.42 V through reset and move only 80 mV when the CMFB takes over.
+- **Output common mode at 1.2 V in reset.** The first fix tied each CMFB control to vcmb in reset. With the CM loop open, the small current imbalance of the folded cascode drove the shorted outputs to 1.2 V, and after reset the CMFB pulled them down 0.7 V and dragged the summing nodes to -0.22 V. The second fix tied the control to the shorted outputs, which diode-connected the PMOS loads, so the outputs sat near 0.42 V through reset at tt.
+- **Common modes far from their working levels after reset.** With the loads diode-connected, the outputs sat at the load gate level through reset, from 0.18 V at ss_cold to 0.76 V at ff_cold in slow mode. When reset ended, the CMFB moved them to 0.5 V over several cycles and dragged the summing nodes with them through Ci1 and Ci2. In the CI run of commit ed2f021 at ss_cold in fast mode, OTA1's output common mode read 0.24 V at the first counted edge, and the least tail Vsd over the counted bits fell to 0.18 V (OTA1) and 0.11 V (OTA2), so both tails were in triode while bits were counted. The bitstream means were still exact, so no dc row could see it. Reset now only shorts the outputs and ties the summing nodes to refn while the clock and the SC CMFB keep running, and it lasts 16 cycles in every bench, since the CMFB removes 38% of its error a cycle. In a `signoff sim` run of the dc bench at ss_cold on commit 391e330, in fast mode, the first counted edge read 0.496 V at OTA1's outputs and 0.098 V at its inputs, and the least tail Vsd was 0.286 V (OTA1) and 0.277 V (OTA2). Rows on these figures were added at every corner in both modes.
 
 ## Comparator and clock generator
 
@@ -29,7 +30,3 @@ Each entry is a failure met while building the first cut, with its cause and its
 
 - **`par()` measures failed in the dc deck.** ngspice makes each `par()` expression a hidden source whose node the deck's `save` list did not keep, so the measures found no vector. The figures are now computed from `let` vectors in the control block.
 - **Post script short of record.** The dc and sine records ended on the last counted edge, and the post scripts need the period after it. Both decks now run one period longer.
-
-## Open
-
-- **Output common mode far from 0.5 V for the first cycles after reset.** Reset diode-connects the PMOS loads, so the OTA outputs sit at the load gate level, which runs from 0.18 V at ss_cold to 0.76 V at ff_cold in slow mode. When reset ends, the CMFB moves the outputs to 0.5 V over several cycles, and through Ci1 and Ci2 it drags the summing nodes with them. In the CI run the OTA1 output common mode at the first counted edge read 0.24 V at ss_cold and 0.67 V at ff_cold in slow mode, and the least tail Vsd over the 200 counted bits fell to 0.18 V (OTA1) and 0.11 V (OTA2) at ss_cold. The bitstream means were still exact. Not fixed yet. A reset that holds the outputs at a 0.5 V-equivalent level while the CMFB keeps running would remove it.
