@@ -45,7 +45,9 @@ signoff: layout
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-check: test signoff pending
+# Tests, then every sign-off, then the open items, whatever failed before them
+check:
+	@status=0; $(MAKE) test || status=1; $(MAKE) signoff || status=1; $(MAKE) pending; exit $$status
 
 clean:
 	rm -rf build $(VENV)

@@ -57,11 +57,14 @@ cwrefn refn 0 30f
 .tran 2n 2650n
 
 .control
-save v(vdd) v(p2) v(w1p) v(w1n)
+save v(vdd) v(p2) v(dacp) v(w1p) v(w1n)
 run
 let w1 = v(w1p) - v(w1n)
 let p2n = v(p2)/v(vdd)
 meas tran tp2 when p2n=0.5 rise=1 from=2050n
+let dacpn = v(dacp)/v(vdd)
+meas tran tdac when dacpn=0.5 rise=1 from=2050n
+let dac_delay_ns = (tdac - tp2)*1e9
 meas tran w1start find w1 at=2048n
 meas tran w1final find w1 at=2649n
 let band = 0.001*abs(w1final - w1start)
@@ -77,6 +80,6 @@ if tlower > tupper
 end
 let t_ns = (tlast - tp2)*1e9
 let step_v = w1final - w1start
-print t_ns step_v
+print t_ns step_v dac_delay_ns
 .endc
 .end

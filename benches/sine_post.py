@@ -3,6 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from lowfeed.post import run  # noqa: E402
 from lowfeed.measure import (  # noqa: E402
     bit_times,
     bits_after_reset,
@@ -47,17 +48,5 @@ def measure(folder):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("sine_post: SIGNOFF_DIR is not set")
-    try:
-        figures = measure(folder)
-    except ValueError as error:
-        sys.exit(f"sine_post: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-
-
 if __name__ == "__main__":
-    main()
+    run(measure, "sine_post")

@@ -9,28 +9,37 @@ BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 
 
-def table(folder, run):
+def section(folder):
     rows = (folder / "spec" / "table.md").read_text().strip()
     report = json.loads((folder / "report.json").read_text())
     verdict = report.get("verdict")
     if not verdict:
         raise ValueError(f"{folder / 'report.json'} has no verdict")
-    return "\n".join([
+    signed = "so it is signed off" if verdict == "PASS" else "so it is not signed off"
+    return [f"### {folder.name}", "", f"Its last line was SIGNOFF {verdict}, {signed}.", "", rows, ""]
+
+
+def table(folders, run):
+    lines = [
         BEGIN,
         "## Results",
         "",
-        f"Written by `tools/results_table.py` from the `signoff run` of {run}. Its last line was SIGNOFF {verdict}, so the design is not signed off.",
-        "Every figure comes from the schematic, since no block is drawn yet. The open items are listed in `signoff/pending`.",
+        f"Written by `tools/results_table.py` from the `signoff run` of each configuration in {run}.",
+        "The first integrator is drawn, so every modulator bench that holds `int1` (dc, sine, startup, settle)",
+        "simulates its extracted layout (capacitance only), and the other blocks are schematics. The OTA benches",
+        "load each OTA with the schematic network plus the extracted parasitics as lumped loads.",
+        "The open items are listed in `signoff/pending`.",
         "",
-        rows,
-        END,
-    ])
+    ]
+    for folder in folders:
+        lines += section(folder)
+    return "\n".join(lines + [END])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run that made the figures, in words")
-    parser.add_argument("--folder", default="build/signoff/lowfeed", type=Path)
+    parser.add_argument("--folders", nargs="+", default=["build/signoff/lowfeed", "build/signoff/int1"], type=Path)
     parser.add_argument("--readme", default="README.md", type=Path)
     args = parser.parse_args()
     text = args.readme.read_text()
@@ -39,7 +48,7 @@ def main():
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     try:
-        args.readme.write_text(head + table(args.folder, args.run) + tail)
+        args.readme.write_text(head + table(args.folders, args.run) + tail)
     except (OSError, ValueError) as error:
         sys.exit(f"results_table: {error}")
 
