@@ -60,7 +60,7 @@ results:
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_lowrc,ff_cold_highrc
 MIXED := sf_cold,fs_cold
 
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	signoff sim crossings/lowfeed.toml tgate clockgen comparator ota1 ota2 settle --corner $(CROSSINGS) --samples 0 -j 6 \
 		--out build/crossings/ranges > build/crossings/ranges.txt; status=$$?; cat build/crossings/ranges.txt; exit $$status

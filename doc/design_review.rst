@@ -131,3 +131,58 @@ Second review
      - Fixed in the bench: ``clk`` is held low for 600 ns after the step, the final value is read
        there, and the 0.1% band is taken relative to the step.
      - ``settle`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, benches and the dc records of a clean-clone CI run.
+Findings 12 to 15 and the minor points below come from that review; the last rows are cases met
+while drawing the first integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - Reset diode-connected the PMOS loads, so the outputs sat at the load gate level and the
+       CMFB dragged the summing nodes when reset ended. At ss_cold the tails were in triode while
+       bits were counted (least tail Vsd 0.18 and 0.11 V).
+     - Reset shorts the outputs and ties the summing nodes to refn while the clock and the SC CMFB
+       run, with no diode-connected load, for 16 cycles in every bench (dc, sine, startup, settle
+       and the int1 settle bench).
+     - Rows ``ota1_ocm``, ``ota2_ocm``, ``ota1_icm``, ``ota2_icm``, ``ota1_tail`` and ``ota2_tail``,
+       each ``_fast`` and ``_slow``, from the dc bench at every corner; ``startup`` and
+       ``startup_slow``.
+   * - 13
+     - Starving OTA2 cannot fail the model's SNDR.
+     - The planted model fault is an uncrossed Cg path, which flips g1.
+     - Comes with the model (``model`` and ``fault_model`` in ``signoff/pending``).
+   * - 14
+     - The OTA benches loaded each OTA with a copy of its network, with other sizes.
+     - Each integrator is split into its OTA, the CMFB and a network subcircuit
+       (``int1_network``, ``int2_network``). The OTA benches break the loop at the OTA outputs and
+       load them with the integrator's own network and CMFB, the next stage's network and the
+       summer. The OTA1 bench adds the extracted parasitics of the drawn integrator as lumped loads.
+     - ``ota1`` and ``ota2`` at every corner, rows ``ota1_gain``, ``ota1_pm``, ``ota1_cm_pm``,
+       ``ota1_gain_mismatch``, ``ota2_pm`` and ``ota2_cm_pm``.
+   * - 15
+     - The run-time budget did not close, and a loaded CI could fail the sine row by a time-out.
+     - Each bench's ``minutes`` comes from its loaded rate, and every clean-clone run records its
+       wall time, CPU time and bench times.
+     - ``doc/timing.md``, from the final clean-clone run.
+   * - minor
+     - The layout must include OTA1's two 150 fF compensation caps and the 28 small units.
+     - Both are drawn.
+     - LVS of ``int1`` in ``signoff/int1.toml``.
+   * - minor
+     - The area estimate was above the plan's first target.
+     - The drawn area is printed as the stretch row ``int1_area``.
+     - ``signoff/int1.toml``.
+   * - minor
+     - A model run without mismatch sees only the systematic comparator offset.
+     - The model takes the specification's 30 mV limit.
+     - Comes with the model.

@@ -202,174 +202,111 @@ proc caps::draw_main {} {
     pin vss $x [expr {$x + 2.0}]
 }
 
-# Small array: Cg and the CMFB's Cc and Cs in 4 rows of 7, mirrored about the centre.
-# Top plates reach metal3 tracks in channels 1 and 3 through metal4 stubs, bottom plates
-# reach metal2 tracks in channels 0, 2 and 4 through metal3 stubs, so stubs cross freely.
-# Metal4 risers on the right take every net up and fan out to the pins above the array.
+# Small array: Cg and the CMFB's Cc and Cs, one column of units per group, stacked down
+# and to the left in the order of the pins. Every net drops from its pin on a metal4 riser.
+# Top plates reach the riser on their left through a metal4 stub; bottom plates join the
+# riser on their right through the units' own metal4 strips, or the one on their left
+# through metal3, so no two nets cross. Metal4 vss shields hang between the risers.
 proc caps::draw_small {} {
     variable small_size
     variable small_width
     variable small_height
-    variable small_pitch_x
-    variable plate_clearance
+    variable big_pitch_x
+    variable big_width
     variable top
     variable main_right
 
     set left [expr {$main_right + 3.0}]
-    set plan {
-        {ccn ccp csnh cspl csph ccn ccp}
-        {ccp ccn csph cgp csnh ccp ccn}
-        {ccn ccp csnh cgn csph ccn ccp}
-        {ccp ccn csph csnl csnh ccp ccn}
-    }
-    array set plates {
-        ccp {w1p ctl} ccn {w1n ctl}
-        csph {shp srp} cspl {slp srp} csnh {shn srn} csnl {sln srn}
-        cgp {cgrp cglp} cgn {cgrn cgln}
-    }
-    array set names {
-        ccp xccp ccn xccn csph xcsp cspl xcsp4 csnh xcsn csnl xcsn4 cgp xcgp cgn xcgn
-    }
+    set right [expr {$left + 51.0}]
     set riser_nets {cglp cgrp cgln cgrn w1p w1n ctl shp slp srp shn sln srn}
-    set rows [llength $plan]
-    set columns [llength [lindex $plan 0]]
-
-    # CHANNEL NETS
-    # Channel c lies below row c. Odd channels hold top plate nets, even ones bottom plate nets.
-    for {set channel 0} {$channel <= $rows} {incr channel} {
-        set nets($channel) {}
-    }
-    for {set row 0} {$row < $rows} {incr row} {
-        set odd_above [expr {$row % 2 == 0}]
-        foreach group [lindex $plan $row] {
-            lassign $plates($group) top_net bottom_net
-            set top_channel [expr {$odd_above ? $row + 1 : $row}]
-            set bottom_channel [expr {$odd_above ? $row : $row + 1}]
-            if {$top_net ni $nets($top_channel)} {
-                lappend nets($top_channel) $top_net
-            }
-            if {$bottom_net ni $nets($bottom_channel)} {
-                lappend nets($bottom_channel) $bottom_net
-            }
-        }
-    }
-
-    # VERTICAL PLAN
-    set height 0.0
-    for {set channel 0} {$channel <= $rows} {incr channel} {
-        set track_count [llength $nets($channel)]
-        set tracks [expr {0.8 * $track_count - 0.3}]
-        if {$channel == 0} {
-            set channel_height [expr {$tracks + 0.5}]
-            set first 0.0
-        } elseif {$channel == $rows} {
-            set channel_height [expr {$tracks + 0.5}]
-            set first 0.5
-        } else {
-            set channel_height [expr {$tracks + 2 * $plate_clearance}]
-            set first $plate_clearance
-        }
-        set channel_y($channel) $height
-        set track_first($channel) $first
-        set height [expr {$height + $channel_height}]
-        if {$channel < $rows} {
-            set row_y($channel) $height
-            set height [expr {$height + $small_height}]
-        }
-    }
-    set riser_count [llength $riser_nets]
-    set bottom [expr {$top - 3.5 - $riser_count - 1.0 - $height}]
-    foreach channel [array names channel_y] {
-        set index 0
-        foreach net $nets($channel) {
-            set y [expr {$bottom + $channel_y($channel) + $track_first($channel) + 0.8 * $index}]
-            set track_y($channel,$net) $y
-            incr index
-        }
-    }
-
-    # UNITS AND STUBS
-    foreach group [array names plates] {
-        set count($group) 0
-    }
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$bottom + $row_y($row)}]
-        set odd_above [expr {$row % 2 == 0}]
-        set column 0
-        foreach group [lindex $plan $row] {
-            lassign $plates($group) top_net bottom_net
-            set x [expr {$left + $column * $small_pitch_x}]
-            set name $names($group)
-            if {$group in {ccp ccn csph csnh}} {
-                append name $count($group)
-                incr count($group)
-            }
-            unit $name $x $y $small_size
-
-            # Top plate, metal4 stub onto a metal3 track
-            if {$odd_above} {
-                set channel [expr {$row + 1}]
-                set ty $track_y($channel,$top_net)
-                set x1 [expr {$x + 0.45}]
-                rect metal4 $x1 [expr {$y + 2.0}] [expr {$x1 + 0.6}] [expr {$ty + 0.5}]
-            } else {
-                set channel $row
-                set ty $track_y($channel,$top_net)
-                set x1 [expr {$x + 1.75}]
-                rect metal4 $x1 $ty [expr {$x1 + 0.6}] [expr {$y + 0.8}]
-            }
-            via via3 $x1 $ty [expr {$x1 + 0.6}] [expr {$ty + 0.5}]
-            lappend stubs($channel,$top_net) $x1
-
-            # Bottom plate, metal3 stub onto a metal2 track
-            if {$odd_above} {
-                set channel $row
-                set ty $track_y($channel,$bottom_net)
-                set x1 [expr {$x + 0.5}]
-                rect metal3 $x1 $ty [expr {$x1 + 0.6}] [expr {$y + 0.3}]
-            } else {
-                set channel [expr {$row + 1}]
-                set ty $track_y($channel,$bottom_net)
-                set x1 [expr {$x + 2.0}]
-                rect metal3 $x1 [expr {$y + 2.5}] [expr {$x1 + 0.6}] [expr {$ty + 0.5}]
-            }
-            via via2 $x1 $ty [expr {$x1 + 0.6}] [expr {$ty + 0.5}]
-            lappend stubs($channel,$bottom_net) $x1
-            incr column
-        }
-    }
-
-    # RISERS AND FAN-OUT
-    # Riser n turns left at its own height onto pin n; the heights rise with n so no
-    # riser crosses another.
-    set riser_left [expr {$left + ($columns - 1) * $small_pitch_x + $small_width + 1.5}]
-    set fan_bottom [expr {$bottom + $height + 1.0}]
     set index 0
     foreach net $riser_nets {
-        set x [expr {$riser_left + $index}]
-        set turn [expr {$fan_bottom + $index}]
-        set pin_x [expr {$left + 0.5 + 2.8 * $index}]
-        rect metal4 $x $bottom [expr {$x + 0.5}] [expr {$turn + 0.5}]
-        rect metal4 $pin_x $turn [expr {$x + 0.5}] [expr {$turn + 0.5}]
-        rect metal4 $pin_x $turn [expr {$pin_x + 0.8}] [expr {$top - 1.6}]
-        via via3 $pin_x [expr {$top - 2.6}] [expr {$pin_x + 0.8}] [expr {$top - 1.6}]
-        pin $net $pin_x [expr {$pin_x + 0.8}]
+        set riser_x($net) [expr {$left + 0.5 + 2.8 * $index}]
+        set order($net) $index
         incr index
-
-        foreach key [array names stubs *,$net] {
-            set channel [lindex [split $key ,] 0]
-            set y $track_y($key)
-            set x1 [tcl::mathfunc::min {*}$stubs($key)]
-            if {$channel % 2} {
-                rect metal3 $x1 $y [expr {$x + 0.5}] [expr {$y + 0.5}]
-            } else {
-                rect metal2 $x1 $y [expr {$x - 0.45}] [expr {$y + 0.5}]
-                via via2 [expr {$x - 0.95}] $y [expr {$x - 0.45}] [expr {$y + 0.5}]
-                rect metal3 [expr {$x - 0.95}] $y [expr {$x + 0.5}] [expr {$y + 0.5}]
-            }
-            via via3 $x $y [expr {$x + 0.5}] [expr {$y + 0.5}]
-        }
     }
+
+    # Bottom plate net of each column, then its units from the top down with their top nets
+    set columns {
+        srn {xcsn4 sln xcsn0 shn xcsn1 shn xcsn2 shn xcsn3 shn}
+        srp {xcsp4 slp xcsp0 shp xcsp1 shp xcsp2 shp xcsp3 shp}
+        ctl {xccn0 w1n xccn1 w1n xccn2 w1n xccn3 w1n xccn4 w1n xccn5 w1n xccn6 w1n xccn7 w1n
+             xccp0 w1p xccp1 w1p xccp2 w1p xccp3 w1p xccp4 w1p xccp5 w1p xccp6 w1p xccp7 w1p}
+        cgln {xcgn cgrn}
+        cglp {xcgp cgrp}
+    }
+    set pitch 4.0
+    set strip_x [expr {$small_width - 0.5}]     ;# bottom plate strip of the unit
+
+    # UNITS AND STUBS
+    set column_top [expr {$top - 6.0}]
+    foreach {bottom_net units} $columns {
+        set last 0
+        foreach {name top_net} $units {
+            set last [expr {max($last, $order($top_net))}]
+        }
+        set x [expr {$riser_x([lindex $riser_nets $last]) + 1.5}]
+        set y [expr {$column_top - $small_height}]
+        foreach {name top_net} $units {
+            unit $name $x $y $small_size
+            set stub_y [expr {$y + 1.1}]
+            rect metal4 [expr {$riser_x($top_net) + 0.65}] $stub_y [expr {$x + 1.0}] [expr {$stub_y + 0.6}]
+            set riser_end($top_net) $stub_y
+            set lowest $y
+            set y [expr {$y - $pitch}]
+        }
+
+        # Bottom plates to the right: a jog above the column onto the strips, with a vss arm
+        # between the jog and the top unit.
+        set rail $riser_x($bottom_net)
+        if {$order($bottom_net) > $last} {
+            set strip [expr {$x + $strip_x}]
+            set jog [expr {$column_top + 2.0}]
+            rect metal4 [expr {$rail + 0.15}] $jog [expr {$strip + 0.48}] [expr {$jog + 0.8}]
+            rect metal4 $strip [expr {$lowest + 0.06}] [expr {$strip + 0.48}] [expr {$jog + 0.8}]
+            set riser_end($bottom_net) $jog
+            set arm($last) $column_top
+        } else {
+            rect metal3 $rail $lowest [expr {$x + 0.5}] [expr {$lowest + 0.8}]
+            rect metal4 $rail $lowest [expr {$rail + 0.8}] [expr {$lowest + 0.8}]
+            via via3 $rail $lowest [expr {$rail + 0.8}] [expr {$lowest + 0.8}]
+            set riser_end($bottom_net) $lowest
+        }
+        set column_top [expr {$lowest - 5.0}]
+    }
+
+    # RISERS AND PINS
+    foreach net $riser_nets {
+        set x $riser_x($net)
+        rect metal4 [expr {$x + 0.15}] $riser_end($net) [expr {$x + 0.65}] [expr {$top - 2.6}]
+        rect metal4 $x [expr {$top - 2.6}] [expr {$x + 0.8}] [expr {$top - 1.6}]
+        via via3 $x [expr {$top - 2.6}] [expr {$x + 0.8}] [expr {$top - 1.6}]
+        pin $net $x [expr {$x + 0.8}]
+    }
+
+    # VSS SHIELDS
+    # Each shield runs between two neighbouring risers for as long as both go straight down.
+    # A bar over the pins joins them, and the outer shields and a bottom bar tie them to the
+    # dummy ring of the main array. The right shield also keeps the cell's right edge.
+    set bar_y [expr {$top - 1.3}]
+    for {set index 0} {$index < [llength $riser_nets] - 1} {incr index} {
+        set net [lindex $riser_nets $index]
+        set next [lindex $riser_nets [expr {$index + 1}]]
+        set x [expr {$riser_x($net) + 1.6}]
+        if {[info exists arm($index)]} {
+            set y [expr {$arm($index) + 0.6}]
+            rect metal4 $x $y [expr {$x + $strip_x - 0.8}] [expr {$y + 0.6}]
+        } else {
+            set y [expr {max($riser_end($net), $riser_end($next))}]
+        }
+        rect metal4 $x $y [expr {$x + 0.4}] [expr {$bar_y + 0.6}]
+    }
+    set outer [expr {$riser_x(cglp) - 1.2}]
+    rect metal4 $outer $bar_y [expr {$x + 0.4}] [expr {$bar_y + 0.6}]
+    rect metal4 $outer 4.5 [expr {$outer + 0.4}] $bar_y
+    rect metal4 [expr {$right - 0.5}] 4.5 $right [expr {$top - 3.0}]
+    set ring_right [expr {9 * $big_pitch_x + $big_width}]
+    rect metal4 [expr {$ring_right - 0.7}] 4.5 $right 7.0
 }
 
 proc draw_caps {} {

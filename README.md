@@ -22,8 +22,10 @@ The loop is the low-distortion input-feedforward form. The input is fed forward 
 | Transmission gate | `circuits/tgate.spice` | NMOS and PMOS switch, sizes as parameters |
 | OTA1, OTA2 | `circuits/ota1.spice`, `circuits/ota2.spice` | folded cascode, PMOS inputs, 350 and 150 uA |
 | SC CMFB | `circuits/cmfb.spice` | switched-capacitor common-mode feedback onto the PMOS load gates |
-| First integrator | `circuits/int1.spice` | OTA1, its CMFB, C1, Ci1, Cg, DAC and reset switches |
-| Second integrator | `circuits/int2.spice` | OTA2, its CMFB, C2, Ci2, reset switches |
+| First integrator | `circuits/int1.spice` | connects OTA1, its CMFB and its network; drawn in `layout/` |
+| First network | `circuits/int1_network.spice` | C1, Ci1, Cg, DAC and reset switches |
+| Second integrator | `circuits/int2.spice` | connects OTA2, its CMFB and its network |
+| Second network | `circuits/int2_network.spice` | C2, Ci2, reset switches |
 | Passive summer | `circuits/summer.spice` | Cx : Cw1 : Cw2 = 50 : 400 : 400 fF, split left plates |
 | Comparator | `circuits/comparator.spice` | PMOS-input StrongARM with SR latch |
 | Clock generator | `circuits/clockgen.spice` | non-overlapping phases, early phase, DAC gates |
@@ -39,7 +41,7 @@ The loop is the low-distortion input-feedforward form. The input is fed forward 
 | refp, refn | in | reference, 0.60 V and 0.10 V |
 | ibias | in | 10 uA from the bench, sunk by a diode-connected nfet |
 | clk | in | 10 MHz (fast) or 2.5 MHz (slow), 50% duty |
-| rst | in | high clears both integrators |
+| rst | in | high clears both integrators; hold it for at least 16 clock cycles |
 | slow | in | high selects slow mode |
 | dout | out | bitstream, 1 is +FS |
 
@@ -93,20 +95,23 @@ Every figure comes from the schematic, since no block is drawn yet. The open ite
 
 ## Set-up
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which judges every row of the specification), ngspice with the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3 with its `venv` module and numpy. Only SIGNOFF PASS on the last line of a `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
+The project needs these tools on the machine: `signoff` (the sign-off command, which judges every row of the specification), ngspice with the SKY130 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout for the layout checks, GNU make and Python 3 with its `venv` module and numpy. Only SIGNOFF PASS on the last line of a `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
 
     make          # the modulator at typical, fast and slow mode (dc bench)
     make check    # the tests and the whole sign-off
 
-`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy and pytest), runs the tests, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts of the benches run under the system Python with Debian's numpy. Scipy and matplotlib are not installed yet, because nothing in the project imports them; they come with the model and the datasheet plots.
+`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy and pytest), runs the tests, draws the first integrator into `build/int1.gds` (`make layout`), then runs `signoff run` on every configuration in `signoff/` (`lowfeed.toml` for the modulator, `int1.toml` for the drawn first integrator), and prints `signoff/pending`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), and `make doc/int1_layout.png` draws the picture of the layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts of the benches run under the system Python with Debian's numpy. Scipy and matplotlib are not installed yet, because nothing in the project imports them; they come with the model and the datasheet plots.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
+| `layout/` | Magic Tcl scripts that draw the first integrator: capacitor arrays, OTA1, switch row, and `int1.tcl`, which joins them |
+| `crossings/` | the configuration of the crossing corners, run by `make crossings` |
+| `tools/` | the README's results table and the layout picture |
 | `benches/` | ngspice decks and their post scripts |
 | `lowfeed/` | the measurement package that turns waveforms into figures |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `tests/` | tests of the measurement package, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | review table, design failures, run-time notes |
+| `doc/` | review table, design failures, run-time notes, crossings, the picture of the layout |
