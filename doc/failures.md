@@ -20,6 +20,14 @@ Each entry is a failure met while building the first cut, with its cause and its
 - **Output common mode at 1.2 V in reset.** The first fix tied each CMFB control to vcmb in reset. With the CM loop open, the small current imbalance of the folded cascode drove the shorted outputs to 1.2 V, and after reset the CMFB pulled them down 0.7 V and dragged the summing nodes to -0.22 V. The second fix tied the control to the shorted outputs, which diode-connected the PMOS loads, so the outputs sat near 0.42 V through reset at tt.
 - **Common modes far from their working levels after reset.** With the loads diode-connected, the outputs sat at the load gate level through reset, from 0.18 V at ss_cold to 0.76 V at ff_cold in slow mode. When reset ended, the CMFB moved them to 0.5 V over several cycles and dragged the summing nodes with them through Ci1 and Ci2. In the CI run of commit ed2f021 at ss_cold in fast mode, OTA1's output common mode read 0.24 V at the first counted edge, and the least tail Vsd over the counted bits fell to 0.18 V (OTA1) and 0.11 V (OTA2), so both tails were in triode while bits were counted. The bitstream means were still exact, so no dc row could see it. Reset now only shorts the outputs and ties the summing nodes to refn while the clock and the SC CMFB keep running, and it lasts 16 cycles in every bench, since the CMFB removes 38% of its error a cycle. In a `signoff sim` run of the dc bench at ss_cold on commit 391e330, in fast mode, the first counted edge read 0.496 V at OTA1's outputs and 0.098 V at its inputs, and the least tail Vsd was 0.286 V (OTA1) and 0.277 V (OTA2). Rows on these figures were added at every corner in both modes.
 
+## First integrator layout
+
+- **Settling missed on the first extraction.** The first drawn int1 settled in 41.8 ns at ss_hot against 35.0 ns on the schematic (`signoff sim` of the settle bench on commit 30af80d's layout, before its shields). The capacitor array's channels ran the P and N tracks 0.4 um apart, and its trunks put sp beside sn and w1p beside w1n, so the extraction held 114 fF between the summing nodes and 185 fF between the outputs. A vss shield in every channel and trunks reordered so that a vss trunk parts sn and c1rp from sp and c1rn brought them to 42 and 113 fF and the settling to 40.6 ns. A lumped-load run of the schematic had shown that doubling the phase-2 switches (DAC switches to refp and right-plate switches, 16 um NMOS) gains 1.4 ns, and with them the extracted int1 settles in 38.7 ns at ss_hot.
+- **Output common mode 30 mV low after the first layout.** With the extracted int1, OTA1's output common mode read 0.468 V at tt in the dc bench (row limit 0.47 V). The small array's risers and dense tracks added 8.6 fF between slp and srp, 3.6 fF between shp and srp and 7 fF from ctl to shp, against 13 fF units, so the Cs split was no longer 4 : 1 and the CMFB aimed at about 0.46 V. The small array was redrawn with one metal4 riser a net, vss shields between the risers and one column a capacitor group, which left the kit unit's own 0.7 fF of fringe and 2 to 3 fF from the switch row's wiring.
+- **Every net shorted in LVS after a rebuild.** Magic loaded the `int1.mag` of the previous run from `build/` and the script placed a second copy of each subcell over the first. The script no longer saves a `.mag`, and `make layout` deletes any left in `build/`.
+- **A DAC gate glitch in the int1 settle bench.** The ideal DAC gates switched from dacn to dacp at the start of cycle 20, while the last dacn pulse was still falling, and put 0.3 V on w1 before the step. The change now falls in phase 1, 10 ns into the cycle.
+- **The settle row failed in the int1 configuration.** `signoff/int1.toml` judges rows only on drawn blocks, and the whole-modulator settle deck holds the schematic clock generator, comparator and second integrator. The int1 configuration has its own settle deck with int1 alone, ideal phases timed as the clock generator's, and bias lines from replicas of one OTA finger each, fed by ideal currents.
+
 ## Comparator and clock generator
 
 - **Comparator stalled at ss_cold.** The first latch (PMOS 4/0.3, NMOS 2/0.3) stopped with both nodes near 0.6 V, because the two thresholds add up to the 1.62 V supply there, and it took 3.86 ns to decide at 1 mV. A threshold sweep gave a PMOS |Vt| of 0.75 V at L = 0.15 and an NMOS Vt of 0.62 V at L = 0.6. A PMOS cross pair of 8/0.15 and an NMOS pair of 4/0.5 brought the decision to 1.45 ns.
