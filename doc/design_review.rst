@@ -186,3 +186,18 @@ while drawing the first integrator.
      - A model run without mismatch sees only the systematic comparator offset.
      - The model takes the specification's 30 mV limit.
      - Comes with the model.
+   * - layout
+     - The first extraction of int1 held 114 fF between the summing nodes and 185 fF between the
+       outputs, and the settling at ss_hot read 41.8 ns.
+     - vss shields in the array channels, reordered trunks and wider phase-2 switches.
+     - ``int1_settling`` on the extracted int1, in ``signoff/lowfeed.toml`` (whole modulator)
+       and ``signoff/int1.toml`` (int1 alone), at every corner.
+   * - layout
+     - Routing parasitics between the CMFB's Cs nets upset its 4 : 1 split, and OTA1's output
+       common mode read 0.468 V at tt.
+     - The small array was redrawn with shielded risers.
+     - ``ota1_ocm_fast`` and ``ota1_ocm_slow`` on the extracted int1 at every corner.
+   * - layout
+     - A wiring slip in the layout script (a missing via) must not pass.
+     - The planted fault ``tests/faults/int1_c1rn_via_missing.patch``.
+     - The ``[[fault]]`` of ``signoff/int1.toml``, which must fail LVS.

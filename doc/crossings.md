@@ -1,0 +1,69 @@
+# Crossings
+
+The sign-off corners pair slow transistors with the low supply and fast ones with the high supply.
+We also ran each block's shortest bench at the crossings that the specification's ranges allow, with
+`make crossings`, which CI does not run. The corners are in `crossings/lowfeed.toml`.
+
+| Corner | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.98 V | -20 C | high |
+| ff_hot_low | ff | 1.62 V | 100 C | low |
+| ss_hot_lowrc | ss | 1.62 V | 100 C | low |
+| ff_cold_highrc | ff | 1.98 V | -20 C | high |
+| sf_cold | sf | 1.62 V | -20 C | typical |
+| fs_cold | fs | 1.62 V | -20 C | typical |
+
+Slow transistors with low R and C are taken at 1.62 V and 100 C, where the OTAs are slowest, and
+fast transistors with high R and C at 1.98 V and -20 C, where the clock margins are thinnest. The
+mixed processes were run on the switches, the comparator and the clock generator, and also on the
+two OTA benches, to read the CMFB control level there.
+
+The figures below come from `make crossings` and one more `signoff sim` of the ota1 and ota2 benches
+at sf_cold and fs_cold, on commit 083dd81 with the extracted first integrator in the settle bench.
+Mismatch was not simulated.
+
+## Figures
+
+| Figure | Limit | ss_cold_high | ff_hot_low | ss_hot_lowrc | ff_cold_highrc | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|
+| Input switch, ohm | at most 1000 | 143 | 314 | 429 | 80 | 253 | 390 |
+| Phase-2 path, ohm | at most 1200 | 164 | 273 | 337 | 119 | 221 | 291 |
+| CMFB switch at 0.8 V, ohm | at most 5000 where ctl exceeds 0.65 V | 2400 | 9095 | 24382 | 1446 | 20171 | 121631 |
+| CMFB control ctl (OTA1), mV | | 540 | 330 | 294 | 572 | 152 | 233 |
+| Comparator offset, mV | | 0.10 | 0.09 | 0.10 | 0.10 | 0.10 | 0.10 |
+| Comparator decision, ns | at most 3 | 0.58 | 0.67 | 0.97 | 0.44 | 1.30 | 0.99 |
+| Non-overlap, shortest, ns | at least 0.5 | 0.90 | 1.13 | 1.42 | 0.72 | 1.37 | 1.21 |
+| Non-overlap, longest, ns | at most 2.5 | 0.97 | 1.22 | 1.52 | 0.78 | 1.46 | 1.29 |
+| p1e lead, ns | at least 0.3 | 0.72 | 1.02 | 1.26 | 0.59 | 1.13 | 1.02 |
+| OTA1 gain, dB | at least 55 | 69.2 | 62.9 | 61.9 | 69.3 | 65.0 | 66.5 |
+| OTA1 phase margin, deg | at least 60 | 77.8 | 78.3 | 78.9 | 77.2 | 77.7 | 78.0 |
+| OTA1 CM phase margin, deg | at least 45 | 92.9 | 94.6 | 94.8 | 92.9 | 95.6 | 94.1 |
+| OTA2 phase margin, deg | at least 60 | 75.1 | 75.5 | 76.6 | 74.3 | 75.1 | 75.9 |
+| OTA2 CM phase margin, deg | at least 45 | 90.5 | 91.8 | 92.0 | 90.6 | 92.2 | 91.7 |
+| int1 settling, ns | at most 40 | not measured | 29.2 | 31.2 | 28.7 | | |
+
+Every row holds at every crossing but two cases.
+
+- **CMFB switch at 0.8 V.** The row applies only where the CMFB control rises above 0.65 V, which
+  happens at 1.98 V alone. At the 1.62 V crossings the control sits between 152 and 330 mV, where the
+  NMOS of the switch conducts, so the high figures there are outside the row's range.
+- **Settling at ss_cold_high.** The settle bench could not run its step. At ss, 1.98 V and -20 C
+  the comparator, driven with 1 mV through 2 kohm onto 0.85 pF as a summer output, decides the
+  wrong way. When it fires, the input common mode jumps by 40 mV and the differential input moves
+  from -1 mV to +5 mV before the latch resolves, so the kickback of the PMOS input pair outweighs
+  the 1 mV input. The comparator's own bench, whose inputs are stiff, reads 0.1 mV of offset at the
+  same corner. The schematic int1 shows the same, so the layout plays no part. We list it in
+  `signoff/pending` with its reason. A dc record at the same corner shows what the modulator does
+  with it (below).
+
+At ss_cold_high the dc bench (`signoff sim` on the same commit) still converts: the error is 0 FS at
++0.5 FS and 0.01 FS at -0.5 FS in fast mode (limit 0.02), and 0 FS in slow mode. The integrators swing
+further there, 0.30 V peak at w1 and 0.38 V at w2 against 0.19 and 0.15 V at ss_cold, which is what a
+comparator with a few millivolts of kickback error does to the loop. Every common-mode and tail row of
+the reset holds at that corner too (OTA1 output 0.504 V, least tail Vsd 0.56 V).
+
+## Open
+
+The comparator's kickback at ss, 1.98 V and -20 C is not mended. A fix changes the comparator (input
+neutralization or a smaller pair) and has to be checked against its offset and decision rows over
+mismatch, which did not fit this round. It stays in `signoff/pending` as `crossing_kickback`.
