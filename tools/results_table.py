@@ -27,7 +27,9 @@ def table(folders, run):
         f"Written by `tools/results_table.py` from the `signoff run` of each configuration in {run}.",
         "The first integrator is drawn, so every modulator bench that holds `int1` (dc, sine, startup, settle)",
         "simulates its extracted layout (capacitance only), and the other blocks are schematics. The OTA benches",
-        "load each OTA with the schematic network plus the extracted parasitics as lumped loads.",
+        "load each OTA with the schematic network plus the extracted parasitics as lumped loads. In the",
+        "lowfeed table the sign-off command writes \"met on the schematic\" for every met row, also for the",
+        "rows whose bench holds the extracted int1.",
         "The open items are listed in `signoff/pending`.",
         "",
     ]

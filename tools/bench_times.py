@@ -1,0 +1,35 @@
+"""Each bench's run times from a finished `signoff run`: python bench_times.py build/signoff/lowfeed ...
+
+A run's time is taken from its folder, from the deck written at its start to the last line of its log.
+"""
+import sys
+from pathlib import Path
+
+
+def runs(folder):
+    for log in sorted(folder.glob("spec/*/*/run.log")):
+        deck = log.with_name("run.sp")
+        if deck.exists():
+            yield log.parent.parent.name, log.parent.name, log.stat().st_mtime - deck.stat().st_mtime
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: bench_times.py FOLDER ...")
+    print("| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |")
+    print("|---|---|---|---|---|---|")
+    for name in sys.argv[1:]:
+        folder = Path(name)
+        table = {}
+        for bench, run, seconds in runs(folder):
+            table.setdefault(bench, []).append((seconds, run))
+        if not table:
+            sys.exit(f"bench_times: no runs under {folder}/spec")
+        for bench, items in sorted(table.items()):
+            longest, where = max(items)
+            total = sum(seconds for seconds, _ in items)
+            print(f"| {folder.name} | {bench} | {len(items)} | {where} | {longest / 60:.1f} | {total / 60:.1f} |")
+
+
+if __name__ == "__main__":
+    main()

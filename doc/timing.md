@@ -1,49 +1,92 @@
 # Run time
 
-Every run below is ngspice 45 on one thread, on the whole modulator at tt (every block as
-transistors, the kit's flip-flop as the load of `dout`), from the `dc` and `sine` decks. The machine
-has 8 cores, and in every run other simulations were running beside it (from 4 to 9 at once), so
-the figures are those of a loaded machine, as in CI.
+Every run below is ngspice 45 on one thread. The machine has 8 cores, and most runs had other
+simulations beside them, so the figures are those of a loaded machine, as in CI.
 
-## 50 cycles
+## The final clean-clone run
 
-The `dc` deck was run with its stop time cut to 54.5 clock periods (4.25 of them in reset), once in
-each mode, with 9 simulations running at once. Its post script could not score so short a record,
-which was expected.
+`.ci/run` on a clean clone of commit 3906f61, with an empty HOME, under `/usr/bin/time`:
 
-| Mode | Clock | Wall time for 54.5 cycles | Per cycle |
-|---|---|---|---|
-| fast | 10 MHz | 163 s | 3.0 s |
-| slow | 2.5 MHz | 195 s | 3.6 s |
+| Quantity | Figure |
+|---|---|
+| Wall time | 2060 s (34.3 minutes) |
+| CPU time, user and system, all processes | 7494 s (125 CPU-minutes) |
+| `signoff run signoff/int1.toml` | about 1 minute (DRC, LVS, extraction, settle at 4 corners, the planted fault) |
+| `signoff run signoff/lowfeed.toml`, spec check | 2022 s |
 
-With 6 simulations at once, the whole fast `dc` record (205.5 cycles) took 305 s, 1.48 s a cycle,
-so the figure depends on the load by a factor of two.
+Each bench of that run, from `tools/bench_times.py` on its build folders (a run's time is from its
+deck being written to the last line of its log):
+
+| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
+|---|---|---|---|---|---|
+| int1 | settle | 4 | ff_cold | 0.2 | 0.6 |
+| lowfeed | clockgen | 4 | ss_cold | 0.1 | 0.4 |
+| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.5 | 14.4 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 6.2 | 48.8 |
+| lowfeed | ota1 | 84 | ss_cold_sample_8 | 0.1 | 3.7 |
+| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.2 |
+| lowfeed | settle | 4 | ff_cold | 0.9 | 2.5 |
+| lowfeed | sine | 1 | tt | 30.3 | 30.3 |
+| lowfeed | startup | 8 | ff_cold | 6.4 | 23.0 |
+| lowfeed | tgate | 4 | ss_cold | 0.0 | 0.0 |
+
+The sine record is the long pole. It shared the machine with the other benches for its first ten
+minutes or so and then ran alone. Everything else adds up to about 94 core-minutes, so on a machine
+with 4 cores the other benches (on 3 cores, about 31 minutes) end inside the sine record and CI
+should take about the same 35 minutes. On 2 cores they need about 94 minutes on the one core the
+sine record leaves, and CI would take about 100 minutes, close to the 120-minute wall.
+
+## The extracted first integrator
+
+Every modulator bench now simulates the extracted int1. Magic extracts one transistor a finger,
+so the int1 netlist holds 328 transistors against 77 in its schematic, and about 600 wiring
+capacitors. A 67.5-cycle cut of the dc deck at tt (16.25 cycles of reset) took 35.9 s of analysis
+with the schematic and 66.8 s with the extracted int1, 0.53 and 0.99 s a cycle, with one to four
+other runs beside each. Time steps and Newton iterations were the same (7024 and 7135 accepted
+points), so the extra time is the cost of each iteration.
 
 ## The sine record
 
-At 1.5 s a cycle the 2117-cycle sine record takes 53 minutes, over the 25-minute target. We made
-the simulation cheaper in these ways, and compared each against the plain run.
+The plan aims at 25 minutes. The record is 2129 cycles (16.25 of reset, 64 settling cycles, 2048
+counted). We tried these on the 67.5-cycle cut at tt:
 
-| Change | Effect |
-|---|---|
-| Saved nodes | The deck saves only `clk`, `dout`, `rst`, `w1p` and `w1n`. |
-| KLU solver | On the fast `dc` record at tt, 272 s against 327 s, with the same 200 bits and w1 within 0.02 mV at every strobe. Used in `dc`, `sine` and `startup`. |
-| trtol = 20 | 149 s against 327 s on the same record. On the sine record one cycle in 2048 moved w1 by the input alone, as if no DAC switch had closed, and the SNDR read 61.2 dB. A rerun of that stretch with more nodes saved did not repeat the event, so its cause was not found. Not used. |
-| trtol = 10 | The sine record took 3023 s with three other runs beside it and read 71.1 dB, with no lost cycle. |
-| KLU alone | The sine record took 3438 s beside the same runs and read 77.9 dB, with a first-integrator swing of 0.204 V and no lost cycle. |
+| Change | Analysis time | Accepted points, iterations | Used |
+|---|---|---|---|
+| none, schematic int1 (KLU) | 35.9 s | 7024, 46084 | |
+| clock generator without its second input inverter | 35.9 s | 7008 | no, nothing saved |
+| `.tran` step of 20 ns instead of 5 ns | 36.7 s | 6464, 44611 | no |
+| Gear integration | 62.8 s (wall) | | no, slower |
+| default solver instead of KLU | 45.5 s (wall) | | no, slower |
+| none, extracted int1 (KLU) | 66.8 s | 7135, 46240 | this is the deck |
+| abstol = 1e-10 | 85.4 s, 4 runs at once | 7148, 46199 | no |
+| vntol = 1e-5 | 92.7 s, 4 runs at once | 7127, 45345 | no |
+| trtol = 10 | 80.9 s, 4 runs at once | 6326, 40656 | no, see below |
 
-A trtol of 10 saved only 12% against KLU alone. Its bits part from the plain run's after the first
-few hundred strobes, as any small change does in a 1-bit loop, so the two SNDR figures differ by
-more than the tolerance alone explains and we could not tell its cost apart from that spread with
-one record each. The sine deck therefore runs with KLU and default tolerances, and gets
-`minutes = 75`. The 25-minute target of the plan is missed. A cheaper clock generator (it has 116 of the
-modulator's 400 or so transistors) is the next step to shorten it.
+A looser `trtol` is the only option that cuts the work, by 12% in iterations, and an earlier
+record at trtol = 20 lost a cycle, so the deck keeps the default tolerances. The clock generator
+is not where the time goes: removing one of its stages changed nothing. The 25-minute target is
+missed, with 30.3 minutes in the final run. The next step is fewer transistors in the extracted
+netlist, for example OTA1's sinks and tail drawn with fewer, wider fingers once their replicas in
+the bias cell follow.
 
-## CI
+Earlier figures, from the first cut with the schematic int1: the sine record took 38 to 42
+minutes of a 45 to 51 minute CI on this kind of machine, and 20 of 21 minutes on another machine of
+the same kind, so the figures move by a factor of two between machines. KLU gave the same 200 bits
+as the default solver on the dc record, 17% sooner.
 
-Two CI runs on clean clones gave the same figures. The run of commit c8b257e took 45 minutes from
-start to end, with the sine record taking 38 of them. The run of commit 40e093b on a clean clone (8 cores, empty HOME) took 51 minutes from start to
-end. The spec check took 2929 s, and the sine record 42 minutes of it (from 25 minutes into the
-check, it ran alone). It read 77.92 dB and a first-integrator swing of 0.204 V, the same as the
-KLU run above. The `dc` records at ff_cold took about 13 minutes each, twice as long as at tt,
-because the faster edges need more time steps.
+## Time-outs
+
+Each bench's `minutes` comes from its rate on a loaded machine. With 9 runs at once the schematic
+modulator took 3.0 s a cycle in fast mode and 3.6 s in slow mode, and the extracted int1 adds a
+factor of 1.86.
+
+| Bench | Longest record | At the loaded rate | minutes |
+|---|---|---|---|
+| dc | 217.5 cycles | 20 to 24 minutes | 40 |
+| startup | 30 us, 300 fast cycles | 28 minutes | 45 |
+| sine | 2129 cycles | 199 minutes | 110 |
+| others | under 30 cycles or AC | under 3 minutes | default |
+
+The sine record cannot run at the loaded rate for its whole length inside CI's 120-minute wall. It
+gets 110 minutes, which covers 3.1 s a cycle on average, and in CI it runs alone after the first
+ten minutes.
