@@ -201,3 +201,10 @@ while drawing the first integrator.
      - A wiring slip in the layout script (a missing via) must not pass.
      - The planted fault ``tests/faults/int1_c1rn_via_missing.patch``.
      - The ``[[fault]]`` of ``signoff/int1.toml``, which must fail LVS.
+   * - crossings
+     - The corners pair slow transistors with the low supply only; a block could fail at a crossing
+       of the specification's ranges.
+     - Each block's shortest bench was run at six crossings. Every row held but one case: at ss,
+       1.98 V and -20 C the comparator's kickback outweighs a 1 mV input, which is not mended yet.
+     - ``make crossings`` (outside CI), recorded in ``doc/crossings.md``; the open case is
+       ``crossing_kickback`` in ``signoff/pending``.
