@@ -62,7 +62,9 @@ MIXED := sf_cold,fs_cold
 
 crossings: layout
 	mkdir -p build/crossings
+	@status=0; \
 	signoff sim crossings/lowfeed.toml tgate clockgen comparator ota1 ota2 settle --corner $(CROSSINGS) --samples 0 -j 6 \
-		--out build/crossings/ranges > build/crossings/ranges.txt; status=$$?; cat build/crossings/ranges.txt; exit $$status
-	signoff sim crossings/lowfeed.toml tgate clockgen comparator --corner $(MIXED) --samples 0 -j 6 \
-		--out build/crossings/mixed > build/crossings/mixed.txt; status=$$?; cat build/crossings/mixed.txt; exit $$status
+		--out build/crossings/ranges > build/crossings/ranges.txt || status=1; \
+	signoff sim crossings/lowfeed.toml tgate clockgen comparator ota1 ota2 --corner $(MIXED) --samples 0 -j 6 \
+		--out build/crossings/mixed > build/crossings/mixed.txt || status=1; \
+	cat build/crossings/ranges.txt build/crossings/mixed.txt; exit $$status

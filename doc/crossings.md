@@ -18,9 +18,11 @@ fast transistors with high R and C at 1.98 V and -20 C, where the clock margins 
 mixed processes were run on the switches, the comparator and the clock generator, and also on the
 two OTA benches, to read the CMFB control level there.
 
-The figures below come from `make crossings` and one more `signoff sim` of the ota1 and ota2 benches
-at sf_cold and fs_cold, on commit 083dd81 with the extracted first integrator in the settle bench.
-Mismatch was not simulated.
+The figures below come from the `signoff sim` commands of `make crossings`, run on commit 083dd81
+with the extracted first integrator in the settle bench. On that commit the target stopped after its
+first command, because the settle bench failed at ss_cold_high, and it ran no OTA bench at the mixed
+corners; those runs were made by hand with the same options, and the target now runs them all and
+fails at the end if any failed. Mismatch was not simulated.
 
 ## Figures
 
