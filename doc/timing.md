@@ -30,6 +30,11 @@ deck being written to the last line of its log):
 | lowfeed | startup | 8 | ff_cold | 6.4 | 23.0 |
 | lowfeed | tgate | 4 | ss_cold | 0.0 | 0.0 |
 
+A second clean-clone run, of commit f1dfd05 (docs, tools and the crossings target changed since),
+gave the same table of figures in 2298 s wall (38.3 minutes) and 8786 s of CPU time, with the sine
+record at 33.1 minutes, the dc bench at 62.7 core-minutes and startup at 25.6. The same machine
+therefore moves by about 10% between runs.
+
 The sine record is the long pole. It shared the machine with the other benches for its first ten
 minutes or so and then ran alone. Everything else adds up to about 94 core-minutes, so on a machine
 with 4 cores the other benches (on 3 cores, about 31 minutes) end inside the sine record and CI
