@@ -7,9 +7,10 @@ module sinc3_decimator #(
     input  logic                    rst,
     input  logic                    dout,
     // Two's complement word strobed at edge m, the sum of h[n] * x[m - 3 - n]
-    // over the 190 taps of three cascaded 64-tap boxcars, with x = +1 for a 1
-    // and -1 for a 0 and bits before reset taken as 0. Full scale is +-2^18
-    // (all ones reads +262144).
+    // over the 190 taps of three cascaded 64-tap boxcars. Edges count from the
+    // first with rst low, x[j] is the bit taken at edge j (+1 for a 1, -1 for
+    // a 0), and x[j] = 0 for j < 0. Full scale is +-2^18 (all ones reads
+    // +262144).
     output logic        [WIDTH-1:0] data,
     output logic                    valid
 );

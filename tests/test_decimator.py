@@ -64,20 +64,24 @@ def extremes(seed):
 
 # ICARUS BENCH
 
-def run_bench(tmp_path, cases, rtl=ROOT / "rtl" / "sinc3_decimator.sv"):
+def simulate(tmp_path, bench, plusargs=(), rtl=ROOT / "rtl" / "sinc3_decimator.sv"):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"
-    binary = tmp_path / "decimator_tb.vvp"
+    binary = tmp_path / f"{bench}.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(binary), str(rtl), str(ROOT / "benches" / "decimator_tb.sv")],
+        ["iverilog", "-g2012", "-o", str(binary), str(rtl), str(ROOT / "benches" / f"{bench}.sv")],
         check=True, capture_output=True, text=True,
     )
-    plusargs = [f"+case{index}={path}" for index, path in enumerate(cases)]
     result = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (-?\d+)$", result.stdout, re.M))
-    assert set(figures) == {"failures", "checked"}, result.stdout
-    return int(figures["failures"]), int(figures["checked"])
+    return {name: int(value) for name, value in re.findall(r"^(\w+) = (-?\d+)$", result.stdout, re.M)}
+
+
+def run_bench(tmp_path, cases, **options):
+    plusargs = [f"+case{index}={path}" for index, path in enumerate(cases)]
+    figures = simulate(tmp_path, "decimator_tb", plusargs, **options)
+    assert set(figures) == {"failures", "checked"}, figures
+    return figures["failures"], figures["checked"]
 
 
 def write_bits(path, bits):
@@ -127,3 +131,7 @@ def test_bench_rejects_bad_line(tmp_path):
         assert "not a lone 0 or 1" in str(error)
     else:
         raise AssertionError("the bench accepted a line that is not a bit")
+
+
+def test_reset_bench_clears_outputs(tmp_path):
+    assert simulate(tmp_path, "decimator_reset_tb")["unknown_outputs"] == 0
