@@ -153,6 +153,9 @@ let t1db = vdb(t1)
 let t2db = vdb(t2)
 let t1ph = 180/pi*cph(t1)
 let t2ph = 180/pi*cph(t2)
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop.txt t1db t1ph t2db t2ph
 meas ac ugf1_hz when t1db=0 fall=1
 meas ac ugf2_hz when t2db=0 fall=1
 meas ac phase1_deg find t1ph at=ugf1_hz

@@ -61,6 +61,9 @@ save v(vdd) v(p2) v(dacp) v(w1p) v(w1n)
 run
 let w1 = v(w1p) - v(w1n)
 let p2n = v(p2)/v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt w1 p2n
 meas tran tp2 when p2n=0.5 rise=1 from=2050n
 let dacpn = v(dacp)/v(vdd)
 meas tran tdac when dacpn=0.5 rise=1 from=2050n
