@@ -9,10 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 STREAMS = [
-    ("bitstream_sine.txt", ["--samples", "32768", "--level", "-6"]),
-    ("bitstream_dc_plus.txt", ["--samples", "16384", "--dc", "0.5"]),
-    ("bitstream_dc_minus.txt", ["--samples", "16384", "--dc", "-0.7"]),
-    ("bitstream_near_full.txt", ["--samples", "16384", "--level", "-1"]),
+    ("bitstream_sine.txt", ["--samples", "32768", "--level", "-6", "--seed", "1"]),
+    ("bitstream_dc_plus.txt", ["--samples", "16384", "--dc", "0.5", "--seed", "1"]),
+    ("bitstream_dc_minus.txt", ["--samples", "16384", "--dc", "-0.7", "--seed", "1"]),
+    ("bitstream_near_full.txt", ["--samples", "16384", "--level", "-1", "--seed", "1"]),
 ]
 
 
@@ -20,7 +20,10 @@ def make(name, arguments):
     with tempfile.TemporaryDirectory() as scratch:
         raw = Path(scratch) / "bits.txt"
         command = [sys.executable, "-m", "lowfeed.model", *arguments, "--bits", str(raw)]
-        subprocess.run(command, cwd=ROOT, check=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                env={**os.environ, "PYTHONPATH": str(ROOT)})
+        if result.returncode != 0:
+            sys.exit(f"{name}: the model failed\n{result.stdout}{result.stderr}")
         bits = [line.strip() for line in raw.read_text().splitlines() if line.strip()]
 
     expected = int(arguments[arguments.index("--samples") + 1])
