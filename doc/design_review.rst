@@ -74,15 +74,21 @@ Serious findings
    * - 9
      - With OTA2 dead, the 200-bit means stay exact while the SQNR falls from 73 to 46 dB.
      - serious
-     - The dc deck prints the peak of w2; the model takes OTA2's parameters from its own bench.
-     - ``dc`` prints ``w2_peak_v``, sampled at the strobes. The model and the planted fault that starves OTA2
-       come with the model and are listed in ``signoff/pending``.
+     - The dc deck prints the peak of w2. The model bench runs OTA2's own loop-gain bench and a
+       transient of both integrators and the summer at each corner, and fits a2, g1, c1 and c2 with
+       their signs, so a slip in the second integrator's path moves the model's SNDR.
+     - ``dc`` prints ``w2_peak_v``, sampled at the strobes. The ``model`` bench prints every
+       parameter beside ``sndr_db`` at every corner (rows ``model_sndr``, ``model_sndr_stretch``).
+       The planted fault ``tests/faults/int1_cg_uncrossed.patch`` (finding 13 replaced a starved
+       OTA2) must fail ``model_sndr`` at every corner.
    * - 10
      - A signed bitstream error lets a stuck bitstream pass, and the plain 200-bit mean equals the input.
      - serious
      - ``dc.error_fs`` is absolute; agreement compares means corrected by the change of w1.
-     - ``tests/test_measure.py`` fails a stuck-low and a stuck-high bitstream. The agreement bench
-       comes with the model and is listed in ``signoff/pending``.
+     - ``tests/test_measure.py`` fails a stuck-low and a stuck-high bitstream. The ``agree`` bench
+       compares the corrected means of the transistors (extracted int1) and the model at +0.3 and
+       -0.6 FS at every corner (row ``model_agreement``), and ``tests/test_model.py`` shows that a
+       model with a 10 mV offset moves them by 0.02 FS and fails the 0.01 FS limit.
    * - 11
      - The sine record sat at the 30-minute limit at the plan's estimate of run time.
      - serious
@@ -104,11 +110,16 @@ Minor findings
      - The swing is sampled at each falling ``clk`` edge.
      - A test in ``tests/test_measure.py`` feeds a spiked waveform.
    * - The coefficients must be those as built.
-     - The model reads the capacitor ratios from the netlist.
-     - Comes with the model (listed in ``signoff/pending``).
+     - The model fits a1, the DAC's a1, g1, a2, c1 and c2 with their signs to a 40-cycle transient
+       of both integrators (the first one extracted) and the summer at each corner, never taking
+       nominal values.
+     - ``model`` prints each coefficient and the fit residuals; ``tests/test_model.py`` recovers
+       signed coefficients from a synthetic record and catches a factor-of-2 error in each.
    * - OTA1's NMOS sinks can add two to three times the input pair's flicker noise.
      - Sinks and pair are sized for flicker noise; the budget covers both from ``.noise``.
-     - Comes with the model's noise estimate (listed in ``signoff/pending``).
+     - The model bench runs ``.noise`` of OTA1 with its phase-2 network and adds that spectrum,
+       referred to the input, as a sampled noise sequence (an estimate, since ngspice has no
+       periodic noise analysis).
 
 Second review
 -------------
@@ -159,8 +170,12 @@ while drawing the first integrator.
        ``startup_slow``.
    * - 13
      - Starving OTA2 cannot fail the model's SNDR.
-     - The planted model fault is an uncrossed Cg path, which flips g1.
-     - Comes with the model (``model`` and ``fault_model`` in ``signoff/pending``).
+     - The planted model fault is an uncrossed Cg path, which flips g1, made alike in the
+       schematic and the layout script so that LVS still matches.
+     - The ``[[fault]]`` of ``signoff/lowfeed.toml`` with ``tests/faults/int1_cg_uncrossed.patch``,
+       which must fail ``model_sndr`` through the model bench at every corner; the model bench reads
+       g1 with its sign from the extracted netlist. ``tests/test_model.py`` checks that the ideal
+       loop with g1 flipped reads 64.5 to 67 dB.
    * - 14
      - The OTA benches loaded each OTA with a copy of its network, with other sizes.
      - Each integrator is split into its OTA, the CMFB and a network subcircuit
@@ -185,7 +200,7 @@ while drawing the first integrator.
    * - minor
      - A model run without mismatch sees only the systematic comparator offset.
      - The model takes the specification's 30 mV limit.
-     - Comes with the model.
+     - ``model`` prints ``comparator_offset_v = 0.03`` at every corner.
    * - layout
      - The first extraction of int1 held 114 fF between the summing nodes and 185 fF between the
        outputs, and the settling at ss_hot read 41.8 ns.

@@ -70,6 +70,9 @@ def deck(bench, folder, header, netlist, control=None, parameters=None):
             line = f".include {os.path.join(ROOT, 'circuits', include.group(1) + '.spice')}"
         kept.append(line)
     body = kept
+    wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", "\n".join(body), re.MULTILINE)) - provided)
+    if wanted:
+        body = [f".include {standard_cells(wanted, folder)}"] + body
     for name, value in (parameters or {}).items():
         body = [re.sub(rf"\b{name}\s*=\s*[^\s]+", f"{name}={value}", line)
                 if line.lower().startswith(".param") else line for line in body]
@@ -79,6 +82,24 @@ def deck(bench, folder, header, netlist, control=None, parameters=None):
     path = os.path.join(folder, bench)
     with open(path, "w") as handle:
         handle.write("\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n")
+    return path
+
+
+def standard_cells(names, folder):
+    """The kit's netlists of the standard cells a bench instantiates (the flop that registers dout)."""
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                           "sky130_fd_sc_hd.spice")
+    with open(library) as handle:
+        text = handle.read()
+    found = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+        if not match:
+            raise SimulationError(f"{name} is not in the kit's cell netlists")
+        found.append(match.group(0))
+    path = os.path.join(folder, "standard_cells.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(found) + "\n")
     return path
 
 
