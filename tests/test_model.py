@@ -214,3 +214,71 @@ def test_fit_recovers_signed_coefficients():
         assert found[name] == pytest.approx(truth[name], rel=1e-6)
     assert found["summer_gain"] == pytest.approx(truth["k"], rel=1e-6)
     assert found["offset_v"] == pytest.approx(truth["b1"] / truth["a1"], rel=1e-6)
+
+
+# AGREEMENT MEASUREMENT ON A RECORD
+
+def dc_record(params, level, reset_cycles=4, count=agree.BITS):
+    """A wrdata-like record of the model's loop run on the clock of the dc bench: each state holds
+    from 20 ns after one falling edge to 20 ns after the next, and dout changes 3 ns after each."""
+    period, vdd = 100e-9, 1.8
+    cycles = reset_cycles + count + 2
+    x = np.full(cycles, level * model.FULL_SCALE)
+    bits = np.ones(cycles)
+    w1 = np.zeros(cycles + 1)
+    w2 = np.zeros(cycles + 1)
+    first = reset_cycles
+    run_bits, run_w1, run_w2 = model.simulate(params, x[first:])
+    bits[first:] = run_bits
+    w1[first:cycles] = run_w1
+    w2[first:cycles] = run_w2
+    w1[cycles] = w1[cycles - 1]
+    w2[cycles] = w2[cycles - 1]
+
+    time = np.arange(0.0, (cycles + 1) * period, 0.5e-9)
+    phase = np.mod(time, period)
+    clk = np.where(phase < 50e-9, vdd, 0.0)
+    rst = np.where(time < (reset_cycles + 0.25) * period, vdd, 0.0)
+    falling = np.floor((time - 50e-9 - 3e-9) / period).astype(int)
+    dout = np.where(bits[np.clip(falling, 0, cycles - 1)] > 0, vdd, 0.0)
+    held = np.clip(np.floor((time - 50e-9 - 20e-9) / period).astype(int) + 1, 0, cycles)
+    record = {"time": time, "v(clk)": clk, "v(rst)": rst, "v(dout)": dout,
+              "w1p": 0.5 + w1[held] / 2, "w1n": 0.5 - w1[held] / 2,
+              "w2p": 0.5 + w2[held] / 2, "w2n": 0.5 - w2[held] / 2}
+    return record
+
+
+def test_transistor_mean_of_a_known_record():
+    params = model.ideal()
+    for level in agree.LEVELS:
+        record = dc_record(params, level)
+        assert agree.transistor_mean(record, params) == pytest.approx(level, abs=1e-6)
+
+
+def test_transistor_mean_sees_an_offset_record():
+    shifted = model.ideal()
+    shifted["offset_v"] = 0.010
+    record = dc_record(shifted, 0.3)
+    assert agree.transistor_mean(record, model.ideal()) == pytest.approx(0.32, abs=1e-6)
+
+
+def test_transistor_mean_fails_without_w2():
+    record = dc_record(model.ideal(), 0.3)
+    del record["w2p"]
+    with pytest.raises(ValueError):
+        agree.transistor_mean(record, model.ideal())
+
+
+def test_difference_takes_the_larger_in_both_orders():
+    assert agree.difference([0.30, -0.60], [0.301, -0.605]) == pytest.approx(0.005)
+    assert agree.difference([0.30, -0.60], [0.305, -0.601]) == pytest.approx(0.005)
+
+
+def test_noise_is_referred_through_the_noise_gain():
+    frequency = np.array([1e3, 1e6, 1e7])
+    density = np.array([2e-8, 2e-8, 2e-8])
+    points, total = blocks.noise((frequency, density), 0.25, -1.6e-3, 10e6)
+    gain = 1 + 0.25 + 1.6e-3
+    assert points[0][1] == pytest.approx((2e-8 / gain) ** 2)
+    assert total == pytest.approx((2e-8 / gain) ** 2 * (1e7 - 1e3))
+    assert [p[0] for p in points] == [1e3, 1e6]
