@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical layout venv test signoff pending check clean results crossings
+.PHONY: all typical layout venv test signoff pending check clean results datasheet crossings
 
 all: typical
 
@@ -55,6 +55,11 @@ clean:
 # README results table from the last whole run: make results RUN="words naming the run"
 results:
 	$(PYTHON_BASE) tools/results_table.py "$(RUN)"
+
+# Datasheet plots and performance table from the last whole run: make datasheet RUN="words naming the run"
+datasheet: $(VENV)/ready
+	$(PYTHON) tools/datasheet_plots.py build/signoff/lowfeed doc/plots
+	$(PYTHON) tools/datasheet_table.py "$(RUN)"
 
 # Crossings of the specification's ranges, outside CI; each bench's figures in build/crossings/
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_lowrc,ff_cold_highrc

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
-concrete cases through it by hand and with behavioural runs of the loop equations. A second set of
+concrete cases through it in calculations and with behavioural runs of the loop equations. A second set of
 cases came later from a reading of the plan and the specification, with nothing simulated. Each
 finding below names the bench, row or test that covers it in this project, or the later step that
 brings it. No limit was eased for any of them.
@@ -223,3 +223,36 @@ while drawing the first integrator.
        1.98 V and -20 C the comparator's kickback outweighs a 1 mV input, which is not mended yet.
      - ``make crossings`` (outside CI), recorded in ``doc/crossings.md``; the open case is
        ``crossing_kickback`` in ``signoff/pending``.
+
+Model and decimator
+-------------------
+
+Cases met while building the model, its benches and the decimator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - As phase 2 starts, w1 jumps back by 1.6 to 1.7 times its step before the OTA responds, so
+       a settling term on the step alone would understate the distance slewed, and the steepest
+       slope in the record (1021 V/us at tt) is the switching edge, not slewing.
+     - The model bench measures the jump and the steepest slope over 2 ns from 1.5 ns into
+       phase 2 (about 55 V/us at tt), and the model slews over the step plus the jump.
+     - ``model`` prints ``kick1``, ``kick2``, ``slew1_v_per_us`` and ``slew2_v_per_us`` at every
+       corner; ``tests/test_model.py`` checks the settling term with and without the jump.
+   * - The coefficients fitted from a closed loop would mix g1 (1.6e-3) with settling errors.
+     - The block transient drives the DAC gates from a chosen decision sequence that steers w2
+       over about +-0.3 V, so every regressor moves on its own; the fit residuals are printed.
+     - ``model`` prints ``fit_rms_w1_v`` (9 uV at tt in a ``signoff sim`` run of commit d31fccd)
+       and the planted Cg fault, which must flip the sign of the fitted g1.
+   * - A decimator register left out of reset holds X after reset.
+     - Every register is cleared by the synchronous reset.
+     - ``decimator.unknown_outputs`` (row ``decimator_reset``). During development, copies of the
+       RTL with one register's reset removed, in scratch folders outside the project, each reported
+       unknown outputs; CI does not run them.
+   * - The clock uncertainty applied to hold made the flow add 106 hold buffers.
+     - Hold uncertainty of 0.05 ns, setup uncertainty of 0.25 ns.
+     - Rows ``flow_hold_slow`` and ``flow_hold_fast``.

@@ -1,16 +1,17 @@
 """Each bench's run times from a finished `signoff run`: python bench_times.py build/signoff/lowfeed ...
 
-A run's time is taken from its folder, from the deck written at its start to the last line of its log.
+A run's time is taken from its folder, from the deck (or a command's command line) written at its
+start to the last line of its log.
 """
 import sys
 from pathlib import Path
 
 
 def runs(folder):
-    for log in sorted(folder.glob("spec/*/*/run.log")):
-        deck = log.with_name("run.sp")
-        if deck.exists():
-            yield log.parent.parent.name, log.parent.name, log.stat().st_mtime - deck.stat().st_mtime
+    for log in sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("spec/*/*/command.log")):
+        start = log.with_name("run.sp" if log.name == "run.log" else "command.log.cmd")
+        if start.exists():
+            yield log.parent.parent.name, log.parent.name, log.stat().st_mtime - start.stat().st_mtime
 
 
 def main():

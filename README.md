@@ -31,6 +31,10 @@ The loop is the low-distortion input-feedforward form. The input is fed forward 
 | Clock generator | `circuits/clockgen.spice` | non-overlapping phases, early phase, DAC gates |
 | Bias cell | `circuits/bias.spice` | cascode bias from `ibias`, quarter current when `slow` is high |
 | Top level | `circuits/lowfeed.spice` | instances only |
+| Decimator | `rtl/sinc3_decimator.sv` | sinc3 by 64, Hogenauer form, 20-bit output with a valid strobe |
+| Model | `lowfeed/model.py` | the loop's difference equations with each non-ideality as a term |
+
+The datasheet, with the performance table of the last clean-clone CI run and its plots, is `doc/datasheet.md`.
 
 ## Ports
 
@@ -126,12 +130,23 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 ## Set-up
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which judges every row of the specification), ngspice with the SKY130 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout for the layout checks, GNU make and Python 3 with its `venv` module and numpy. Only SIGNOFF PASS on the last line of a `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
+The project needs these tools on the machine: `signoff` (the sign-off command, which judges every row of the specification), ngspice with the SKY130 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout for the layout checks, Icarus Verilog for the decimator's benches, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` for the decimator's flow, GNU make and Python 3 with its `venv` module and numpy. Only SIGNOFF PASS on the last line of a `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
 
     make          # the modulator at typical, fast and slow mode (dc bench)
     make check    # the tests and the whole sign-off
 
-`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy and pytest), runs the tests, draws the first integrator into `build/int1.gds` (`make layout`), then runs `signoff run` on every configuration in `signoff/` (`lowfeed.toml` for the modulator, `int1.toml` for the drawn first integrator), and prints `signoff/pending`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), and `make doc/int1_layout.png` draws the picture of the layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts of the benches run under the system Python with Debian's numpy. Scipy and matplotlib are not installed yet, because nothing in the project imports them; they come with the model and the datasheet plots.
+`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies), runs the tests, draws the first integrator into `build/int1.gds` (`make layout`), then runs `signoff run` on every configuration in `signoff/` (`lowfeed.toml` for the modulator, `int1.toml` for the drawn first integrator), and prints `signoff/pending`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), and `make doc/int1_layout.png` draws the picture of the layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
+
+## Planted faults
+
+Each is a patch that `signoff run` applies to a copy of the project, and each must fail its row.
+
+| Slip | Patch in `tests/faults/` | Must fail |
+|---|---|---|
+| OTA1's NMOS cascode gates on the sink bias line | `ota1_cascode_gate_on_sink_line.patch` | `ota1_gain` |
+| A missing via on the first integrator's C1 right plate (layout) | `int1_c1rn_via_missing.patch` | LVS of `int1` |
+| The Cg path uncrossed, alike in schematic and layout, which flips g1 | `int1_cg_uncrossed.patch` | `model_sndr` at every corner |
+| The decimator's third comb delay loaded from the first comb | `decimator_comb_delay.patch` | `decimator_failures` |
 
 ## Layout of the repository
 
@@ -140,9 +155,11 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 | `circuits/` | one SPICE subcircuit a block |
 | `layout/` | Magic Tcl scripts that draw the first integrator: capacitor arrays, OTA1, switch row, and `int1.tcl`, which joins them |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
-| `tools/` | the README's results table and the layout picture |
+| `rtl/` | the sinc3 decimator in SystemVerilog |
+| `flow/` | the decimator's configuration and script for the stock OpenROAD flow |
+| `tools/` | the README's results table, the datasheet's plots and table, the layout picture, the model bitstreams of the decimator bench |
 | `benches/` | ngspice decks and their post scripts |
-| `lowfeed/` | the measurement package that turns waveforms into figures |
+| `lowfeed/` | the measurement package that turns waveforms into figures, the behavioural model, the block runs that give its parameters, and the agreement measure |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
-| `tests/` | tests of the measurement package, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | review table, design failures, run-time notes, crossings, the picture of the layout |
+| `tests/` | tests of the measurement package, the model and the decimator, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet and its plots, review table, design failures, run-time notes, crossings, notes on the decimator and the planted Cg fault |

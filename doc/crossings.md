@@ -21,7 +21,7 @@ two OTA benches, to read the CMFB control level there.
 The figures below come from the `signoff sim` commands of `make crossings`, run on commit 083dd81
 with the extracted first integrator in the settle bench. On that commit the target stopped after its
 first command, because the settle bench failed at ss_cold_high, and it ran no OTA bench at the mixed
-corners; those runs were made by hand with the same options, and the target now runs them all and
+corners; those runs were made as separate `signoff sim` commands with the same options, and the target now runs them all and
 fails at the end if any failed. Mismatch was not simulated.
 
 ## Figures

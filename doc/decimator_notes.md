@@ -36,7 +36,7 @@ The SPEF comes from the flow's single nominal RC extraction, so both corners use
 
 ## Planted fault
 
-`tests/faults/decimator_comb_delay.patch` loads the third comb's delay from the first comb instead of the second. It was applied by hand to a copy of the tree, where the decimator bench reported failures (figures below). `tests/test_decimator.py` repeats this check on a generated stream.
+`tests/faults/decimator_comb_delay.patch` loads the third comb's delay from the first comb instead of the second. It was applied with `git apply` to a copy of the tree outside the project, where the decimator bench reported failures (figures below). `tests/test_decimator.py` repeats this check on a generated stream.
 
 ## Results
 We ran everything below on this machine, with Icarus Verilog 13.0, Yosys 0.69 and OpenROAD 26Q2.
@@ -54,7 +54,7 @@ The four streams are a -6 dBFS sine of 32768 bits and 16384 bits each of +0.5 FS
 
 The flow gave the same six figures in two runs. Synthesis maps the design to 147 flip-flops and 9031 um2 of cells. After the flow, the cells take 10187 um2 of a 26450 um2 die (40% of the core), with one hold buffer. An earlier run that applied the 0.25 ns clock uncertainty to hold as well needed 106 hold buffers, so the hold uncertainty is now 0.05 ns. The flow's `minutes = 6` in the fragment is about three times the measured run.
 
-The reset test was checked by hand against copies of the RTL with one reset removed at a time (made with sed in a scratch folder and not committed). Every copy made it fail:
+The reset test was run against copies of the RTL with one reset removed at a time (made with sed in a scratch folder and not committed). Every copy made it fail:
 
 | Reset removed | unknown_outputs |
 |---|---|

@@ -38,3 +38,10 @@ Each entry is a failure met while building the first cut, with its cause and its
 
 - **`par()` measures failed in the dc deck.** ngspice makes each `par()` expression a hidden source whose node the deck's `save` list did not keep, so the measures found no vector. The figures are now computed from `let` vectors in the control block.
 - **Post script short of record.** The dc and sine records ended on the last counted edge, and the post scripts need the period after it. Both decks now run one period longer.
+
+## Model and decimator
+
+- **Slew rate read from a switching spike.** The model bench's first reading of OTA1's slew rate was 1021 V/us, the steepest point of w1 in phase 2, which is the edge where the DAC and right-plate switches close. In the same record at tt, w1 first jumps back by 1.6 to 1.7 times its step as phase 2 starts (the charge on C1 reaches the output through Ci1 before the OTA responds), then slews at about 55 V/us, then settles with a 3 ns time constant. The bench now takes the steepest slope over 2 ns from 1.5 ns after phase 2 starts, and measures the jump back, which the model's settling term adds to the distance the output has to cover.
+- **The agreement bench could not build the modulator.** The command bench's netlist holds the listed cells only, so the top level (`circuits/lowfeed.spice`, which must not be listed above the drawn int1) and the kit's flip-flop that registers `dout` were missing. The bench keeps each `.include` of a block that the netlist does not provide and takes the flop from the kit's cell netlists.
+- **Hold buffers from the clock uncertainty.** With the setup uncertainty of 0.25 ns also applied to hold, the flow added 106 hold buffers to the decimator. Hold uncertainty is 0.05 ns, and one hold buffer remains.
+- **An unknown-bit check that stays set.** In Icarus 13, `$isunknown` of a concatenation of `data` and `valid` stayed 1 after it had once seen an X. The reset test checks the two separately.
