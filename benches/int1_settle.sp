@@ -77,7 +77,8 @@ sresn loadn lref p2 0 sw1
 vlref lref 0 0.5
 .model sw1 sw vt=0.9 vh=0.1 ron=200 roff=1e12
 
-.tran 2n 2650n
+* Fine steps, as in the whole-modulator settle bench, so both read the 0.1% exit alike.
+.tran 0.25n 2650n
 
 .control
 save v(vdd) v(p2) v(w1p) v(w1n)

@@ -54,7 +54,9 @@ cww2n w2n 0 15f
 cwrefp refp 0 30f
 cwrefn refn 0 30f
 
-.tran 2n 2650n
+* A 1 mV decision needs fine steps: at a 1 or 2 ns maximum step the truncation error on the
+* pair's drain-to-input path is as large as the input, and the comparator decides the wrong way.
+.tran 0.25n 2650n
 
 .control
 save v(vdd) v(p2) v(dacp) v(w1p) v(w1n)

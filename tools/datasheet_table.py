@@ -2,12 +2,26 @@
 
 import argparse
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
 
 BEGIN = "<!-- performance: begin -->"
 END = "<!-- performance: end -->"
+MODEL_BEGIN = "<!-- model: begin -->"
+MODEL_END = "<!-- model: end -->"
+
+# Model parameters shown, with their scale and unit.
+PARAMETERS = [
+    ("a1", 1, "", "{:.4f}"), ("a1_dac", 1, "", "{:.4f}"), ("g1", 1e3, "1e-3", "{:+.3f}"),
+    ("a2", 1, "", "{:.4f}"), ("c1", 1, "", "{:.3f}"), ("c2", 1, "", "{:.3f}"),
+    ("summer_gain", 1, "", "{:.4f}"), ("offset_v", 1e6, "uV", "{:.0f}"),
+    ("gain1", 1, "V/V", "{:.0f}"), ("gain2", 1, "V/V", "{:.0f}"), ("tau1_ns", 1, "ns", "{:.2f}"),
+    ("tau2_ns", 1, "ns", "{:.2f}"), ("slew1_v_per_us", 1, "V/us", "{:.0f}"), ("slew2_v_per_us", 1, "V/us", "{:.0f}"),
+    ("kick1", 1, "steps", "{:.2f}"), ("kick2", 1, "steps", "{:.2f}"), ("phase2_ns", 1, "ns", "{:.1f}"),
+    ("ota1_noise_total_v2", 1e9, "1e-9 V2", "{:.1f}"), ("temp_c", 1, "C", "{:.0f}"),
+]
 
 # What each bench simulates.
 SOURCES = {
@@ -83,6 +97,39 @@ def table(configs, folders, run):
     return "\n".join(lines + [END])
 
 
+def model_table(folder, run):
+    """Every corner's model parameters and SNDR, from the params.json the model bench wrote."""
+    corners = sorted(p.name for p in (folder / "spec" / "model").iterdir() if (p / "params.json").exists())
+    if not corners:
+        raise ValueError(f"no model parameters under {folder / 'spec' / 'model'}")
+    params = {c: json.loads((folder / "spec" / "model" / c / "params.json").read_text()) for c in corners}
+    sndr = {}
+    with open(folder / "spec" / "values.csv") as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] == "model_sndr":
+                sndr[entry["where"]] = float(entry["value"])
+    lines = [
+        MODEL_BEGIN,
+        f"Written by `tools/datasheet_table.py` from the model bench of {run}.",
+        "",
+        "| Parameter | Unit | " + " | ".join(corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+    ]
+    for name, scale, unit, form in PARAMETERS:
+        cells = [form.format(params[c][name] * scale) for c in corners]
+        lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
+    lines.append("| SNDR at -6 dBFS | dB | " + " | ".join(f"{sndr[c]:.2f}" for c in corners) + " |")
+    return "\n".join(lines + [MODEL_END])
+
+
+def replace(text, begin, end, block):
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ValueError(f"the datasheet needs exactly one {begin} and one {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + block + tail
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run that made the figures, in words")
@@ -90,13 +137,11 @@ def main():
     parser.add_argument("--folders", nargs="+", type=Path, default=[Path("build/signoff/lowfeed"), Path("build/signoff/int1")])
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
     args = parser.parse_args()
-    text = args.datasheet.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        sys.exit(f"{args.datasheet} needs exactly one {BEGIN} and one {END}")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
     try:
-        args.datasheet.write_text(head + table(args.configs, args.folders, args.run) + tail)
+        text = args.datasheet.read_text()
+        text = replace(text, BEGIN, END, table(args.configs, args.folders, args.run))
+        text = replace(text, MODEL_BEGIN, MODEL_END, model_table(args.folders[0], args.run))
+        args.datasheet.write_text(text)
     except (OSError, ValueError, KeyError) as error:
         sys.exit(f"datasheet_table: {error}")
 

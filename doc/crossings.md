@@ -42,30 +42,43 @@ fails at the end if any failed. Mismatch was not simulated.
 | OTA1 CM phase margin, deg | at least 45 | 92.9 | 94.6 | 94.8 | 92.9 | 95.6 | 94.1 |
 | OTA2 phase margin, deg | at least 60 | 75.1 | 75.5 | 76.6 | 74.3 | 75.1 | 75.9 |
 | OTA2 CM phase margin, deg | at least 45 | 90.5 | 91.8 | 92.0 | 90.6 | 92.2 | 91.7 |
-| int1 settling, ns | at most 40 | not measured | 29.2 | 31.2 | 28.7 | | |
+| int1 settling, ns | at most 40 | 31.1 (see below) | 29.2 | 31.2 | 28.7 | | |
 
-Every row holds at every crossing but two cases.
+Every row holds at every crossing. Two cases needed a closer look.
 
 - **CMFB switch at 0.8 V.** The row applies only where the CMFB control rises above 0.65 V, which
   happens at 1.98 V alone. At the 1.62 V crossings the control sits between 152 and 330 mV, where the
   NMOS of the switch conducts, so the high figures there are outside the row's range.
-- **Settling at ss_cold_high.** The settle bench could not run its step. At ss, 1.98 V and -20 C
-  the comparator, driven with 1 mV through 2 kohm onto 0.85 pF as a summer output, decides the
-  wrong way. When it fires, the input common mode jumps by 40 mV and the differential input moves
-  from -1 mV to +5 mV before the latch resolves, so the kickback of the PMOS input pair outweighs
-  the 1 mV input. The comparator's own bench, whose inputs are stiff, reads 0.1 mV of offset at the
-  same corner. The schematic int1 shows the same, so the layout plays no part. We list it in
-  `signoff/pending` with its reason. A dc record at the same corner shows what the modulator does
-  with it (below).
+- **Settling at ss_cold_high.** On commit 083dd81 the settle bench could not run its step there,
+  because the comparator, driven with 1 mV through 2 kohm onto 0.85 pF as a summer output, decided
+  the wrong way. The cause was the bench's 2 ns time step, not the circuit (next section). With a
+  0.25 ns step the bench reads 31.1 ns there.
 
 At ss_cold_high the dc bench (`signoff sim` on the same commit) still converts: the error is 0 FS at
 +0.5 FS and 0.01 FS at -0.5 FS in fast mode (limit 0.02), and 0 FS in slow mode. The integrators swing
-further there, 0.30 V peak at w1 and 0.38 V at w2 against 0.19 and 0.15 V at ss_cold, which is what a
-comparator with a few millivolts of kickback error does to the loop. Every common-mode and tail row of
+further there, 0.30 V peak at w1 and 0.38 V at w2 against 0.19 and 0.15 V at ss_cold. Every common-mode and tail row of
 the reset holds at that corner too (OTA1 output 0.504 V, least tail Vsd 0.56 V).
 
-## Open
+## The kickback case, mended in the bench
 
-The comparator's kickback at ss, 1.98 V and -20 C is not mended. A fix changes the comparator (input
-neutralization or a smaller pair) and has to be checked against its offset and decision rows over
-mismatch, which did not fit this round. It stays in `signoff/pending` as `crossing_kickback`.
+The wrong decision at ss_cold_high came from the settle bench's time step, not from the comparator.
+The settle deck that signoff wrote for that corner was run again with ngspice with more nodes
+saved, and a scratch deck with only the comparator, the clock generator and the flip-flop, fed with
+1 mV through 2 kohm onto 0.85 pF, reproduced the case in seconds:
+
+| Transient setting | Decision at -1 mV, then +1 mV | Differential input during the decision |
+|---|---|---|
+| 2 ns or 1 ns maximum step | both wrong | +1 mV falls to -5.6 mV |
+| 0.5, 0.2 or 0.05 ns maximum step | both right | +1 mV rises to about +7 mV |
+| 2 ns maximum step, reltol 1e-4 | both right | +1 mV rises to +7.6 mV |
+
+In the converged runs the differential kickback has the sign of the input and helps the latch. At a
+1 or 2 ns step the truncation error on the pair's drain-to-input path is as large as the 1 mV input.
+The comparator's own bench steps at most 0.1 ns, which is why it read 0.1 mV of offset there. A
+half-width dummy pair from each input to the opposite drain also made the 2 ns run decide correctly,
+but it loads the summer and cost 0.2 ns of settling at ss_hot, and the circuit needs no mending, so
+the comparator is unchanged. The settle benches (`benches/settle.sp` and `benches/int1_settle.sp`)
+now take a 0.25 ns maximum step. With it, `signoff sim crossings/lowfeed.toml settle --corner
+ss_cold_high --samples 0` on the working tree of commit 7945dd4 plus that change read 31.1 ns, and
+the same bench at ss_hot read 39.2 ns (38.6 ns at the 2 ns step of the earlier CI run), so the
+crossing case is closed.

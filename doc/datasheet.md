@@ -62,7 +62,8 @@ The model (`lowfeed/model.py`) runs the loop's difference equations with one ter
 
 The comparator offset is the specification's limit of 30 mV at every corner, because a run without mismatch shows only its systematic part. The sampling capacitors for kT/C are the drawn ones (2.0 and 0.5 pF a side).
 
-MODEL_TABLE
+<!-- model: begin -->
+<!-- model: end -->
 
 ## Area and power
 
