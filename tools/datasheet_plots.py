@@ -73,7 +73,7 @@ def model_spectrum(results, out):
 
 
 def model_levels(results, worst, out):
-    levels = np.arange(-84.0, 0.1, 6.0)
+    levels = np.concatenate((np.arange(-84.0, -11.0, 6.0), np.arange(-10.0, 0.1, 1.0)))
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in sorted({"tt", worst} & set(results)):
         params = results[corner][0]
@@ -128,17 +128,20 @@ def settling(run, corner, out):
     start = time[np.flatnonzero((p2[:-1] < 0.5) & (p2[1:] >= 0.5) & (time[1:] > 2050e-9))[0]]
     final = np.interp(2649e-9, time, w1)
     before = np.interp(2048e-9, time, w1)
-    band = 1e-3 * abs(final - before)
     shown = (time > start - 5e-9) & (time < start + 60e-9)
-    figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot((time[shown] - start) * 1e9, w1[shown] * 1e3, linewidth=0.9)
-    for edge in (final - band, final + band):
-        axis.axhline(edge * 1e3, color="gray", linestyle="--", linewidth=0.6)
-    axis.axvline(40, color="red", linestyle=":", linewidth=0.8)
-    axis.set_xlabel("time from p2 (ns)")
-    axis.set_ylabel("w1 (mV)")
-    axis.set_title(f"First integrator, extracted, 2 FS DAC step at {corner}; 0.1% band dashed")
-    axis.grid(True, linewidth=0.3)
+    after = time[shown] - start
+    figure, (wave, error) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
+    wave.plot(after * 1e9, w1[shown] * 1e3, linewidth=0.9)
+    wave.set_ylabel("w1 (mV)")
+    wave.set_title(f"First integrator, extracted, 2 FS DAC step at {corner}")
+    relative = np.abs(w1[shown] - final) / abs(final - before)
+    error.semilogy(after * 1e9, np.maximum(relative, 1e-6), linewidth=0.9)
+    error.axhline(1e-3, color="gray", linestyle="--", linewidth=0.8)
+    error.set_ylabel("error / step")
+    error.set_xlabel("time from p2 (ns)")
+    for axis in (wave, error):
+        axis.axvline(40, color="red", linestyle=":", linewidth=0.8)
+        axis.grid(True, which="both", linewidth=0.3)
     save(figure, out, "settle.png")
 
 

@@ -42,6 +42,22 @@ SOURCES = {
 }
 
 
+# Rows whose limits file gives no description.
+ABOUT = {
+    "flow_setup_slow": "Decimator flow: worst setup slack, slow corner",
+    "flow_hold_slow": "Decimator flow: worst hold slack, slow corner",
+    "flow_setup_fast": "Decimator flow: worst setup slack, fast corner",
+    "flow_hold_fast": "Decimator flow: worst hold slack, fast corner",
+}
+
+# Where a command that simulates no corner ran.
+PLACE = {"decimator": "logic, no corner", "flow": "the flow's slow and fast corners"}
+
+
+def number(value):
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
 def rows(configs):
     """Every [[spec]] of the configurations and the files they include, in order."""
     found = []
@@ -91,9 +107,12 @@ def table(configs, folders, run):
                 raise ValueError(f"the run of {config} has no value for row {name}")
             value, where = worst(spec, values[name])
             bench = spec["figure"].split(".")[0]
-            about = spec.get("about", name) + (" (stretch)" if spec.get("stretch") else "")
+            about = spec.get("about", ABOUT.get(name, name))
+            if spec.get("stretch") and "stretch" not in about.lower():
+                about += " (stretch)"
+            where = PLACE.get(bench, where)
             source = SOURCES[bench] + (f", {config.stem} alone" if alone and bench != "int1" else "")
-            lines.append(f"| {about} | {value:.4g} | {spec.get('unit', '')} | {where} | {limit(spec)} | {source} |")
+            lines.append(f"| {about} | {number(value)} | {spec.get('unit', '')} | {where} | {limit(spec)} | {source} |")
     return "\n".join(lines + [END])
 
 
