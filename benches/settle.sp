@@ -54,8 +54,10 @@ cww2n w2n 0 15f
 cwrefp refp 0 30f
 cwrefn refn 0 30f
 
-* A 1 mV decision needs fine steps: at a 1 or 2 ns maximum step the truncation error on the
-* pair's drain-to-input path is as large as the input, and the comparator decides the wrong way.
+* A 1 mV decision through a summer-like source needs a tight transient: at the default reltol,
+* with a 2 ns or a 0.25 ns step, the error on the pair's drain-to-input path is as large as the
+* input, and the comparator decided the wrong way at one corner or another.
+.option reltol=1e-4
 .tran 0.25n 2650n
 
 .control

@@ -52,7 +52,7 @@ Every row holds at every crossing. Two cases needed a closer look.
 - **Settling at ss_cold_high.** On commit 083dd81 the settle bench could not run its step there,
   because the comparator, driven with 1 mV through 2 kohm onto 0.85 pF as a summer output, decided
   the wrong way. The cause was the bench's 2 ns time step, not the circuit (next section). With a
-  0.25 ns step the bench reads 31.1 ns there.
+  0.25 ns step at reltol 1e-4 the bench reads 31.1 ns there.
 
 At ss_cold_high the dc bench (`signoff sim` on the same commit) still converts: the error is 0 FS at
 +0.5 FS and 0.01 FS at -0.5 FS in fast mode (limit 0.02), and 0 FS in slow mode. The integrators swing
@@ -61,10 +61,10 @@ the reset holds at that corner too (OTA1 output 0.504 V, least tail Vsd 0.56 V).
 
 ## The kickback case, mended in the bench
 
-The wrong decision at ss_cold_high came from the settle bench's time step, not from the comparator.
-The settle deck that signoff wrote for that corner was run again with ngspice with more nodes
-saved, and a scratch deck with only the comparator, the clock generator and the flip-flop, fed with
-1 mV through 2 kohm onto 0.85 pF, reproduced the case in seconds:
+The wrong decision at ss_cold_high came from the settle bench's transient settings, not from the
+comparator. The settle deck that signoff wrote for that corner was run again with ngspice with more
+nodes saved, and a scratch deck with only the comparator, the clock generator and the flip-flop, fed
+with 1 mV through 2 kohm onto 0.85 pF, reproduced the case in seconds:
 
 | Transient setting | Decision at -1 mV, then +1 mV | Differential input during the decision |
 |---|---|---|
@@ -72,13 +72,17 @@ saved, and a scratch deck with only the comparator, the clock generator and the 
 | 0.5, 0.2 or 0.05 ns maximum step | both right | +1 mV rises to about +7 mV |
 | 2 ns maximum step, reltol 1e-4 | both right | +1 mV rises to +7.6 mV |
 
-In the converged runs the differential kickback has the sign of the input and helps the latch. At a
-1 or 2 ns step the truncation error on the pair's drain-to-input path is as large as the 1 mV input.
-The comparator's own bench steps at most 0.1 ns, which is why it read 0.1 mV of offset there. A
-half-width dummy pair from each input to the opposite drain also made the 2 ns run decide correctly,
-but it loads the summer and cost 0.2 ns of settling at ss_hot, and the circuit needs no mending, so
-the comparator is unchanged. The settle benches (`benches/settle.sp` and `benches/int1_settle.sp`)
-now take a 0.25 ns maximum step. With it, `signoff sim crossings/lowfeed.toml settle --corner
-ss_cold_high --samples 0` on the working tree of commit 7945dd4 plus that change read 31.1 ns, and
-the same bench at ss_hot read 39.2 ns (38.6 ns at the 2 ns step of the earlier CI run), so the
-crossing case is closed.
+In the converged runs the differential kickback has the sign of the input and helps the latch. The
+comparator's own bench steps at most 0.1 ns, which is why it read 0.1 mV of offset there.
+
+A 0.25 ns step alone was not enough. In the clean-clone CI run of commit 3238372, which took that
+step at the default reltol, the settle bench at ff_cold decided -1 mV as +1 mV in three of its four
+counted cycles and +1 mV as -1 mV, so it had no step to time and the run ended SIGNOFF FAIL. A
+half-width dummy pair from each input to the opposite drain, which cancels the pair's gate-drain
+charge, did not change that at ff_cold. The settle bench now takes a 0.25 ns step at reltol 1e-4,
+and the comparator is unchanged. With it, `signoff sim` of the settle bench on the working tree of
+commit 3238372 plus that option read 30.0 ns at tt, 39.2 ns at ss_hot, 32.8 ns at ss_cold, 23.3 ns
+at ff_cold and 31.1 ns at the crossing ss_cold_high, so the crossing case is closed. The dc and sine
+benches keep their 5 and 10 ns steps: a decision that a coarse step gets wrong near zero input acts
+there like extra quantization noise, and in the CI run of commit 7945dd4 the agreement bench found the model
+and the transistors within 0.0004 FS.
