@@ -219,10 +219,12 @@ while drawing the first integrator.
    * - crossings
      - The corners pair slow transistors with the low supply only; a block could fail at a crossing
        of the specification's ranges.
-     - Each block's shortest bench was run at six crossings. Every row held but one case: at ss,
-       1.98 V and -20 C the comparator's kickback outweighs a 1 mV input, which is not mended yet.
-     - ``make crossings`` (outside CI), recorded in ``doc/crossings.md``; the open case is
-       ``crossing_kickback`` in ``signoff/pending``.
+     - Each block's shortest bench was run at six crossings. Every row held. At ss, 1.98 V and
+       -20 C the settle bench's 1 mV decision first went the wrong way; the cause was the
+       transient's error on the comparator's kickback path, and the settle bench now takes a
+       0.25 ns step at reltol 1e-4.
+     - ``make crossings`` (outside CI), recorded in ``doc/crossings.md``; ``settle`` at every
+       corner in CI.
 
 Model and decimator
 -------------------

@@ -52,9 +52,10 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 <!-- results: begin -->
 ## Results
 
-Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit 3906f61 on 2026-12-23, with an empty HOME on 8 cores (34 minutes in all, the sine record 30 of them).
-The first integrator is drawn, so every modulator bench that holds `int1` (dc, sine, startup, settle)
-simulates its extracted layout (capacitance only), and the other blocks are schematics. The OTA benches
+Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit d96c1f7 on 2026-12-23, with an empty HOME on 8 cores (46 minutes in all).
+The first integrator is drawn, so every modulator bench that holds `int1` (dc, sine, startup, settle,
+and the block runs of the model and agreement benches) simulates its extracted layout (capacitance only),
+and the other blocks are schematics. The model, decimator and flow figures come from command benches. The OTA benches
 load each OTA with the schematic network plus the extracted parasitics as lumped loads. In the
 lowfeed table the sign-off command writes "met on the schematic" for every met row, also for the
 rows whose bench holds the extracted int1.
@@ -62,7 +63,7 @@ The open items are listed in `signoff/pending`.
 
 ### lowfeed
 
-Its last line was SIGNOFF OPEN, so it is not signed off.
+Its last line was SIGNOFF PASS, so it is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,22 +79,22 @@ Its last line was SIGNOFF OPEN, so it is not signed off.
 | OTA2 differential loop phase margin at its feedback factor and load | at least 60 | 71.305 | deg | ff_cold | 71.305 | 79.84 | met on the schematic |
 | OTA2 common-mode feedback loop phase margin | at least 45 | 90.752 | deg | ff_cold | 90.752 | 92.098 | met on the schematic |
 | From the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.29 | us | tt | 0.09 | 0.29 | met on the schematic |
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 38.612 | ns | ss_hot | 22.483 | 38.612 | met on the schematic |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 39.199 | ns | ss_hot | 23.328 | 39.199 | met on the schematic |
 | OTA1 DC gain, every one of 40 mismatch samples | at least 55 | 58.504 | dB | ss_hot sample 34 | 58.504 | 66.868 | met on the schematic |
 | Comparator input offset, untrimmed, every one of 40 mismatch samples | at most 30 | 11.006 | mV | ss_hot sample 10 | 0.095705 | 11.006 | met on the schematic |
-| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 |  | dB |  |  |  | not measured |
-| Model SNDR, stretch | at least 72 |  | dB |  |  |  | not measured (stretch) |
-| Bitstream mean, model against transistors | at most 0.01 |  | FS |  |  |  | not measured |
+| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 | 71.82 | dB | ss_hot | 71.82 | 72.85 | met on the schematic |
+| Model SNDR, stretch | at least 72 | 71.82 | dB | ss_hot | 71.82 | 72.85 | missed on the schematic (stretch) |
+| Bitstream mean, model against transistors | at most 0.01 | 0.000396 | FS | ff_cold | 4.7e-05 | 0.000396 | met on the schematic |
 | First integrator layout area | no limit | 84032 | um2 | the bounding box of int1 | 84032 | 84032 | measured (stretch) |
-| Self-checking bench: output words that differ from the reference model | at most 0 |  |  |  |  |  | not measured |
-| Self-checking bench: output words compared | at least 1000 |  |  |  |  |  | not measured |
-| Reset test in Icarus: output samples with an unknown bit | at most 0 |  |  |  |  |  | not measured |
-| Decimator, stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| On-chip variation derate applied in timing | at least 5 |  | % |  |  |  | not measured |
-| flow_setup_slow | at least 0 |  | ns |  |  |  | not measured |
-| flow_hold_slow | at least 0 |  | ns |  |  |  | not measured |
-| flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
-| flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench: output words that differ from the reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Self-checking bench: output words compared | at least 1000 | 1280 |  | tt | 1280 | 1280 | met |
+| Reset test in Icarus: output samples with an unknown bit | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Decimator, stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| On-chip variation derate applied in timing | at least 5 | 5 | % | tt | 5 | 5 | met |
+| flow_setup_slow | at least 0 | 28.541 | ns | tt | 28.541 | 28.541 | met |
+| flow_hold_slow | at least 0 | 0.638 | ns | tt | 0.638 | 0.638 | met |
+| flow_setup_fast | at least 0 | 36.656 | ns | tt | 36.656 | 36.656 | met |
+| flow_hold_fast | at least 0 | 0.14 | ns | tt | 0.14 | 0.14 | met |
 | Input switch resistance from 0.1 to 0.6 V | at most 1000 | 428.58 | ohm | ss_hot | 80.138 | 428.58 | met on the schematic |
 | Phase-2 series path of the first integrator: reference, DAC switch, right-plate switch | at most 1200 | 336.9 | ohm | ss_hot | 119.15 | 336.9 | met on the schematic |
 | CMFB switch (1/0.15 um each side) at 0.8 V | at most 5000 | 1446.1 | ohm | ff_cold | 1446.1 | 1446.1 | met on the schematic |
@@ -123,7 +124,7 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 37.906 | ns | ss_hot | 23.053 | 37.906 | met |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 38.159 | ns | ss_hot | 23.77 | 38.159 | met |
 | First integrator layout area | no limit | 84032 | um2 | the bounding box of int1 | 84032 | 84032 | measured (stretch) |
 
 <!-- results: end -->

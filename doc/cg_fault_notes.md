@@ -11,7 +11,7 @@ The resonator capacitor Cg feeds -g1 w2 into the first integrator because its sw
 
 In the switch row, w2p and w2n are horizontal metal2 tracks, and each switch's source and drain strips rise on metal1 to the track of their net. The patch only changes which of the two tracks each strip lands on. No geometry outside those two strips moves, and the cell area is unchanged (315.60 x 266.26 um).
 
-The patch is not yet listed as a `[[fault]]` in any configuration. LVS cannot see it, so it belongs under the model bench of the modulator, which should fail on the sign of g1.
+LVS cannot see the fault, so its `[[fault]]` entry is in `signoff/lowfeed.toml`, on the row `model_sndr`. The model bench fits g1 with its sign from the extracted netlist. In the clean-clone CI run of commit d96c1f7 the patched copy read 64.4 to 65.4 dB over the four corners (limit 68), so the fault was caught at every corner.
 
 ## What was run
 

@@ -38,9 +38,6 @@ Each entry is a failure met while building the first cut, with its cause and its
 
 - **`par()` measures failed in the dc deck.** ngspice makes each `par()` expression a hidden source whose node the deck's `save` list did not keep, so the measures found no vector. The figures are now computed from `let` vectors in the control block.
 - **Post script short of record.** The dc and sine records ended on the last counted edge, and the post scripts need the period after it. Both decks now run one period longer.
-
-## Benches
-
 - **A 1 mV decision that followed the time step.** The settle bench feeds the comparator 1 mV through 2 kohm onto 0.85 pF. At its first 2 ns step it decided the wrong way at ss, 1.98 V and -20 C, and at a 0.25 ns step (clean-clone CI run of commit 3238372) the wrong way at ff_cold, so it had no DAC step to time. A scratch deck showed the input's kickback path is where the transient's error lands, and a neutralizing dummy pair in the comparator did not mend ff_cold. The bench now takes a 0.25 ns step at reltol 1e-4, which decides correctly at every corner and at that crossing (doc/crossings.md).
 
 ## Model and decimator

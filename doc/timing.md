@@ -5,41 +5,51 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 ## The final clean-clone run
 
-`.ci/run` on a clean clone of commit 3906f61, with an empty HOME, under `/usr/bin/time`:
+`.ci/run` on a clean clone of commit d96c1f7, with an empty HOME, under `/usr/bin/time`. Both
+configurations ended SIGNOFF PASS.
 
 | Quantity | Figure |
 |---|---|
-| Wall time | 2060 s (34.3 minutes) |
-| CPU time, user and system, all processes | 7494 s (125 CPU-minutes) |
-| `signoff run signoff/int1.toml` | about 1 minute (DRC, LVS, extraction, settle at 4 corners, the planted fault) |
-| `signoff run signoff/lowfeed.toml`, spec check | 2022 s |
+| Wall time | 2768 s (46.1 minutes) |
+| CPU time, user and system, all processes | 13270 s (221 CPU-minutes) |
+| `signoff run signoff/int1.toml` | about 1.5 minutes (DRC, LVS, extraction, settle at 4 corners, the planted fault) |
+| `signoff run signoff/lowfeed.toml`, spec check | 2485 s |
+| `signoff run signoff/lowfeed.toml`, the three planted faults | 214 s |
 
 Each bench of that run, from `tools/bench_times.py` on its build folders (a run's time is from its
-deck being written to the last line of its log):
+deck, or a command's command line, being written to the last line of its log):
 
 | Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
 |---|---|---|---|---|---|
-| int1 | settle | 4 | ff_cold | 0.2 | 0.6 |
-| lowfeed | clockgen | 4 | ss_cold | 0.1 | 0.4 |
-| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.5 | 14.4 |
-| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 6.2 | 48.8 |
-| lowfeed | ota1 | 84 | ss_cold_sample_8 | 0.1 | 3.7 |
-| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.2 |
-| lowfeed | settle | 4 | ff_cold | 0.9 | 2.5 |
-| lowfeed | sine | 1 | tt | 30.3 | 30.3 |
-| lowfeed | startup | 8 | ff_cold | 6.4 | 23.0 |
-| lowfeed | tgate | 4 | ss_cold | 0.0 | 0.0 |
+| int1 | settle | 4 | ff_cold | 0.6 | 2.1 |
+| lowfeed | agree | 4 | ff_cold | 10.5 | 33.1 |
+| lowfeed | clockgen | 4 | ss_cold | 0.2 | 0.6 |
+| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.7 | 17.8 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 7.8 | 61.8 |
+| lowfeed | decimator | 1 | tt | 0.0 | 0.0 |
+| lowfeed | flow | 1 | tt | 2.8 | 2.8 |
+| lowfeed | model | 4 | ff_cold | 2.5 | 7.1 |
+| lowfeed | ota1 | 84 | ff_cold | 0.1 | 4.1 |
+| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.3 |
+| lowfeed | settle | 4 | ff_cold | 2.7 | 9.7 |
+| lowfeed | sine | 1 | tt | 37.0 | 37.0 |
+| lowfeed | startup | 8 | ff_cold | 7.3 | 29.9 |
+| lowfeed | tgate | 4 | ss_hot | 0.0 | 0.0 |
 
-A second clean-clone run, of commit f1dfd05 (docs, tools and the crossings target changed since),
-gave the same table of figures in 2298 s wall (38.3 minutes) and 8786 s of CPU time, with the sine
-record at 33.1 minutes, the dc bench at 62.7 core-minutes and startup at 25.6. The same machine
-therefore moves by about 10% between runs.
+The agreement bench runs its two transistor records side by side, so its CPU time is about 1.7
+times its wall time, and the flow runs on two threads. Two earlier clean-clone runs of this round
+gave about the same times: commit 7945dd4 took 2716 s wall and 12152 s of CPU time (both
+configurations SIGNOFF PASS, sine record 36.6 minutes), and commit 3238372 took 2634 s and 12833 s
+and ended SIGNOFF FAIL, because its settle bench had no DAC step to time at ff_cold (see the design
+failures). The run before this round, of commit 3906f61, took 2060 s and 7494 s, so the model, the
+agreement bench, the decimator and its flow added about 10 minutes of wall time and 95 CPU-minutes.
 
-The sine record is the long pole. It shared the machine with the other benches for its first ten
-minutes or so and then ran alone. Everything else adds up to about 94 core-minutes, so on a machine
-with 4 cores the other benches (on 3 cores, about 31 minutes) end inside the sine record and CI
-should take about the same 35 minutes. On 2 cores they need about 94 minutes on the one core the
-sine record leaves, and CI would take about 100 minutes, close to the 120-minute wall.
+The sine record is still the long pole, and CI now misses its 30-minute aim by about 16 minutes.
+Everything else adds up to about 185 core-minutes, faults included. On 8 cores those end inside
+the sine record. On 4 cores the other benches need about 62 minutes on the three cores the sine
+record leaves, so CI would take about 65 minutes. On 2 cores they need about 185 minutes on one
+core, and CI would pass the 120-minute wall. Such a machine needs the sine record shortened first
+(fewer transistors in the extracted int1, see below) or the dc and startup benches trimmed.
 
 ## The extracted first integrator
 
@@ -70,7 +80,8 @@ counted). We tried these on the 67.5-cycle cut at tt:
 A looser `trtol` is the only option that cuts the work, by 12% in iterations, and an earlier
 record at trtol = 20 lost a cycle, so the deck keeps the default tolerances. The clock generator
 is not where the time goes: removing one of its stages changed nothing. The 25-minute target is
-missed, with 30.3 minutes in the final run. The next step is fewer transistors in the extracted
+missed, with 37.0 minutes in the final run (30.3 minutes in the run of commit 3906f61, when fewer
+benches ran beside it). The next step is fewer transistors in the extracted
 netlist, for example OTA1's sinks and tail drawn with fewer, wider fingers once their replicas in
 the bias cell follow.
 
@@ -90,7 +101,11 @@ factor of 1.86.
 | dc | 217.5 cycles | 20 to 24 minutes | 40 |
 | startup | 30 us, 300 fast cycles | 28 minutes | 45 |
 | sine | 2129 cycles | 199 minutes | 110 |
-| others | under 30 cycles or AC | under 3 minutes | default |
+| model | 56 cycles of the blocks, two AC runs, one `.noise` | 3 to 6 minutes | 20 |
+| agree | the model's block runs, then two 217.5-cycle records side by side | 25 to 30 minutes | 45 |
+| flow | the stock flow on two threads | 3 minutes in CI | 15 |
+| settle | 26.5 cycles at a 0.25 ns step and reltol 1e-4 | under 5 minutes | default |
+| others | under 30 cycles, AC, or logic | under 3 minutes | default |
 
 The sine record cannot run at the loaded rate for its whole length inside CI's 120-minute wall. It
 gets 110 minutes, which covers 3.1 s a cycle on average, and in CI it runs alone after the first
