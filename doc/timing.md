@@ -36,6 +36,10 @@ deck, or a command's command line, being written to the last line of its log):
 | lowfeed | startup | 8 | ff_cold | 7.3 | 29.9 |
 | lowfeed | tgate | 4 | ss_hot | 0.0 | 0.0 |
 
+A last clean-clone run, of commit a2629a0 (only the docs, the pending list and the wording of the
+results-table tool changed since d96c1f7), also ended SIGNOFF PASS for both configurations, in
+2956 s wall (49.3 minutes) and 14130 s of CPU time.
+
 The agreement bench runs its two transistor records side by side, so its CPU time is about 1.7
 times its wall time, and the flow runs on two threads. Two earlier clean-clone runs of this round
 gave about the same times: commit 7945dd4 took 2716 s wall and 12152 s of CPU time (both
