@@ -240,13 +240,6 @@ def sndr_db(bits, cycles, osr=OSR):
     return 10 * math.log10(signal / noise)
 
 
-def corrected_mean(bits, w1, w2, last_w1, params):
-    """Bitstream mean corrected by the first integrator's change of state, in FS."""
-    count = bits.size
-    change = last_w1 - w1[0] + params["g1"] * np.sum(w2)
-    return float(np.mean(bits) + change / (params["a1_dac"] * FULL_SCALE * count))
-
-
 def run_sine(params, count=2 ** 16, level_dbfs=-6.0, seed=1):
     x, cycles = sine(count, level_dbfs, params["fs_hz"])
     bits, _, _ = simulate(params, x, seed)
