@@ -109,6 +109,7 @@ proc draw_ota1 {} {
     set vias [apply $columns $units 0.5 $tracks]
     set tailleft [expr {$pairend + 2.0}]
     apply $paint metal2 $x0 [expr {$ypair - 1.0}] $tailleft [expr {$ypair + 1.0}]
+    label tail FreeSans 0.5 0 0 0 c metal2
     apply $paint metal2 $pairleft [expr {$ypair + 1.4}] $pairright [expr {$ypair + 3.9}]
     apply $paint metal2 $pairleft [expr {$ypair - 3.9}] $pairright [expr {$ypair - 1.4}]
     dict lappend drops fold_n [list [expr {$ypair + 1.4}] [expr {$ypair + 3.9}]]
@@ -380,6 +381,9 @@ proc draw_ota1 {} {
             set yb $top
         }
         apply $paint metal3 $xa $ya $xb $yb
+        if {$net in {fold_p fold_n top_p top_n}} {
+            label $net FreeSans 0.5 0 0 0 c metal3
+        }
     }
     foreach via $vias {
         lassign $via x y1 y2
