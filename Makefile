@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical layout venv test signoff pending check clean results datasheet crossings
+.PHONY: all typical layout venv test signoff pending check clean results datasheet crossings extraction
 
 all: typical
 
@@ -15,7 +15,7 @@ typical: layout
 	signoff sim signoff/lowfeed.toml dc --corner tt
 
 # First integrator, drawn; the area is printed from the run's log
-layout: build/int1.gds
+layout: build/int1.gds build/int1_merged.spice
 
 build/int1.gds: $(LAYOUT)
 	mkdir -p build
@@ -23,6 +23,14 @@ build/int1.gds: $(LAYOUT)
 	cd build && $(MAGIC) ../layout/int1.tcl < /dev/null > int1.log 2>&1
 	@test -s $@ || { tail -20 build/int1.log; echo "layout: build/int1.gds was not written"; exit 1; }
 	@grep 'int1 area' build/int1.log
+
+# Flat extraction with parallel fingers merged, the netlist that the benches simulate
+build/%_merged.spice: build/%.gds layout/extract.tcl tools/merge_fingers.py $(wildcard circuits/*.spice)
+	rm -rf build/extract/$* && mkdir -p build/extract/$*
+	cp $< build/extract/$*/
+	cd build/extract/$* && CELL=$* $(MAGIC) ../../../layout/extract.tcl < /dev/null > extract.log 2>&1
+	@test -s build/extract/$*/$*_flat.spice || { tail -20 build/extract/$*/extract.log; echo "layout: Magic wrote no extraction of $*"; exit 1; }
+	$(PYTHON_BASE) tools/merge_fingers.py build/extract/$*/$*_flat.spice $* circuits/*.spice -o $@
 
 # Picture of the built layout for the docs
 doc/int1_layout.png: build/int1.gds tools/layout_png.py
@@ -73,3 +81,24 @@ crossings: layout
 	signoff sim crossings/lowfeed.toml tgate clockgen comparator ota1 ota2 --corner $(MIXED) --samples 0 -j 6 \
 		--out build/crossings/mixed > build/crossings/mixed.txt || status=1; \
 	cat build/crossings/ranges.txt build/crossings/mixed.txt; exit $$status
+
+# int1's merged extraction against Magic's flat one and the schematic, outside CI; figures in build/extraction/
+VIEWS := extraction/int1_views.toml
+MAGIC_VIEW := -D int1_view=
+
+extraction: layout
+	mkdir -p build/extraction
+	@status=0; \
+	for view in merged magic schematic; do \
+		case $$view in merged) flag="";; magic) flag="$(MAGIC_VIEW)";; schematic) flag="--schematic";; esac; \
+		signoff sim $(VIEWS) int1_offset --corner ss_hot --samples 40 -j 4 $$flag \
+			--out build/extraction/offset_$$view > build/extraction/offset_$$view.txt || status=1; \
+	done; \
+	for view in merged magic; do \
+		case $$view in merged) flag="";; magic) flag="$(MAGIC_VIEW)";; esac; \
+		signoff sim $(VIEWS) settle --corner tt,ss_hot -j 4 $$flag \
+			--out build/extraction/settle_$$view > build/extraction/settle_$$view.txt || status=1; \
+		signoff sim $(VIEWS) dc --corner tt,ss_hot --at xin=0.5 -j 4 $$flag \
+			--out build/extraction/dc_$$view > build/extraction/dc_$$view.txt || status=1; \
+	done; \
+	grep -h "mismatch:\|^settle\|^dc" build/extraction/*.txt; exit $$status

@@ -4,7 +4,8 @@ Lowfeed start-up from 0 V with a 10 us supply ramp
 .param slow=0
 .param tclk={slow > 0.5 ? 400n : 100n}
 .param tramp=10u
-.param tstop=30u
+* The record ends 12 us after the ramp, so a start-up slower than the 10 us row still shows.
+.param tstop=22u
 
 * SUPPLIES AND BENCH SOURCES
 * The clock, reference, input and bias current follow the supply, as a bench's own would.
@@ -50,7 +51,7 @@ let cmc = (v(xdut.cmpp) + v(xdut.cmpn))/2
 * Each quantity is read once a cycle at the end of phase 2, where the loop is quiet.
 let tclk = vecmax(v(tclkv))
 let tramp = 10u
-let tend = 30u - 0.1*tclk
+let tend = 22u - 0.1*tclk
 meas tran cm1end find cm1 at=$&tend
 meas tran cm2end find cm2 at=$&tend
 meas tran vbnend find vbn at=$&tend

@@ -1,0 +1,18 @@
+# Flat extraction of one drawn cell, capacitance only, one device a finger.
+# Run from the folder that holds CELL.gds, with CELL in the environment.
+
+set cell $::env(CELL)
+drc off
+gds read $cell.gds
+load $cell
+select top cell
+
+extract no resistance
+extract all
+
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice merge none
+ext2spice -o ${cell}_flat.spice
+quit -noprompt
