@@ -239,8 +239,8 @@ def coefficients(x, w1, w2, y, v):
 
 
 def noise(table, a1, g1, fs):
-    """OTA1 and its network's noise at w1 in phase 2, referred to the input through the noise gain
-    1 + a1 + |g1|: the density below fs/2 and the total."""
+    """OTA1's noise at w1 in phase 2, without the sampled sources, referred to the input through the
+    noise gain 1 + a1 + |g1|: the density below fs/2 and the total."""
     frequency, density = table
     gain = 1 + a1 + abs(g1)
     power = (density / gain) ** 2
@@ -248,6 +248,60 @@ def noise(table, a1, g1, fs):
     below = frequency <= fs / 2
     points = [[float(f), float(p)] for f, p in zip(frequency[below], power[below])]
     return points, total
+
+
+# Sources that the model's kT/C term of C1 already counts: the switches of the first integrator's
+# network in the phase-2 copy, and the reference resistors that feed its DAC.
+SAMPLED_SOURCES = (".xph2.xnet.",)
+REFERENCE_SOURCES = ("onoise_rrefp_", "onoise_rrefn_")
+
+
+def read_raw(path):
+    """The vectors of an ngspice binary raw file of real data, by name."""
+    name = os.path.basename(path)
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise SimulationError(f"{name}: {error.strerror}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{name} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    if fields.get("Flags", "").strip() != "real":
+        raise SimulationError(f"{name} holds complex or unknown data")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = header.index("Variables:") + 1
+        names = [line.split()[1] for line in header[start:start + count]]
+    except (KeyError, ValueError, IndexError):
+        raise SimulationError(f"{name} has a garbled header") from None
+    body = data[marker + len("Binary:\n"):]
+    if len(names) != count or len(body) != 8 * count * points:
+        raise SimulationError(f"{name} is short")
+    values = np.frombuffer(body, dtype="<f8")
+    table = values.reshape(points, count)
+    return {vector: table[:, i] for i, vector in enumerate(names)}
+
+
+def split_noise(vectors):
+    """Frequency, the whole output density and the part of it from the sampled sources, V/sqrt(Hz).
+    Each device's parts (thermal, flicker, gate and body terms) are summed as powers, and a device's own
+    total is skipped so nothing counts twice."""
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    parents = {re.sub(r"[._][^._]*$", "", name) for name in names}
+    parts = [name for name in names if name not in parents]
+    switches = [name for name in parts if any(key in name for key in SAMPLED_SOURCES)]
+    sampled = switches + [name for name in parts if name.startswith(REFERENCE_SOURCES)]
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise SimulationError("the noise run wrote no spectrum")
+    if not switches:
+        raise SimulationError("the noise run names none of the first integrator's switches")
+    whole = vectors["onoise_spectrum"]
+    power = sum(vectors[name] ** 2 for name in sampled)
+    return vectors["frequency"], whole, np.sqrt(np.minimum(power, whole ** 2))
 
 
 def read_table(path, columns):
@@ -258,13 +312,13 @@ def read_table(path, columns):
 
 
 # MEASUREMENT
+# The summary count (the 1 after 5g) makes ngspice keep each source's density as a vector of its own.
 NOISE_CONTROL = """
 .control
 op
-noise v(a2p,a2n) vinj2p dec 20 10 5g
+noise v(a2p,a2n) vinj2p dec 20 10 5g 1
 setplot noise1
-set wr_singlescale
-wrdata ota1_noise.txt onoise_spectrum
+write ota1_noise.raw
 .endc
 """
 
@@ -294,9 +348,16 @@ def measure(folder, log=print):
     found = coefficients(xs, w1, w2, y, v)
 
     # OTA1 NOISE IN PHASE 2
+    # The switches of C1's phase-2 path are taken out of the spectrum, because kT/C of C1 counts them.
     ngspice(deck("ota1.sp", folder, header, netlist, NOISE_CONTROL), folder)
-    spectrum = read_table(os.path.join(folder, "ota1_noise.txt"), 2)
-    points, total = noise(spectrum, found["a1"], found["g1"], fs)
+    raw = os.path.join(folder, "ota1_noise.raw")
+    frequency, whole, sampled = split_noise(read_raw(raw))
+    os.remove(raw)
+    own = np.sqrt(whole ** 2 - sampled ** 2)
+    np.savetxt(os.path.join(folder, "ota1_noise.txt"), np.column_stack([frequency, whole, sampled, own]),
+               header="frequency onoise_spectrum sampled ota1", comments="")
+    points, total = noise((frequency, own), found["a1"], found["g1"], fs)
+    share = float(np.trapezoid(sampled ** 2, frequency) / np.trapezoid(whole ** 2, frequency))
 
     params = {
         "fs_hz": fs,
@@ -314,6 +375,6 @@ def measure(folder, log=print):
         "jitter_s": JITTER,
     }
     extra = {key: found[key] for key in ("fit_rms_w1_v", "fit_rms_w2_v", "fit_rms_y_v")}
-    extra.update(ota1_gain_db=ota1["gain_db"], ota1_ugf_mhz=ota1["ugf_mhz"],
+    extra.update(ota1_noise_sampled_share=share, ota1_gain_db=ota1["gain_db"], ota1_ugf_mhz=ota1["ugf_mhz"],
                  ota2_gain_db=ota2["gain_db"], ota2_ugf_mhz=ota2["ugf_mhz"])
     return model.check(params), extra

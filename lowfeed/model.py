@@ -13,6 +13,15 @@ comparator offset, referred to the summer's input by its gain k.
 
 OTA1's noise is an estimate from a .noise analysis, because ngspice has no periodic noise analysis and
 its devices make no noise in a transient.
+
+The kT/C term is 4kT/C1 at the input (and 4kT/C2 at w1): each side's C1 keeps kT/C1 when the input
+switch opens in phase 1, and kT/C1 again when the DAC and right-plate switches open at the end of
+phase 2, because the noise of a resistance in series with C1 integrates to kT/C1 whatever its value.
+The .noise run holds OTA1 in phase 2 with that same series path (the DAC switch, the right-plate switch
+and the reference resistor), so the noise of those elements is taken out of its spectrum before it is
+referred to the input. What stays is OTA1's own noise with its bias, CMFB and loads. The noise of the
+Cg switches is taken out as well. Their kT/Cg reaches the input scaled by (Cg/C1)^2, about 0.006 of
+kT/C1, and the model leaves it out.
 """
 
 import argparse

@@ -282,3 +282,44 @@ def test_noise_is_referred_through_the_noise_gain():
     assert points[0][1] == pytest.approx((2e-8 / gain) ** 2)
     assert total == pytest.approx((2e-8 / gain) ** 2 * (1e7 - 1e3))
     assert [p[0] for p in points] == [1e3, 1e6]
+
+
+# NOISE COUNTED ONCE
+
+@pytest.fixture
+def noise_raw(tmp_path):
+    """Run ngspice on tests/cases/noise_split.sp and return the path of the noise.raw it writes."""
+    (tmp_path / "noise_split.sp").write_text((ROOT / "tests" / "cases" / "noise_split.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", "noise_split.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return tmp_path / "noise.raw"
+
+
+def test_switch_and_reference_noise_is_split_off(noise_raw):
+    """1k (switch) and 4k (reference) against 3k (OTA) in parallel: the first two carry 15/19 of the power."""
+    frequency, whole, sampled = blocks.split_noise(blocks.read_raw(noise_raw))
+    kelvin = 300.15
+    parallel = 1 / (1 / 1e3 + 1 / 4e3 + 1 / 3e3)
+    assert whole[0] ** 2 == pytest.approx(4 * 1.380649e-23 * kelvin * parallel, rel=1e-3)
+    assert (sampled[0] / whole[0]) ** 2 == pytest.approx(15 / 19, rel=1e-3)
+    assert frequency[0] == pytest.approx(1e3)
+
+
+def test_split_without_the_switches_fails(noise_raw):
+    vectors = {name: value for name, value in blocks.read_raw(noise_raw).items() if ".xnet." not in name}
+    with pytest.raises(blocks.SimulationError):
+        blocks.split_noise(vectors)
+
+
+def test_short_or_text_raw_file_fails(noise_raw, tmp_path):
+    short = tmp_path / "short.raw"
+    short.write_bytes(noise_raw.read_bytes()[:-20])
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_raw(short)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nNo. Variables: 2\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_raw(text)
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_raw(tmp_path / "absent.raw")
+
