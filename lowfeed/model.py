@@ -272,6 +272,24 @@ def report(params, sndr=None):
     return lines
 
 
+# DC TRANSFER
+def dc_transfer(params, levels, count=2 ** 17, seeds=(1, 2)):
+    """Gain error of the bitstream mean against the DC inputs `levels` (FS), as a least-squares slope
+    less one; the slope of the mean of w2 (FS) against the input; and the largest distance of a mean
+    from the fitted line (FS). Each level's figures are the mean over `seeds`."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or np.ptp(levels) == 0 or not np.all(np.isfinite(levels)):
+        raise ValueError("the DC transfer needs at least two different finite levels")
+    means = np.empty(levels.size)
+    states = np.empty(levels.size)
+    for i, level in enumerate(levels):
+        runs = [simulate(params, np.full(count, level * FULL_SCALE), seed) for seed in seeds]
+        means[i] = np.mean([bits.mean() for bits, _, _ in runs])
+        states[i] = np.mean([w2.mean() for _, _, w2 in runs]) / FULL_SCALE
+    line = np.polyfit(levels, means, 1)
+    return line[0] - 1, np.polyfit(levels, states, 1)[0], float(np.max(np.abs(means - np.polyval(line, levels))))
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lowfeed.model", description="Lowfeed behavioural model")
@@ -281,6 +299,8 @@ def main(argv=None):
     parser.add_argument("--dc", type=float, help="DC input in FS instead of a sine")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--bits", help="write the bitstream here, one 1 or 0 a line")
+    parser.add_argument("--gain-error", action="store_true",
+                        help="DC gain error over 25 levels from -0.6 to +0.6 FS instead of a sine")
     args = parser.parse_args(argv)
 
     try:
@@ -289,6 +309,13 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 2
 
+    if args.gain_error:
+        # The levels are offset from simple fractions, where a leaky loop can lock to a short pattern.
+        levels = np.linspace(-0.6, 0.6, 25) + 0.0037
+        error, slope, distance = dc_transfer(params, levels, args.samples, (args.seed, args.seed + 1))
+        print(f"gain_error_ppm = {error * 1e6:.1f}\nw2_slope = {slope:.5f}\nline_distance_fs = {distance:.3g}")
+        print("\n".join(report(params)))
+        return 0
     if args.dc is not None:
         x = np.full(args.samples, args.dc * FULL_SCALE)
         bits, _, _ = simulate(params, x, args.seed)

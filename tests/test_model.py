@@ -323,3 +323,40 @@ def test_short_or_text_raw_file_fails(noise_raw, tmp_path):
     with pytest.raises(blocks.SimulationError):
         blocks.read_raw(tmp_path / "absent.raw")
 
+
+# DC TRANSFER
+
+def noisy(**changes):
+    params = model.ideal()
+    params.update(c1_f=2e-12, c2_f=0.5e-12, **changes)
+    return params
+
+
+LEVELS = np.linspace(-0.6, 0.6, 9) + 0.0037
+
+
+def test_gain_error_follows_the_resonator():
+    """The mean of the bits obeys x - v = (g1/a1) w2 at DC, so the gain error is -(g1/a1) times the
+    slope of w2, near -640 ppm for the loop as planned, and twice g1 gives about twice the error."""
+    error, slope, _ = model.dc_transfer(noisy(), LEVELS, 2 ** 15, (1,))
+    assert -900e-6 < error < -400e-6
+    assert error == pytest.approx(-(1.6e-3 / 0.25) * slope, rel=0.05)
+    doubled, _, _ = model.dc_transfer(noisy(g1=3.2e-3), LEVELS, 2 ** 15, (1,))
+    assert 1.5 < doubled / error < 2.5
+
+
+def test_no_resonator_no_gain_error():
+    error, _, _ = model.dc_transfer(noisy(g1=0.0), LEVELS, 2 ** 15, (1,))
+    assert abs(error) < 100e-6
+
+
+def test_an_offset_moves_the_line_not_the_slope():
+    error, _, _ = model.dc_transfer(noisy(offset_v=0.005), LEVELS, 2 ** 15, (1,))
+    plain, _, _ = model.dc_transfer(noisy(), LEVELS, 2 ** 15, (1,))
+    assert error == pytest.approx(plain, abs=60e-6)
+
+
+@pytest.mark.parametrize("levels", [[0.3], [0.3, 0.3], [0.1, float("nan")]])
+def test_dc_transfer_needs_two_levels(levels):
+    with pytest.raises(ValueError):
+        model.dc_transfer(model.ideal(), levels, 256)
