@@ -21,8 +21,12 @@ def main():
         json.dump(params, handle, indent=1)
 
     sndr, bits = model.run_sine(params, 2 ** 16, -6.0, seed=1)
+    error, slope, distance = model.dc_transfer(params, model.GAIN_LEVELS, 2 ** 16, (1, 2))
     for line in model.report(params, sndr):
         print(line)
+    print(f"gain_error_ppm = {error * 1e6:.1f}")
+    print(f"w2_slope = {slope:.5f}")
+    print(f"line_distance_fs = {distance:.3g}")
     for name, value in extra.items():
         print(f"{name} = {value:.6g}")
 

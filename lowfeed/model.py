@@ -273,6 +273,10 @@ def report(params, sndr=None):
 
 
 # DC TRANSFER
+# Levels of the gain error, offset from simple fractions, where a leaky loop can lock to a short pattern.
+GAIN_LEVELS = np.linspace(-0.6, 0.6, 25) + 0.0037
+
+
 def dc_transfer(params, levels, count=2 ** 17, seeds=(1, 2)):
     """Gain error of the bitstream mean against the DC inputs `levels` (FS), as a least-squares slope
     less one; the slope of the mean of w2 (FS) against the input; and the largest distance of a mean
@@ -310,9 +314,7 @@ def main(argv=None):
         return 2
 
     if args.gain_error:
-        # The levels are offset from simple fractions, where a leaky loop can lock to a short pattern.
-        levels = np.linspace(-0.6, 0.6, 25) + 0.0037
-        error, slope, distance = dc_transfer(params, levels, args.samples, (args.seed, args.seed + 1))
+        error, slope, distance = dc_transfer(params, GAIN_LEVELS, args.samples, (args.seed, args.seed + 1))
         print(f"gain_error_ppm = {error * 1e6:.1f}\nw2_slope = {slope:.5f}\nline_distance_fs = {distance:.3g}")
         print("\n".join(report(params)))
         return 0
