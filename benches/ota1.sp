@@ -115,6 +115,8 @@ let idd_ua = 1e6*abs(i(vdd2))
 let bias_ua = 1e6*abs(i(vbias2)) + 10
 let ctl_mv = 1000*max(v(xph1.ctl), v(xph2.ctl))
 let vcmb_mv = 1000*v(xph2.vcmb)
+let vid1_mv = 1000*(v(xph1.sump) - v(xph1.sumn))
+let vid2_mv = 1000*(v(xph2.sump) - v(xph2.sumn))
 
 * DIFFERENTIAL, VOLTAGE INJECTION
 alter vinj1p acmag = 0.5
@@ -229,5 +231,30 @@ echo "ugf1_mhz = $&ugf1_mhz"
 echo "bias_ua = $&op1.bias_ua"
 echo "ctl_mv = $&op1.ctl_mv"
 echo "vcmb_mv = $&op1.vcmb_mv"
+
+* DC ACCURACY
+* The helpers close each copy's DC loop at unity, so the summing nodes sit apart by the offset times
+* A/(1 + A). The phase-2 copy gives the offset that C1 and Cg carry into the loop (DC accuracy note).
+* The gain error, a least-squares slope over +-0.6 FS, is the resonator's: g1/a1 times the slope of the
+* mean of w2 against the input (0.101 in the model), with the leakage of both integrators added and OTA2
+* taken at OTA1's gain.
+let g1_a1 = 1.6e-3/0.25
+let w2_per_x = 0.101
+let av1 = 10^(ac1.gain1_db/20)
+let av2 = 10^(ac1.gain2_db/20)
+let ota1_offset_mv = op1.vid2_mv*(1 + 1/av2)
+let ota1_offset_ph1_mv = op1.vid1_mv*(1 + 1/av1)
+let offset_mv = -(1 + g1_a1)*ota1_offset_mv
+let offset_ppm = 1e6*offset_mv/500
+let m1 = (1 + 0.25 + 1.6e-3)/av2
+let p1 = (0.25 + 1.6e-3)/av2/(1 + m1)
+let m2 = 1.5/av2
+let p2 = 0.5/av2/(1 + m2)
+let gain_error_ppm = -1e6*w2_per_x*(g1_a1 + p1*p2/(0.25*0.5*(1 - m1)*(1 - m2)))
+echo "ota1_offset_mv = $&ota1_offset_mv"
+echo "ota1_offset_ph1_mv = $&ota1_offset_ph1_mv"
+echo "offset_mv = $&offset_mv"
+echo "offset_ppm = $&offset_ppm"
+echo "gain_error_ppm = $&gain_error_ppm"
 .endc
 .end
