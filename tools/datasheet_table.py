@@ -3,9 +3,16 @@
 import argparse
 import csv
 import json
+import math
+import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lowfeed import model  # noqa: E402
 
 BEGIN = "<!-- performance: begin -->"
 END = "<!-- performance: end -->"
@@ -53,6 +60,15 @@ ABOUT = {
 # Where a command that simulates no corner ran.
 PLACE = {"decimator": "logic, no corner", "flow": "the flow's slow and fast corners"}
 
+# DC accuracy: figures of the OTA1 bench's mismatch runs, with their words and formats.
+DC_BENCH = "ota1"
+DC_FIGURES = [
+    ("offset_mv", "Input-referred offset from OTA1", "mV", "{:+.3f}", "{:.3f}"),
+    ("ota1_offset_mv", "OTA1 input offset, phase-2 copy", "mV", "{:+.3f}", "{:.3f}"),
+    ("gain_error_ppm", "Gain error of the loop as planned at this OTA1 gain, slope over +-0.6 FS", "ppm", "{:+.1f}", "{:.2f}"),
+]
+FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
 
 def number(value):
     return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
@@ -75,6 +91,97 @@ def worst(spec, values):
     if "min" in spec:
         return min(numbers)
     return max(numbers)
+
+
+def mismatch_runs(configs):
+    """Corners and sample count of the DC bench's mismatch row."""
+    for spec in rows(configs):
+        if spec["figure"].split(".")[0] == DC_BENCH and "samples" in spec:
+            return spec["corners"], spec["samples"]
+    raise ValueError(f"no mismatch row on the {DC_BENCH} bench")
+
+
+def run_figures(log):
+    """The last value printed under each name in a run's log."""
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def spread(values):
+    """Mean, sigma and the value farthest from zero."""
+    return statistics.mean(values), statistics.stdev(values), max(values, key=abs)
+
+
+def dc_accuracy(folder, corners, count):
+    """For each figure and corner: mean, sigma and worst over the mismatch samples' logs."""
+    found = {}
+    for corner in corners:
+        logs = sorted((folder / "spec" / DC_BENCH).glob(f"{corner}_sample_*/run.log"))
+        if len(logs) != count:
+            raise ValueError(f"{len(logs)} mismatch runs of {DC_BENCH} at {corner}, {count} expected")
+        samples = [run_figures(log) for log in logs]
+        for name, *_ in DC_FIGURES:
+            missing = [str(log.parent.name) for log, figures in zip(logs, samples) if name not in figures]
+            if missing:
+                raise ValueError(f"{name} is missing from " + ", ".join(missing))
+            found[name, corner] = spread([figures[name] for figures in samples])
+    return found
+
+
+def model_gain_error(folder, corner):
+    """The gain error that the model bench printed at this corner, ppm."""
+    log = folder / "spec" / "model" / corner / "command.log"
+    if not log.exists():
+        raise ValueError(f"no model run at {corner}")
+    figures = run_figures(log)
+    if "gain_error_ppm" not in figures:
+        raise ValueError(f"the model run at {corner} printed no gain_error_ppm")
+    return figures["gain_error_ppm"]
+
+
+def dc_table(folder, corners, count):
+    lines = [
+        f"DC accuracy over the {count} mismatch samples of the OTA1 loop bench at each corner (schematic, extracted",
+        "loads), and the model's gain error with each corner's measured coefficients. The offset is OTA1's,",
+        "referred to the modulator's input through C1 and Cg. The bench's gain error is that of the loop as",
+        "planned, and the other contributions are in the DC accuracy note.",
+        "",
+        "| Quantity | Corner | Mean | Sigma | Worst | Unit | Simulated on |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    found = dc_accuracy(folder, corners, count)
+    for name, about, unit, form, spread_form in DC_FIGURES:
+        for corner in corners:
+            mean, sigma, worst = found[name, corner]
+            lines.append(f"| {about} | {corner} | {form.format(mean)} | {spread_form.format(sigma)} | {form.format(worst)} | {unit} "
+                         f"| {SOURCES[DC_BENCH]} |")
+    for corner in corners:
+        error = model_gain_error(folder, corner)
+        lines.append(f"| Gain error, model with this corner's coefficients, slope over +-0.6 FS | {corner} | {error:+.1f} | one run "
+                     f"| {error:+.1f} | ppm | {SOURCES['model']} |")
+    return lines
+
+
+def figure_of_merit(folder):
+    """Schreier figure of merit from the model's worst SNDR and the fast-mode power at tt:
+    the value in dB, the SNDR's corner, the SNDR and the power in mW."""
+    sndr, power = {}, None
+    with open(folder / "spec" / "values.csv") as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] == "model_sndr":
+                sndr[entry["where"]] = float(entry["value"])
+            elif entry["row"] == "power_fast" and entry["where"].split()[0] == "tt":
+                power = float(entry["value"])
+    if not sndr or power is None:
+        raise ValueError("the run has no model SNDR or no fast-mode power at tt")
+    corner = min(sndr, key=sndr.get)
+    params = json.loads((folder / "spec" / "model" / corner / "params.json").read_text())
+    band = params["fs_hz"] / (2 * model.OSR)
+    return sndr[corner] + 10 * math.log10(band / (power * 1e-3)), corner, sndr[corner], power
 
 
 def limit(spec):
@@ -113,7 +220,11 @@ def table(configs, folders, run):
             where = PLACE.get(bench, where)
             source = SOURCES[bench] + (f", {config.stem} alone" if alone and bench != "int1" else "")
             lines.append(f"| {about} | {number(value)} | {spec.get('unit', '')} | {where} | {limit(spec)} | {source} |")
-    return "\n".join(lines + [END])
+    merit, corner, sndr, power = figure_of_merit(folders[0])
+    lines.append(f"| Schreier figure of merit, SNDR + 10 log10(BW/P), from {sndr:.2f} dB and {power:.4g} mW | "
+                 f"{merit:.1f} | dB | model {corner}, power at tt | printed | {SOURCES['model']}; {SOURCES['dc']} |")
+    corners, count = mismatch_runs(configs[:1])
+    return "\n".join(lines + [""] + dc_table(folders[0], corners, count) + [END])
 
 
 def model_table(folder, run):
