@@ -118,8 +118,9 @@ Minor findings
    * - OTA1's NMOS sinks can add two to three times the input pair's flicker noise.
      - Sinks and pair are sized for flicker noise; the budget covers both from ``.noise``.
      - The model bench runs ``.noise`` of OTA1 with its phase-2 network and adds that spectrum,
-       referred to the input, as a sampled noise sequence (an estimate, since ngspice has no
-       periodic noise analysis).
+       without the switches and reference resistors whose noise kT/C of C1 already holds, referred
+       to the input, as a sampled noise sequence (an estimate, since ngspice has no periodic noise
+       analysis). ``tests/test_model.py`` splits a known three-resistor spectrum.
 
 Second review
 -------------
