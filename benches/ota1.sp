@@ -115,8 +115,6 @@ let idd_ua = 1e6*abs(i(vdd2))
 let bias_ua = 1e6*abs(i(vbias2)) + 10
 let ctl_mv = 1000*max(v(xph1.ctl), v(xph2.ctl))
 let vcmb_mv = 1000*v(xph2.vcmb)
-let vid1_mv = 1000*(v(xph1.sump) - v(xph1.sumn))
-let vid2_mv = 1000*(v(xph2.sump) - v(xph2.sumn))
 
 * DIFFERENTIAL, VOLTAGE INJECTION
 alter vinj1p acmag = 0.5
@@ -238,12 +236,13 @@ echo "vcmb_mv = $&op1.vcmb_mv"
 * The gain error, a least-squares slope over +-0.6 FS, is the resonator's: g1/a1 times the slope of the
 * mean of w2 against the input (0.101 in the model), with the leakage of both integrators added and OTA2
 * taken at OTA1's gain.
+setplot op1
 let g1_a1 = 1.6e-3/0.25
 let w2_per_x = 0.101
 let av1 = 10^(ac1.gain1_db/20)
 let av2 = 10^(ac1.gain2_db/20)
-let ota1_offset_mv = op1.vid2_mv*(1 + 1/av2)
-let ota1_offset_ph1_mv = op1.vid1_mv*(1 + 1/av1)
+let ota1_offset_mv = 1000*(v(xph2.sump) - v(xph2.sumn))*(1 + 1/av2)
+let ota1_offset_ph1_mv = 1000*(v(xph1.sump) - v(xph1.sumn))*(1 + 1/av1)
 let offset_mv = -(1 + g1_a1)*ota1_offset_mv
 let offset_ppm = 1e6*offset_mv/500
 let m1 = (1 + 0.25 + 1.6e-3)/av2
