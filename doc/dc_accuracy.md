@@ -88,7 +88,7 @@ The bench prints:
 | `offset_ppm` | e1 in ppm of FS (0.5 V) |
 | `gain_error_ppm` | -gamma r with this sample's OTA1 gain, OTA2 taken at the same gain, g1/a1 = 0.0064 and r = 0.101 |
 
-The run `signoff sim signoff/lowfeed.toml ota1 --corner ss_hot,ss_cold --samples 40 -j 2` of 2026-12-24 at commit bac5ca5 (OTA1 schematic with the extracted loads) gave:
+The run `signoff sim signoff/lowfeed.toml ota1 --corner ss_hot,ss_cold --samples 40 -j 2` of 2026-12-24 at commit bac5ca5 (OTA1 schematic with the extracted loads) gave the figures below. A repeat at ss_hot after the figures moved to the end of the bench (commit 523ecad) gave the same values in every sample.
 
 | Figure | Corner | Mean | Sigma | Worst |
 |---|---|---|---|---|
