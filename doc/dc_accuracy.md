@@ -8,15 +8,24 @@ where e is the input-referred offset and eps the gain error. One C1 a side sampl
 
 ## Offset of the first integrator
 
-In phase 1 the bottom-plate switch holds each C1 right plate at refn. In phase 2 the plate joins the summing node, which OTA1 holds at refn plus or minus half of its differential input vid = v(sp) - v(sn). The P-side C1 (into sn) therefore moves C1 (inp - vdacp + v(sn) - refn) into Ci1 instead of C1 (inp - vdacp). Cg's right plate also starts at refn, so it adds the same error scaled by Cg. Differentially:
+In phase 1 the bottom-plate switch holds each C1 right plate at refn. In phase 2 the plate joins the summing node, which OTA1 holds at refn plus or minus half of its differential input vid = v(sp) - v(sn). The P-side C1 (into sn) therefore moves C1 (inp - vdacp + v(sn) - refn) into Ci1 instead of C1 (inp - vdacp). Cg's right plate also starts at refn, so it adds the same error scaled by Cg, and so does every capacitance Cr that hangs on the right-plate nets (wiring to the substrate and to the summing nodes, the switches' junctions), because it too swings from refn to the summing node. Differentially:
 
-    Ci1 (w1[n+1] - w1[n]) = C1 (x - FS v - vid) - Cg (w2 + vid)
+    Ci1 (w1[n+1] - w1[n]) = C1 (x - FS v - vid) - Cg (w2 + vid) - Cr vid
 
-The charge that Ci1 and the summing node's parasitics hold in phase 1 comes back in phase 2, because the same OTA holds the same offset in both phases. At DC, vid = Vos + w1/A1, where Vos is OTA1's input offset (the vid at which its output is balanced). The w1/A1 part is the leakage p1 and the gain error m1 of the model, and w1 averages near zero at DC. The input-referred offset of the first integrator is therefore
+The charge that Ci1 and the summing node's own parasitics hold in phase 1 comes back in phase 2, because the same OTA holds the same offset in both phases. At DC, vid = Vos + w1/A1, where Vos is OTA1's input offset (the vid at which its output is balanced). The w1/A1 part is the leakage p1 and the gain error m1 of the model, and w1 averages near zero at DC. The input-referred offset of the first integrator is therefore
 
-    e1 = -(1 + Cg/C1) Vos = -(1 + g1/a1) Vos
+    e1 = -(1 + (Cg + Cr)/C1) Vos
 
-Cg's share is g1/a1 = 0.0064 as planned (0.0073 with the g1 and a1 that the model bench measures at ss_hot).
+Cg's share is g1/a1, 0.0064 as planned and 0.0073 with the g1 and a1 that the model bench measures at ss_hot. The extracted int1 puts about 77 fF on each C1 right-plate net and 31 fF on each Cg right-plate net, besides the 110 fF that lies across C1 and adds to it, so (77 + 31)/2000 puts Cr/C1 near 0.054 before the switches' junctions are counted. Cr carries no signal charge, so it moves neither a1 nor the gain.
+
+`tools/offset_share.py` measures the whole factor on the extracted int1. It reruns the model bench's block transient with a source of +10 mV and then -10 mV between sp and the gates of OTA1's P-input fingers, and fits the first integrator's offset each time, as the model bench does. A source of +10 mV is an OTA with Vos = -10 mV. On the model bench runs of 2026-12-24 (commit 603bfe2) it gave:
+
+| Corner | Fitted offset, +10 mV | Fitted offset, -10 mV | 1 + (Cg + Cr)/C1 |
+|---|---|---|---|
+| ss_hot | +10.696 mV | -10.577 mV | 1.064 |
+| ss_cold | +10.798 mV | -10.625 mV | 1.071 |
+
+So the sign of e1 is as derived, and the factor is 1.06 to 1.07 rather than 1.0064. The OTA1 bench holds the schematic network without the right-plate wiring, so its `offset_mv` uses 1 + g1/a1 and reads about 6% low on today's layout. The bench's `ota1_offset_mv` is the OTA's own figure and needs no factor.
 
 ## Through the loop at DC
 
@@ -39,7 +48,7 @@ Vc is the comparator offset at its own input and k the summer gain from x to it.
 
 | Source | Input-referred offset | Size |
 |---|---|---|
-| OTA1 offset Vos | -(1 + g1/a1) Vos | sigma 1.00 mV, below |
+| OTA1 offset Vos | -(1 + (Cg + Cr)/C1) Vos | sigma 1.00 mV times 1.06 to 1.07, below |
 | Comparator offset Vc | Vc g1 / (a1 c2 k) = Vc/62 at ss_hot | 0.18 mV for the 11.0 mV worst comparator sample of the CI run of commit d96c1f7 |
 | OTA2 offset | about 0.007 of it | not simulated, OTA2 has no mismatch bench |
 | Systematic charge injection | the model bench's fitted offset | 36 to 56 uV over the corners in the CI run of commit d96c1f7 |
@@ -84,7 +93,7 @@ The bench prints:
 |---|---|
 | `ota1_offset_mv` | Vos of the phase-2 copy, mV |
 | `ota1_offset_ph1_mv` | Vos of the phase-1 copy, mV, as a check of the spread |
-| `offset_mv` | e1 = -(1 + g1/a1) Vos, mV at the input |
+| `offset_mv` | -(1 + g1/a1) Vos, mV at the input, without Cr |
 | `offset_ppm` | e1 in ppm of FS (0.5 V) |
 | `gain_error_ppm` | -gamma r with this sample's OTA1 gain, OTA2 taken at the same gain, g1/a1 = 0.0064 and r = 0.101 |
 
@@ -103,10 +112,10 @@ The run `signoff sim signoff/lowfeed.toml ota1 --corner ss_hot,ss_cold --samples
 
 The two copies are uncorrelated (-0.04), and their variances differ by a factor of 1.5, inside the 95% bounds (0.53 to 1.89) of two 40-sample variances. Each sample draws the same devices at both corners (the offsets of one sample at ss_hot and ss_cold correlate at 0.999 and differ by at most 0.10 mV), so the two corners differ by temperature alone. Without mismatch the offset is below 1e-10 mV.
 
-The offset's sigma is 0.2% of FS, and its worst sample is 0.49% of FS. That is twice the 0.1% of FS at which the architecture's list of later modes (Lowfeed architecture, section Modes and views after the drawing) calls for a chopped mode. The gain error does not move with mismatch, because OTA1's gain enters it only through p1 p2.
+With the factor of the extracted int1, the offset's sigma is 1.06 mV (0.21% of FS) at ss_hot and 1.04 mV at ss_cold, and the worst sample reads 2.60 mV (0.52% of FS). The sigma alone is twice the 0.1% of FS at which the architecture's list of later modes (Lowfeed architecture, section Modes and views after the drawing) calls for a chopped mode. The gain error does not move with mismatch, because OTA1's gain enters it only through p1 p2.
 
 ## What was not run
 
-- No transistor modulator was run with mismatch, and no transistor run checked the sign or the Cg share of e1. Both follow from the charge balance above.
+- No transistor modulator was run with mismatch. The sign and the factor of e1 were checked on the block transient only, with a source in series with OTA1's input, at ss_hot and ss_cold.
 - The offset of OTA2 and the mismatch of the switches' charge injection were not simulated.
 - The comparator term uses the worst sample of the comparator's own 40-sample run in the CI run of commit d96c1f7, which was not repeated here.
