@@ -147,9 +147,9 @@ def dc_table(folder, corners, count):
     lines = [
         f"DC accuracy over the {count} mismatch samples of the OTA1 loop bench at each corner (schematic, extracted",
         "loads), and the model's gain error with each corner's measured coefficients. The offset is OTA1's,",
-        "referred to the modulator's input through C1 and Cg. The parasitics of the right-plate nets add about",
-        "6% more on the extracted int1. The bench's gain error is that of the loop as planned, and the other",
-        "contributions are in the DC accuracy note.",
+        "referred to the modulator's input through C1 and Cg. The parasitics of the right-plate nets, which the",
+        "bench's network leaves out, add a few percent on the extracted int1. The bench's gain error is that of",
+        "the loop as planned, and the other contributions are in the DC accuracy note.",
         "",
         "| Quantity | Corner | Mean | Sigma | Worst | Unit | Simulated on |",
         "|---|---|---|---|---|---|---|",
