@@ -54,7 +54,7 @@ Vc is the comparator offset at its own input and k the summer gain from x to it.
 | Systematic charge injection | the model bench's fitted offset | 36 to 56 uV over the corners in the CI run of commit d96c1f7 |
 | Mismatch of the switches' charge injection | not derived | not simulated |
 
-The gain error as planned follows from r alone. Model runs with `python3 -m lowfeed.model --gain-error --samples 131072` (25 DC levels from -0.6 to +0.6 FS, seeds 1 and 2) on the planned loop with kT/C noise of C1 and C2 at 27 C give r = 0.101 and eps = -644 ppm, and the levels stay within 7e-5 FS of the fitted line. The resonator's term g1/a1 r is the whole of it at any OTA gain the design reaches.
+The gain error as planned follows from r alone. Model runs with `python3 -m lowfeed.model --gain-error --samples 131072` (25 DC levels from -0.6 to +0.6 FS, seeds 1 and 2) on a parameter file of the planned loop (`model.ideal()` with kT/C noise of C1 and C2 at 27 C, and both OTA gains set) give r = 0.101 (printed as `w2_slope`) and eps = -644 ppm, and the levels stay within 7e-5 FS of the fitted line. The resonator's term g1/a1 r is the whole of it at any OTA gain the design reaches.
 
 ## Check against the model
 
@@ -70,7 +70,7 @@ The model is the loop's difference equations, so the averaged equations above ho
 
 Down to a gain of 300 the fixed r predicts the model within 3%, and at OTA1's lowest sample gain (58.5 dB, 841) within about 1%. Below 100 the leakage term of gamma grows as 1/A^2, but r falls about as fast, so the model's gain error barely moves. The fixed r overstates it there.
 
-The comparator term was checked the same way. The planned loop with a summer gain of 0.0577 and Vc = +30 mV and -30 mV, at 0.0037 FS (four seeds of 2^17 samples), moved the mean by +8.316e-4 FS and -8.316e-4 FS, against 8.319e-4 FS from the formula. The model's own offset term (`offset_v`) is e directly, and the agreement tests show it moving the mean one for one.
+The comparator term was checked the same way. The planned loop with a summer gain of 0.0577 and Vc = +30 mV and -30 mV, at 0.0037 FS (four seeds of 2^17 samples), moved the mean by +8.316e-4 FS and -8.316e-4 FS, against 8.319e-4 FS from the formula. The model's own offset term (`offset_v`) is e1 directly, and the agreement tests show it moving the mean one for one.
 
 With the coefficients that the model bench measures, the a1 against a1dac term joins the resonator's. The model bench runs of 2026-12-24 at each corner (after the noise change, commit c58ef33), with `--gain-error` run on the parameters they wrote, give:
 
@@ -94,7 +94,7 @@ The bench prints:
 | `ota1_offset_mv` | Vos of the phase-2 copy, mV |
 | `ota1_offset_ph1_mv` | Vos of the phase-1 copy, mV, as a check of the spread |
 | `offset_mv` | -(1 + g1/a1) Vos, mV at the input, without Cr |
-| `offset_ppm` | e1 in ppm of FS (0.5 V) |
+| `offset_ppm` | `offset_mv` in ppm of FS (0.5 V) |
 | `gain_error_ppm` | -gamma r with this sample's OTA1 gain, OTA2 taken at the same gain, g1/a1 = 0.0064 and r = 0.101 |
 
 The run `signoff sim signoff/lowfeed.toml ota1 --corner ss_hot,ss_cold --samples 40 -j 2` of 2026-12-24 at commit bac5ca5 (OTA1 schematic with the extracted loads) gave the figures below. A repeat at ss_hot after the figures moved to the end of the bench (commit 523ecad) gave the same values in every sample.
