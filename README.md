@@ -158,9 +158,9 @@ Each is a patch that `signoff run` applies to a copy of the project, and each mu
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `rtl/` | the sinc3 decimator in SystemVerilog |
 | `flow/` | the decimator's configuration and script for the stock OpenROAD flow |
-| `tools/` | the README's results table, the datasheet's plots and table, the layout picture, the model bitstreams of the decimator bench |
+| `tools/` | the README's results table, the datasheet's plots and table, the layout picture, the model bitstreams of the decimator bench, the offset share of the first integrator |
 | `benches/` | ngspice decks and their post scripts |
 | `lowfeed/` | the measurement package that turns waveforms into figures, the behavioural model, the block runs that give its parameters, and the agreement measure |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `tests/` | tests of the measurement package, the model and the decimator, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet and its plots, review table, design failures, run-time notes, crossings, notes on the decimator and the planted Cg fault |
+| `doc/` | datasheet and its plots, review table, design failures, run-time notes, crossings, notes on the decimator, the planted Cg fault, DC accuracy and the model's noise |
