@@ -282,3 +282,81 @@ def test_noise_is_referred_through_the_noise_gain():
     assert points[0][1] == pytest.approx((2e-8 / gain) ** 2)
     assert total == pytest.approx((2e-8 / gain) ** 2 * (1e7 - 1e3))
     assert [p[0] for p in points] == [1e3, 1e6]
+
+
+# NOISE COUNTED ONCE
+
+@pytest.fixture
+def noise_raw(tmp_path):
+    """Run ngspice on tests/cases/noise_split.sp and return the path of the noise.raw it writes."""
+    (tmp_path / "noise_split.sp").write_text((ROOT / "tests" / "cases" / "noise_split.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", "noise_split.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return tmp_path / "noise.raw"
+
+
+def test_switch_and_reference_noise_is_split_off(noise_raw):
+    """1k (switch) and 4k (reference) against 3k (OTA) in parallel: the first two carry 15/19 of the power."""
+    frequency, whole, sampled = blocks.split_noise(blocks.read_raw(noise_raw))
+    kelvin = 300.15
+    parallel = 1 / (1 / 1e3 + 1 / 4e3 + 1 / 3e3)
+    assert whole[0] ** 2 == pytest.approx(4 * 1.380649e-23 * kelvin * parallel, rel=1e-3)
+    assert (sampled[0] / whole[0]) ** 2 == pytest.approx(15 / 19, rel=1e-3)
+    assert frequency[0] == pytest.approx(1e3)
+
+
+def test_split_without_the_switches_fails(noise_raw):
+    vectors = {name: value for name, value in blocks.read_raw(noise_raw).items() if ".xnet." not in name}
+    with pytest.raises(blocks.SimulationError):
+        blocks.split_noise(vectors)
+
+
+def test_short_or_text_raw_file_fails(noise_raw, tmp_path):
+    short = tmp_path / "short.raw"
+    short.write_bytes(noise_raw.read_bytes()[:-20])
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_raw(short)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nNo. Variables: 2\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_raw(text)
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_raw(tmp_path / "absent.raw")
+
+
+# DC TRANSFER
+
+def noisy(**changes):
+    params = model.ideal()
+    params.update(c1_f=2e-12, c2_f=0.5e-12, **changes)
+    return params
+
+
+LEVELS = np.linspace(-0.6, 0.6, 9) + 0.0037
+
+
+def test_gain_error_follows_the_resonator():
+    """The mean of the bits obeys x - v = (g1/a1) w2 at DC, so the gain error is -(g1/a1) times the
+    slope of w2, near -640 ppm for the loop as planned, and twice g1 gives about twice the error."""
+    error, slope, _ = model.dc_transfer(noisy(), LEVELS, 2 ** 15, (1,))
+    assert -900e-6 < error < -400e-6
+    assert error == pytest.approx(-(1.6e-3 / 0.25) * slope, rel=0.05)
+    doubled, _, _ = model.dc_transfer(noisy(g1=3.2e-3), LEVELS, 2 ** 15, (1,))
+    assert 1.5 < doubled / error < 2.5
+
+
+def test_no_resonator_no_gain_error():
+    error, _, _ = model.dc_transfer(noisy(g1=0.0), LEVELS, 2 ** 15, (1,))
+    assert abs(error) < 100e-6
+
+
+def test_an_offset_moves_the_line_not_the_slope():
+    error, _, _ = model.dc_transfer(noisy(offset_v=0.005), LEVELS, 2 ** 15, (1,))
+    plain, _, _ = model.dc_transfer(noisy(), LEVELS, 2 ** 15, (1,))
+    assert error == pytest.approx(plain, abs=60e-6)
+
+
+@pytest.mark.parametrize("levels", [[0.3], [0.3, 0.3], [0.1, float("nan")]])
+def test_dc_transfer_needs_two_levels(levels):
+    with pytest.raises(ValueError):
+        model.dc_transfer(model.ideal(), levels, 256)
