@@ -52,8 +52,10 @@ def test_areas_are_summed_per_net_whatever_the_finger_orientation(tmp_path):
     # X1 has its drain on outp, so its 0.29 joins the outp side.
     assert area["xamp_mid"] == pytest.approx(0.58 + 0.0 + 0.58)
     assert area["outp"] == pytest.approx(0.29 + 0.29 + 0.29)
-    assert perimeter["xamp_mid"] == pytest.approx(4.58 + 0.0 + 4.58)
-    assert perimeter["outp"] == pytest.approx(2.29 * 3)
+    # Each finger's sidewall is its perimeter less its 2 um gate edge, floored at zero, and the
+    # merged device carries the 6 um gate edge on top.
+    assert perimeter["xamp_mid"] == pytest.approx(2.58 + 0.0 + 2.58 + 6.0)
+    assert perimeter["outp"] == pytest.approx(0.29 * 3 + 6.0)
 
 
 def test_schematic_names_and_port_order(tmp_path):
@@ -108,3 +110,16 @@ def test_an_already_merged_device_fails(tmp_path):
 def test_an_unknown_cell_fails(tmp_path):
     status, _ = run(tmp_path, cell="nocell")
     assert status != 0
+
+
+def test_a_net_cut_in_two_keeps_its_pieces_apart(tmp_path):
+    # The tail of X7 on a second piece of the mid net, as a missing via would leave it
+    text = (CASES / "merge_flat.spice").read_text().replace(
+        "X7 vss pair_0/m1_10_20# pair_0/mid vss", "X7 vss pair_0/m1_10_20# other_0/mid vss")
+    status, out = run(tmp_path, text)
+    assert status == 0
+    tail = [line.split()[1:5] for line in out.read_text().splitlines() if " l=1 " in line]
+    assert len(tail) == 2
+    pieces = {node for nodes in tail for node in (nodes[0], nodes[2])} - {"vss"}
+    assert "xamp_mid" in pieces
+    assert len(pieces) == 2

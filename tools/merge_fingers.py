@@ -117,7 +117,7 @@ def schematic_nets(subcircuits, cell):
 def net_names(layout_nets, own, inner):
     """Schematic name of each layout net. A top-cell label keeps its name. A label inside a subcell
     (int1_ota_0/tail) takes the cell's own net of that name, or the one inner net whose last part it
-    is. Unlabelled nets are numbered."""
+    is. Unlabelled nets, and any second net of a name taken already, are numbered."""
     by_leaf = collections.defaultdict(set)
     for leaf, flat in inner:
         by_leaf[leaf].add(flat)
@@ -140,7 +140,11 @@ def net_names(layout_nets, own, inner):
                 numbered.append(net)
                 continue
         if names[net] in taken:
-            raise NetlistError(f"two layout nets take the name {names[net]}")
+            # A net cut in two by a layout slip keeps its pieces apart, for LVS to find.
+            print(f"merge_fingers: {net} is a second net named {names[net]}, numbered", file=sys.stderr)
+            del names[net]
+            numbered.append(net)
+            continue
         taken.add(names[net])
     count = 0
     for net in numbered:
