@@ -46,9 +46,15 @@ venv: $(VENV)/ready
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; the last line of each run is its verdict
+# Every configuration, whole and side by side; each log is printed when all have ended, and its
+# last line is its verdict
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'

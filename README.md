@@ -136,7 +136,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
     make          # the modulator at typical, fast and slow mode (dc bench)
     make check    # the tests and the whole sign-off
 
-`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies), runs the tests, draws the first integrator into `build/int1.gds` (`make layout`), then runs `signoff run` on every configuration in `signoff/` (`lowfeed.toml` for the modulator, `int1.toml` for the drawn first integrator), and prints `signoff/pending`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), and `make doc/int1_layout.png` draws the picture of the layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
+`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies), runs the tests, draws the first integrator into `build/int1.gds` and extracts it (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, `int1.toml` for the drawn first integrator), and prints `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/int1_merged.spice`, is the netlist that every bench holding int1 simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. `make extraction` compares it with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), and `make doc/int1_layout.png` draws the picture of the layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
 
 ## Planted faults
 
@@ -154,11 +154,12 @@ Each is a patch that `signoff run` applies to a copy of the project, and each mu
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
-| `layout/` | Magic Tcl scripts that draw the first integrator: capacitor arrays, OTA1, switch row, and `int1.tcl`, which joins them |
+| `layout/` | Magic Tcl scripts that draw the first integrator: capacitor arrays, OTA1, switch row, and `int1.tcl`, which joins them; `extract.tcl`, the flat extraction of a drawn cell |
+| `extraction/` | the configuration that compares int1's netlists, run by `make extraction` |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `rtl/` | the sinc3 decimator in SystemVerilog |
 | `flow/` | the decimator's configuration and script for the stock OpenROAD flow |
-| `tools/` | the README's results table, the datasheet's plots and table, the layout picture, the model bitstreams of the decimator bench, the offset share of the first integrator |
+| `tools/` | the finger merge of the extraction, the README's results table, the datasheet's plots and table, the layout picture, the model bitstreams of the decimator bench, the offset share of the first integrator |
 | `benches/` | ngspice decks and their post scripts |
 | `lowfeed/` | the measurement package that turns waveforms into figures, the behavioural model, the block runs that give its parameters, and the agreement measure |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
