@@ -8,7 +8,7 @@ source [file join $layout switches.tcl]
 
 drc off
 draw_caps
-draw_ota1
+draw_ota1 int1_ota $ota1_fingers
 draw_switches
 
 namespace eval int1 {
@@ -31,11 +31,14 @@ namespace eval int1 {
         ctl 184.20 185.00   shp 187.00 187.80   slp 189.80 190.60   srp 192.60 193.40
         shn 195.40 196.20   sln 198.20 199.00   srn 201.00 201.80
     }
-    variable ota_pins {
-        sp 6.5 7.5   sn 9.5 10.5   w1p 41.5 42.5   w1n 44.5 45.5   ctl 53.5 54.5
-        vss 82.0 84.0   vdd 88.6 90.6
+    variable ota_pins {}
+    variable ota_bias_pins {}
+    foreach net {sp sn w1p w1n ctl vss vdd} {
+        lappend ota_pins $net {*}[dict get $::ota1_lanes $net]
     }
-    variable ota_bias_pins {vbpc 56.5 57.5   vbnc 59.5 60.5   vbn 62.5 63.5   vbp 69.5 70.5}
+    foreach net {vbpc vbnc vbn vbp} {
+        lappend ota_bias_pins $net {*}[dict get $::ota1_lanes $net]
+    }
     variable switches_pins {
         c1lp 7.515 8.315   c1rp 17.22 18.02   cgrp 23.51 24.31   cglp 28.59 29.39
         cgln 31.39 32.19   cgrn 36.1 36.9   sn 38.9 39.7   c1rn 42.61 43.41   sp 49.23 50.03

@@ -1,5 +1,12 @@
-proc draw_ota1 {} {
-    load int1_ota -silent
+# Fingers per matched unit of each row, and the number of fingers of each tail half
+set ota1_fingers {pair 8 tail 22 sink 6 ncas 4 pcas 4 load 4}
+
+# Metal3 lane of each net, its left and right edge; the last three follow the sizes
+set ota1_lanes {}
+
+proc draw_ota1 {cell fingers} {
+    global ota1_lanes
+    load $cell -silent
     box 0um 0um 0um 0um
 
     # Every coordinate is snapped to the 5 nm grid before it reaches Magic.
@@ -70,6 +77,23 @@ proc draw_ota1 {} {
 
     set x0 4.0
     set top 52.0
+    foreach row {pair tail sink ncas pcas load} {
+        set per_unit($row) [dict get $fingers $row]
+    }
+
+    # Unit widths fix the right-hand lanes: vbp over the tail, the compensation caps and
+    # vss right of the loads, vdd right of the tail.
+    set half [expr {($per_unit(pair) * 0.79 + 0.29) / 2.0}]
+    set dummy 0.935
+    set pairend [expr {$x0 + 4 * $dummy + 8 * 2 * $half + 9 * 0.5}]
+    set tailleft [expr {$pairend + 2.0}]
+    set tailwidth [expr {$per_unit(tail) * 2.29 + 0.29}]
+    set tailright [expr {$tailleft + $tailwidth}]
+    set loadright [expr {$x0 + 10 * ($per_unit(load) * 1.79 + 0.29) + 9 * 0.5}]
+    set capleft [expr {$loadright + 2.5}]
+    set vss_x [expr {$capleft + 14.0}]
+    set vdd_x [expr {max($tailright + 0.9, $vss_x + 4.0)}]
+    set vbp_x [expr {$tailleft + 2.4}]
 
     # ROW CENTRES
     set yload 2.3
@@ -82,13 +106,17 @@ proc draw_ota1 {} {
     set lane [dict create vddloads {0.5 2.5} sp {6.5 7.5} sn {9.5 10.5} \
         fold_p {15.5 16.5} fold_n {18.5 19.5} top_p {23.5 24.5} \
         top_n {26.5 27.5} w1p {41.5 42.5} w1n {44.5 45.5} ctl {53.5 54.5} \
-        vbpc {56.5 57.5} vbnc {59.5 60.5} vbn {62.5 63.5} vbp {69.5 70.5} \
-        vss {82.0 84.0} vdd {88.6 90.6}]
+        vbpc {56.5 57.5} vbnc {59.5 60.5} vbn {62.5 63.5} \
+        vbp [list $vbp_x [expr {$vbp_x + 1.0}]] \
+        vss [list $vss_x [expr {$vss_x + 2.0}]] \
+        vdd [list $vdd_x [expr {$vdd_x + 2.0}]]]
+    set ota1_lanes $lane
+    set vdd_right [expr {$vdd_x + 2.0}]
     set drops {}
     set substrate {}
 
     # INPUT PAIR
-    set units [apply $arrange DABBAABBAD {D 2 A 4 B 4} 0.5 $x0 0.5]
+    set units [apply $arrange DABBAABBAD [list D 2 A $per_unit(pair) B $per_unit(pair)] 0.5 $x0 0.5]
     set count [dict create]
     foreach unit $units {
         lassign $unit letter nf cx
@@ -97,9 +125,8 @@ proc draw_ota1 {} {
         apply $device pfet_01v8 ${name}_[dict get $count $name] 8 0.5 $nf \
             $cx $ypair
     }
-    set pairleft [expr {[lindex $units 1 2] - 1.725}]
-    set pairright [expr {[lindex $units end-1 2] + 1.725}]
-    set pairend [expr {[lindex $units end 2] + 0.935}]
+    set pairleft [expr {[lindex $units 1 2] - $half}]
+    set pairright [expr {[lindex $units end-1 2] + $half}]
 
     set tracks [dict create \
         A0 [list [expr {$ypair - 1.0}] [expr {$ypair + 1.0}]] \
@@ -107,7 +134,6 @@ proc draw_ota1 {} {
         A1 [list [expr {$ypair + 1.4}] [expr {$ypair + 3.9}]] \
         B1 [list [expr {$ypair - 3.9}] [expr {$ypair - 1.4}]]]
     set vias [apply $columns $units 0.5 $tracks]
-    set tailleft [expr {$pairend + 2.0}]
     apply $paint metal2 $x0 [expr {$ypair - 1.0}] $tailleft [expr {$ypair + 1.0}]
     label tail FreeSans 0.5 0 0 0 c metal2
     apply $paint metal2 $pairleft [expr {$ypair + 1.4}] $pairright [expr {$ypair + 3.9}]
@@ -144,12 +170,11 @@ proc draw_ota1 {} {
     dict lappend drops sn $gatebottom
 
     # TAIL
-    # Two stacked halves of 20 fingers share one gate strip in the middle.
-    set tailcx [expr {$tailleft + 23.045}]
-    set tailright [expr {$tailleft + 46.09}]
-    apply $device pfet_01v8 xtail_1 4 2 20 $tailcx [expr {$ypair + 2.75}]
-    apply $device pfet_01v8 xtail_2 4 2 20 $tailcx [expr {$ypair - 2.75}]
-    set tailunits [list [list T 20 $tailcx]]
+    # Two stacked halves share one gate strip in the middle.
+    set tailcx [expr {$tailleft + $tailwidth / 2.0}]
+    apply $device pfet_01v8 xtail_1 4 2 $per_unit(tail) $tailcx [expr {$ypair + 2.75}]
+    apply $device pfet_01v8 xtail_2 4 2 $per_unit(tail) $tailcx [expr {$ypair - 2.75}]
+    set tailunits [list [list T $per_unit(tail) $tailcx]]
     foreach shift {2.75 -2.75} {
         set yc [expr {$ypair + $shift}]
         if {$shift > 0} {
@@ -160,7 +185,7 @@ proc draw_ota1 {} {
             set tailtrack [list [expr {$yc + 0.3}] [expr {$yc + 1.9}]]
         }
         lappend vias {*}[apply $columns $tailunits 2 [dict create T0 $vddtrack T1 $tailtrack]]
-        apply $span metal2 [expr {$tailleft - 0.3}] 90.6 $vddtrack
+        apply $span metal2 [expr {$tailleft - 0.3}] $vdd_right $vddtrack
     }
     apply $paint metal2 $tailleft [expr {$ypair - 2.45}] $tailright [expr {$ypair + 2.45}]
     apply $paint metal1 $tailleft [expr {$ypair - 0.545}] $tailright [expr {$ypair + 0.545}]
@@ -176,22 +201,23 @@ proc draw_ota1 {} {
         [expr {$tailright + 0.6}] [expr {$ypair + 6.6}]
     apply $span nsubdiff [expr {$x0 - 0.2}] [expr {$tailright + 0.2}] $taprow
     set railtop [expr {$ypair + 6.9}]
-    apply $paint metal2 0.3 [lindex $taprow 0] 90.6 $railtop
-    apply $paint metal2 88.6 [expr {$ypair - 4.65}] 90.6 $railtop
+    apply $paint metal2 0.3 [lindex $taprow 0] $vdd_right $railtop
+    apply $paint metal2 $vdd_x [expr {$ypair - 4.65}] $vdd_right $railtop
 
     # SINKS
     set patterns {ABABA BABAB ABBA}
     set count [dict create]
-    set sinkright [expr {$x0 + 5 * 16.74 + 4 * 0.4}]
+    set sinkunit [expr {$per_unit(sink) * 3.29 + 0.29}]
+    set sinkright [expr {$x0 + 5 * $sinkunit + 4 * 0.4}]
     foreach yc $ysink pattern $patterns {
-        set units [apply $arrange $pattern {A 5 B 5} 3 $x0 0.4]
+        set units [apply $arrange $pattern [list A $per_unit(sink) B $per_unit(sink)] 3 $x0 0.4]
         foreach unit $units {
             lassign $unit letter nf cx
             set name [dict get {A xsinkp B xsinkn} $letter]
             dict incr count $name
-            apply $device nfet_01v8 ${name}_[dict get $count $name] 4.3 3 5 $cx $yc
+            apply $device nfet_01v8 ${name}_[dict get $count $name] 4.3 3 $per_unit(sink) $cx $yc
         }
-        set right [expr {[lindex $units end 2] + 8.37}]
+        set right [expr {[lindex $units end 2] + $sinkunit / 2.0}]
         set vsstrack [list [expr {$yc - 2.05}] [expr {$yc - 0.95}]]
         set foldp [list [expr {$yc - 0.55}] [expr {$yc + 0.55}]]
         set foldn [list [expr {$yc + 0.95}] [expr {$yc + 2.05}]]
@@ -212,15 +238,16 @@ proc draw_ota1 {} {
     }
 
     # NMOS CASCODES
-    set units [apply $arrange ABBAABBAAB {A 3 B 3} 0.6 $x0 0.5]
+    set units [apply $arrange ABBAABBAAB [list A $per_unit(ncas) B $per_unit(ncas)] 0.6 $x0 0.5]
     set count [dict create]
     foreach unit $units {
         lassign $unit letter nf cx
         set name [dict get {A xncasp B xncasn} $letter]
         dict incr count $name
-        apply $device nfet_01v8 ${name}_[dict get $count $name] 5 0.6 3 $cx $yncas
+        apply $device nfet_01v8 ${name}_[dict get $count $name] 5 0.6 $per_unit(ncas) $cx $yncas
     }
-    set right [expr {[lindex $units end 2] + 1.48}]
+    set right [expr {[lindex $units end 2] + ($per_unit(ncas) * 0.89 + 0.29) / 2.0}]
+    set outright [expr {max($right, 46.0)}]
     set y $yncas
     set tracks [dict create \
         A0 [list [expr {$y - 2.2}] [expr {$y - 1.4}]] \
@@ -230,8 +257,8 @@ proc draw_ota1 {} {
     lappend vias {*}[apply $columns $units 0.6 $tracks]
     apply $span metal2 [expr {$x0 - 0.3}] $right [dict get $tracks A0]
     apply $span metal2 [expr {$x0 - 0.3}] $right [dict get $tracks B0]
-    apply $span metal2 [expr {$x0 - 0.3}] 46.0 [dict get $tracks B1]
-    apply $span metal2 [expr {$x0 - 0.3}] 46.0 [dict get $tracks A1]
+    apply $span metal2 [expr {$x0 - 0.3}] $outright [dict get $tracks B1]
+    apply $span metal2 [expr {$x0 - 0.3}] $outright [dict get $tracks A1]
     dict lappend drops fold_p [dict get $tracks A0]
     dict lappend drops fold_n [dict get $tracks B0]
     dict lappend drops w1n [dict get $tracks B1]
@@ -244,15 +271,16 @@ proc draw_ota1 {} {
     lappend substrate [list 11.8 12.3]
 
     # PMOS CASCODES
-    set units [apply $arrange ABBAABBAAB {A 3 B 3} 0.35 $x0 0.5]
+    set units [apply $arrange ABBAABBAAB [list A $per_unit(pcas) B $per_unit(pcas)] 0.35 $x0 0.5]
     set count [dict create]
     foreach unit $units {
         lassign $unit letter nf cx
         set name [dict get {A xpcasp B xpcasn} $letter]
         dict incr count $name
-        apply $device pfet_01v8 ${name}_[dict get $count $name] 6 0.35 3 $cx $ypcas
+        apply $device pfet_01v8 ${name}_[dict get $count $name] 6 0.35 $per_unit(pcas) $cx $ypcas
     }
-    set right [expr {[lindex $units end 2] + 1.105}]
+    set right [expr {[lindex $units end 2] + ($per_unit(pcas) * 0.64 + 0.29) / 2.0}]
+    set outright [expr {max($right, 46.0)}]
     set y $ypcas
     set tracks [dict create \
         A0 [list [expr {$y - 2.75}] [expr {$y - 1.75}]] \
@@ -262,8 +290,8 @@ proc draw_ota1 {} {
     lappend vias {*}[apply $columns $units 0.35 $tracks]
     apply $span metal2 [expr {$x0 - 0.3}] $right [dict get $tracks A0]
     apply $span metal2 [expr {$x0 - 0.3}] $right [dict get $tracks B0]
-    apply $span metal2 [expr {$x0 - 0.3}] 46.0 [dict get $tracks B1]
-    apply $span metal2 [expr {$x0 - 0.3}] 46.0 [dict get $tracks A1]
+    apply $span metal2 [expr {$x0 - 0.3}] $outright [dict get $tracks B1]
+    apply $span metal2 [expr {$x0 - 0.3}] $outright [dict get $tracks A1]
     dict lappend drops top_p [dict get $tracks A0]
     dict lappend drops top_n [dict get $tracks B0]
     dict lappend drops w1n [dict get $tracks B1]
@@ -279,15 +307,14 @@ proc draw_ota1 {} {
     apply $paint metal1 $x0 [expr {$y - 3.435}] $right [expr {$y - 3.205}]
 
     # PMOS LOADS
-    set units [apply $arrange ABBAABBAAB {A 3 B 3} 1.5 $x0 0.5]
+    set units [apply $arrange ABBAABBAAB [list A $per_unit(load) B $per_unit(load)] 1.5 $x0 0.5]
     set count [dict create]
     foreach unit $units {
         lassign $unit letter nf cx
         set name [dict get {A xloadp B xloadn} $letter]
         dict incr count $name
-        apply $device pfet_01v8 ${name}_[dict get $count $name] 1.35 1.5 3 $cx $yload
+        apply $device pfet_01v8 ${name}_[dict get $count $name] 1.35 1.5 $per_unit(load) $cx $yload
     }
-    set loadright [expr {[lindex $units end 2] + 2.83}]
     set y $yload
     set vddtrack [list [expr {$y - 0.73}] [expr {$y - 0.39}]]
     set tracks [dict create A0 $vddtrack B0 $vddtrack \
@@ -347,12 +374,13 @@ proc draw_ota1 {} {
     dict lappend drops vddloads [list [lindex $taprow 0] [expr {[lindex $taprow 0] + 0.6}]] $tapbottom
 
     # COMPENSATION CAPS
+    set capcx [expr {$capleft + 5.185}]
     foreach name {xcompp xcompn} yc {5.455 14.955} {
-        box 73um ${yc}um 73um ${yc}um
+        box ${capcx}um ${yc}um ${capcx}um ${yc}um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 8.51 l 8.51
         select cell $name
         lassign [box values] x1 y1 x2 y2
-        set dx [expr {round(73.185 * 200 - $x1 - 1037) / 200.0}]
+        set dx [expr {round($capleft * 200 - $x1) / 200.0}]
         set dy [expr {round($yc * 200 - $y1 - 891) / 200.0}]
         if {$dx != 0} {move e [format %.3f $dx]um}
         if {$dy != 0} {move n [format %.3f $dy]um}
@@ -360,12 +388,13 @@ proc draw_ota1 {} {
     }
     # Both bottom plates are joined into one shape, because capm.11 treats
     # a separate piece of m3 as unrelated even when it is on the same net.
-    apply $paint metal3 68.0 9.91 78.37 10.5
+    set capright [expr {$capleft + 10.37}]
+    apply $paint metal3 $capleft 9.91 $capright 10.5
     foreach net {w1p w1n} yc {5.455 14.955} {
         lassign [dict get $lane $net] xa xb
-        apply $paint metal4 $xa [expr {$yc - 0.5}] [expr {73.185 - 4.0}] [expr {$yc + 0.5}]
+        apply $paint metal4 $xa [expr {$yc - 0.5}] [expr {$capcx - 4.0}] [expr {$yc + 0.5}]
         apply $paint via3 [expr {$xa + 0.05}] [expr {$yc - 0.45}] [expr {$xb - 0.05}] [expr {$yc + 0.45}]
-        apply $paint metal3 78.37 [expr {$yc - 3.0}] 82.0 [expr {$yc + 3.0}]
+        apply $paint metal3 $capright [expr {$yc - 3.0}] $vss_x [expr {$yc + 3.0}]
     }
 
     # LANES

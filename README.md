@@ -20,7 +20,7 @@ The loop is the low-distortion input-feedforward form. The input is fed forward 
 | Block | File | Contents |
 |---|---|---|
 | Transmission gate | `circuits/tgate.spice` | NMOS and PMOS switch, sizes as parameters |
-| OTA1, OTA2 | `circuits/ota1.spice`, `circuits/ota2.spice` | folded cascode, PMOS inputs, 350 and 150 uA |
+| OTA1, OTA2 | `circuits/ota1.spice`, `circuits/ota2.spice` | folded cascode, PMOS inputs, 420 and 150 uA |
 | SC CMFB | `circuits/cmfb.spice` | switched-capacitor common-mode feedback onto the PMOS load gates |
 | First integrator | `circuits/int1.spice` | connects OTA1, its CMFB and its network; drawn in `layout/` |
 | First network | `circuits/int1_network.spice` | C1, Ci1, Cg, DAC and reset switches |

@@ -28,6 +28,11 @@ Each entry is a failure met while building the first cut, with its cause and its
 - **A DAC gate glitch in the int1 settle bench.** The ideal DAC gates switched from dacn to dacp at the start of cycle 20, while the last dacn pulse was still falling, and put 0.3 V on w1 before the step. The change now falls in phase 1, 10 ns into the cycle.
 - **The settle row failed in the int1 configuration.** `signoff/int1.toml` judges rows only on drawn blocks, and the whole-modulator settle deck holds the schematic clock generator, comparator and second integrator. The int1 configuration has its own settle deck with int1 alone, ideal phases timed as the clock generator's, and bias lines from replicas of one OTA finger each, fed by ideal currents.
 
+## First integrator margin
+
+- **Settling margin of 2 to 4%.** The extracted int1 settled in 38.2 ns at ss_hot against the 40 ns row. In the waveform of that run, w1 first jumps 0.42 V the wrong way, then slews back at about 55 V/us for 10 ns, then settles with a time constant near 4 ns. The slew is set by the charge that Ci1 must take (about 1 pC a side) over the OTA's output current, and OTA1 gave only 75 uA one way, because its 175 uA sinks were smaller than its 200 uA tail. OTA1 now has a 220 uA tail, 210 uA sinks and 100 uA cascode branches, so it delivers 100 to 110 uA either way, and its input pair is twice as wide for gm. The extracted int1 settles in 33.2 ns at ss_hot, and the fast-mode power at tt is 1.165 mW.
+- **A load finger count that did not match the sinks.** A trial on the extracted netlist with its device widths scaled, 220 uA sinks and loads of 105 uA against the 110 uA that the sinks leave them read 65 ns at ss_hot: the CMFB had to pull ctl far from vcmb to hold the common mode. The loads must carry exactly the sink current less half the tail, so the finger counts follow that sum.
+
 ## Comparator and clock generator
 
 - **Comparator stalled at ss_cold.** The first latch (PMOS 4/0.3, NMOS 2/0.3) stopped with both nodes near 0.6 V, because the two thresholds add up to the 1.62 V supply there, and it took 3.86 ns to decide at 1 mV. A threshold sweep gave a PMOS |Vt| of 0.75 V at L = 0.15 and an NMOS Vt of 0.62 V at L = 0.6. A PMOS cross pair of 8/0.15 and an NMOS pair of 4/0.5 brought the decision to 1.45 ns.
