@@ -28,16 +28,16 @@ xnet2 bp bn w2 w2 sum2p sum2n refp refn s1 s1b s1e s1eb s2 s2b rst rstb vdd vss 
 xsummer vinp vinn bp bn w2 w2 cmpp cmpn refp refn s1 s1b s2 s2b vdd vss summer
 
 * WIRE LOADS
-* Parasitics of the drawn integrator, rounded from the extraction of its layout (commit 30af80d),
+* Parasitics of the drawn integrator, rounded from the extraction of its layout (commit 201e80f),
 * and 30 fF of route to the next stage on each output.
-cwbp bp vss 265f
-cwbn bn vss 275f
-cwbb bp bn 113f
+cwbp bp vss 275f
+cwbn bn vss 283f
+cwbb bp bn 96f
 cwfp bp sumn 437f        $ fringe beside Ci1
-cwfn bn sump 437f
-cwsp sump vss 135f
-cwsn sumn vss 135f
-cwss sump sumn 42f
+cwfn bn sump 438f
+cwsp sump vss 138f
+cwsn sumn vss 133f
+cwss sump sumn 44f
 
 * DC-ONLY HELPERS
 * The summing nodes, the summer and ctl have no DC path in an AC analysis. A 1e12 ohm resistor there lets the
