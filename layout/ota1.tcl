@@ -4,8 +4,10 @@ set ota1_fingers {pair 8 tail 22 sink 6 ncas 4 pcas 4 load 4}
 # Metal3 lane of each net, its left and right edge; the last three follow the sizes
 set ota1_lanes {}
 
-proc draw_ota1 {cell fingers} {
+# The signal and supply pins go on the top or the bottom edge; the bias pins stay on top.
+proc draw_ota1 {cell fingers {pins top}} {
     global ota1_lanes
+    set signals {sp sn w1p w1n ctl vdd vss}
     load $cell -silent
     box 0um 0um 0um 0um
 
@@ -76,23 +78,23 @@ proc draw_ota1 {cell fingers} {
     }}
 
     set x0 4.0
-    set top 52.0
+    set top 51.2
     foreach row {pair tail sink ncas pcas load} {
         set per_unit($row) [dict get $fingers $row]
     }
 
-    # Unit widths fix the right-hand lanes: vbp over the tail, the compensation caps and
-    # vss right of the loads, vdd right of the tail.
+    # Unit widths fix the right-hand lanes: vbp and vdd over the tail, the compensation
+    # caps and vss right of the loads.
     set half [expr {($per_unit(pair) * 0.79 + 0.29) / 2.0}]
     set dummy 0.935
     set pairend [expr {$x0 + 4 * $dummy + 8 * 2 * $half + 9 * 0.5}]
-    set tailleft [expr {$pairend + 2.0}]
+    set tailleft [expr {$pairend + 1.0}]
     set tailwidth [expr {$per_unit(tail) * 2.29 + 0.29}]
     set tailright [expr {$tailleft + $tailwidth}]
     set loadright [expr {$x0 + 10 * ($per_unit(load) * 1.79 + 0.29) + 9 * 0.5}]
     set capleft [expr {$loadright + 2.5}]
     set vss_x [expr {$capleft + 14.0}]
-    set vdd_x [expr {max($tailright + 0.9, $vss_x + 4.0)}]
+    set vdd_x [expr {$tailright - 3.0}]
     set vbp_x [expr {$tailleft + 2.4}]
 
     # ROW CENTRES
@@ -111,7 +113,6 @@ proc draw_ota1 {cell fingers} {
         vss [list $vss_x [expr {$vss_x + 2.0}]] \
         vdd [list $vdd_x [expr {$vdd_x + 2.0}]]]
     set ota1_lanes $lane
-    set vdd_right [expr {$vdd_x + 2.0}]
     set drops {}
     set substrate {}
 
@@ -185,7 +186,8 @@ proc draw_ota1 {cell fingers} {
             set tailtrack [list [expr {$yc + 0.3}] [expr {$yc + 1.9}]]
         }
         lappend vias {*}[apply $columns $tailunits 2 [dict create T0 $vddtrack T1 $tailtrack]]
-        apply $span metal2 [expr {$tailleft - 0.3}] $vdd_right $vddtrack
+        apply $span metal2 [expr {$tailleft - 0.3}] $tailright $vddtrack
+        dict lappend drops vdd $vddtrack
     }
     apply $paint metal2 $tailleft [expr {$ypair - 2.45}] $tailright [expr {$ypair + 2.45}]
     apply $paint metal1 $tailleft [expr {$ypair - 0.545}] $tailright [expr {$ypair + 0.545}]
@@ -201,8 +203,7 @@ proc draw_ota1 {cell fingers} {
         [expr {$tailright + 0.6}] [expr {$ypair + 6.6}]
     apply $span nsubdiff [expr {$x0 - 0.2}] [expr {$tailright + 0.2}] $taprow
     set railtop [expr {$ypair + 6.9}]
-    apply $paint metal2 0.3 [lindex $taprow 0] $vdd_right $railtop
-    apply $paint metal2 $vdd_x [expr {$ypair - 4.65}] $vdd_right $railtop
+    apply $paint metal2 0.3 [lindex $taprow 0] $tailright $railtop
 
     # SINKS
     set patterns {ABABA BABAB ABBA}
@@ -368,9 +369,9 @@ proc draw_ota1 {cell fingers} {
         apply $paint metal1 $xa $y1 $xb $y2
     }
     apply $span via1 [expr {$x0 + 0.1}] [expr {$tailright - 0.1}] $taprow
-    # The tail draws its supply straight from the stub above the bar, while
-    # the loads are fed from the far end of the rail.
-    dict lappend drops vdd [list [expr {$ypair - 4.65}] $railtop]
+    # The tail draws its supply straight from the lane over it, while the
+    # loads are fed from the far end of the rail.
+    dict lappend drops vdd [list [lindex $taprow 0] $railtop]
     dict lappend drops vddloads [list [lindex $taprow 0] [expr {[lindex $taprow 0] + 0.6}]] $tapbottom
 
     # COMPENSATION CAPS
@@ -406,7 +407,9 @@ proc draw_ota1 {cell fingers} {
         set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.1}]
         if {$net in {w1p w1n}} {set ya [expr {min($ya, 4.855)}]}
         if {$net eq "vss"} {set ya [expr {min($ya, 2.455)}]} ;# down to the cap plates
-        if {$net ni {fold_p fold_n top_p top_n vddloads}} {
+        if {$pins eq "bottom" && $net in $signals} {
+            set ya 0.0
+        } elseif {$net ni {fold_p fold_n top_p top_n vddloads}} {
             set yb $top
         }
         apply $paint metal3 $xa $ya $xb $yb
@@ -434,8 +437,13 @@ proc draw_ota1 {cell fingers} {
     # PINS
     foreach net {sp sn w1p w1n ctl vbp vbpc vbnc vbn vdd vss} {
         lassign [dict get $lane $net] xa xb
-        apply $paint metal3 $xa [expr {$top - 2.5}] $xb $top
-        box ${xa}um [expr {$top - 2.5}]um ${xb}um ${top}um
+        set ya [expr {$top - 2.5}]
+        if {$pins eq "bottom" && $net in $signals} {
+            set ya 0.0
+        }
+        set yb [expr {$ya + 2.5}]
+        apply $paint metal3 $xa $ya $xb $yb
+        box ${xa}um ${ya}um ${xb}um ${yb}um
         label $net FreeSans 0.5 0 0 0 c metal3
     }
     select clear

@@ -30,8 +30,10 @@ Each entry is a failure met while building the first cut, with its cause and its
 
 ## First integrator margin
 
-- **Settling margin of 2 to 4%.** The extracted int1 settled in 38.2 ns at ss_hot against the 40 ns row. In the waveform of that run, w1 first jumps 0.42 V the wrong way, then slews back at about 55 V/us for 10 ns, then settles with a time constant near 4 ns. The slew is set by the charge that Ci1 must take (about 1 pC a side) over the OTA's output current, and OTA1 gave only 75 uA one way, because its 175 uA sinks were smaller than its 200 uA tail. OTA1 now has a 220 uA tail, 210 uA sinks and 100 uA cascode branches, so it delivers 100 to 110 uA either way, and its input pair is twice as wide for gm. The extracted int1 settles in 33.2 ns at ss_hot, and the fast-mode power at tt is 1.165 mW.
+- **Settling margin of 2 to 4%.** The extracted int1 settled in 38.2 ns at ss_hot against the 40 ns row (`signoff sim signoff/int1.toml settle` on commit 59f03b5). In the waveform of that run, w1 first jumps 0.42 V the wrong way, then slews back at about 55 V/us for 10 ns, then settles with a time constant near 4 ns. The slew is set by the charge that Ci1 must take (about 1 pC a side) over the OTA's output current, and OTA1 gave only 75 uA one way, because its 175 uA sinks were smaller than its 200 uA tail. OTA1 now has a 220 uA tail, 210 uA sinks and 100 uA cascode branches, so it delivers 100 to 110 uA either way, and its input pair is twice as wide for gm. On commit 201e80f the extracted int1 settles in 33.2 ns at ss_hot in the same bench, and the fast-mode power at tt is 1.165 mW (`signoff sim signoff/lowfeed.toml dc --corner tt --at xin=0.5`).
 - **A load finger count that did not match the sinks.** A trial on the extracted netlist with its device widths scaled, 220 uA sinks and loads of 105 uA against the 110 uA that the sinks leave them read 65 ns at ss_hot: the CMFB had to pull ctl far from vcmb to hold the common mode. The loads must carry exactly the sink current less half the tail, so the finger counts follow that sum.
+- **Channel drops with no via.** The first compact floorplan drew its channel tracks 0.4 um wide, so each drop's via2 was 0.2 um tall. Magic cuts no via2 in a contact under 0.28 um, so the GDS held no cut and every OTA pin was open in LVS while DRC stayed clean. Tracks are now 0.5 um wide.
+- **Long tracks beside the small capacitors.** With the switch row at the left end of the channel and OTA1 over the trunks, every switch net ran about 100 um of track to the array pins, 0.4 um from its neighbours. The extraction put 11.6 fF between cglp and cgrp (Cg is 13 fF) and 7 to 11 fF between the CMFB's Cs nets, and the settling at ss_hot went from 33.2 to 34.0 ns with a larger step (`signoff sim signoff/int1.toml settle`, uncommitted layout). The switch row now sits over the array pins as before, and OTA1 stands mirrored at the left end, so its summing-node pins fall next to those of the trunks.
 
 ## Comparator and clock generator
 
