@@ -28,15 +28,15 @@ xnet2 bp bn w2 w2 sum2p sum2n refp refn s1 s1b s1e s1eb s2 s2b rst rstb vdd vss 
 xsummer vinp vinn bp bn w2 w2 cmpp cmpn refp refn s1 s1b s2 s2b vdd vss summer
 
 * WIRE LOADS
-* Parasitics of the drawn integrator, rounded from the extraction of its layout (commit 201e80f),
+* Parasitics of the drawn integrator, rounded from the extraction of its layout (commit a1271be),
 * and 30 fF of route to the next stage on each output.
-cwbp bp vss 275f
-cwbn bn vss 283f
-cwbb bp bn 96f
-cwfp bp sumn 437f        $ fringe beside Ci1
+cwbp bp vss 272f
+cwbn bn vss 276f
+cwbb bp bn 98f
+cwfp bp sumn 434f        $ fringe beside Ci1
 cwfn bn sump 438f
-cwsp sump vss 138f
-cwsn sumn vss 133f
+cwsp sump vss 134f
+cwsn sumn vss 132f
 cwss sump sumn 44f
 
 * DC-ONLY HELPERS

@@ -216,6 +216,13 @@ while drawing the first integrator.
      - A wiring slip in the layout script (a missing via) must not pass.
      - The planted fault ``tests/faults/int1_c1rn_via_missing.patch``.
      - The ``[[fault]]`` of ``signoff/int1.toml``, which must fail LVS.
+   * - layout
+     - The extracted int1 settled a full DAC step in 38.2 ns at ss_hot against the 40 ns row, a
+       margin of 2 to 4% with no mismatch and no wire resistance. A 34 ns target under a 1.2 mW
+       cap on fast-mode power leaves about 85 uA for OTA1.
+     - OTA1 takes 70 uA of it: a 220 uA tail, 210 uA sinks and 100 uA cascode branches, so it
+       slews at 100 to 110 uA either way, with an input pair twice as wide.
+     - The goal on ``spec.int1_settling`` (34 ns) in ``signoff/int1.toml``; ``power_fast`` at tt.
    * - crossings
      - The corners pair slow transistors with the low supply only; a block could fail at a crossing
        of the specification's ranges.
