@@ -19,6 +19,7 @@ namespace eval caps {
 
     variable top 0.0
     variable main_right 0.0
+    variable pins {}                  ;# net, left and right of each pin on the top edge
 }
 
 proc caps::um {value} {
@@ -43,6 +44,8 @@ proc caps::unit {name x y size} {
 
 proc caps::pin {net x1 x2} {
     variable top
+    variable pins
+    lappend pins $net $x1 $x2
     rect metal3 $x1 [expr {$top - 2.6}] $x2 $top
     box [um $x1]um [um [expr {$top - 1.0}]]um [um $x2]um [um $top]um
     label $net FreeSans 0.3 0 0 0 c metal3
@@ -310,6 +313,7 @@ proc caps::draw_small {} {
 }
 
 proc draw_caps {} {
+    set caps::pins {}
     load int1_caps -silent
     caps::draw_main
     caps::draw_small

@@ -19,14 +19,8 @@ namespace eval int1 {
     variable cell_gap 1.2
 
     # PIN STUBS ON THE CHANNEL, IN EACH CELL'S OWN X
-    variable caps_pins {
-        vss 19.09 21.09   sn 140.70 141.50   c1rp 143.50 144.30   vss 146.30 147.10
-        c1rn 149.10 149.90   sp 151.90 152.70   w1p 154.70 155.50   c1lp 157.50 158.30
-        c1ln 160.30 161.10   w1n 163.10 163.90   cglp 167.40 168.20   cgrp 170.20 171.00
-        cgln 173.00 173.80   cgrn 175.80 176.60   w1p 178.60 179.40   w1n 181.40 182.20
-        ctl 184.20 185.00   shp 187.00 187.80   slp 189.80 190.60   srp 192.60 193.40
-        shn 195.40 196.20   sln 198.20 199.00   srn 201.00 201.80
-    }
+    variable caps_pins $caps::pins
+    variable switches_pins $switches::stubs
     variable ota_pins {}
     variable ota_bias_pins {}
     foreach net {sp sn w1p w1n ctl vss vdd} {
@@ -35,22 +29,9 @@ namespace eval int1 {
     foreach net {vbpc vbnc vbn vbp} {
         lappend ota_bias_pins $net {*}[dict get $::ota1_lanes $net]
     }
-    variable switches_pins {
-        c1lp 7.515 8.315   c1rp 17.22 18.02   cgrp 23.51 24.31   cglp 28.59 29.39
-        cgln 31.39 32.19   cgrn 36.1 36.9   sn 38.9 39.7   c1rn 42.61 43.41   sp 49.23 50.03
-        c1ln 52.315 53.115   vss 66.5 68.5   vdd 70.5 72.5   w1p 74.5 75.3   shp 77.39 78.19
-        slp 80.19 80.99   w1n 82.99 83.79   srp 85.79 86.59   ctl 88.59 89.39
-        srn 91.39 92.19   shn 96.83 97.63   sln 99.63 100.43
-    }
 
     # Left-edge tracks of the switch row that are ports: net, bottom and top in the row's own y
-    variable switches_tracks {
-        vdd 17.1 19.1   p1 19.5 19.9   p1b 20.3 20.7   p1e 21.1 21.5   p1eb 21.9 22.3
-        p2 22.7 23.1   p2b 23.5 23.9   dacp 24.3 24.7   dacpb 25.1 25.5   dacn 25.9 26.3
-        dacnb 26.7 27.1   rsti 27.5 27.9   rstb 28.3 28.7   refp 29.1 29.5   refn 29.9 30.3
-        vcmb 30.7 31.1   inp 31.5 31.9   inn 32.3 32.7   w2p 33.1 33.5   w2n 33.9 34.3
-        vss 34.7 36.7
-    }
+    variable switches_tracks $switches::edge
 
     # CHANNEL TRACKS
     # Preferred order, bottom first. order_tracks moves a net down where its stub from the

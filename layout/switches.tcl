@@ -39,6 +39,11 @@ namespace eval switches {
     # horizontal tracks above the devices, bottom to top, between the vdd and vss rails
     variable tracks {p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
                      refp refn vcmb inp inn w2p w2n}
+
+    # Pins as drawn: stubs on the bottom edge (net, left, right) and left-edge tracks
+    # (net, bottom, top)
+    variable stubs {}
+    variable edge {}
 }
 
 proc switches::um {value} {
@@ -51,6 +56,13 @@ proc switches::rect {layer x1 y1 x2 y2} {
 }
 
 proc switches::pin {net layer x1 y1 x2 y2} {
+    variable stubs
+    variable edge
+    if {$layer eq "metal3"} {
+        lappend stubs $net $x1 $x2
+    } else {
+        lappend edge $net $y1 $y2
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $net c $layer
 }
@@ -77,6 +89,8 @@ proc switches::m3_to_m2 {x y} {
 proc switches::draw {} {
     variable row
     variable tracks
+    variable stubs {}
+    variable edge {}
     load int1_switches -silent
 
     # COLUMNS
