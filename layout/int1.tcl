@@ -8,58 +8,42 @@ source [file join $layout switches.tcl]
 
 drc off
 draw_caps
-draw_ota1
+draw_ota1 int1_ota $ota1_fingers bottom
 draw_switches
 
 namespace eval int1 {
     # PLACEMENT
-    # The OTA's top edge lines up with the arrays', and the switch row sits over the channel
-    # so that its stubs fall between the array stubs below.
-    variable caps_at {0 0}
-    variable caps_top 195.16
-    variable ota_at {225 143.16}
-    variable ota_top 195.16
-    variable switches_x 115
-    variable channel_y 195.16
+    # OTA1 and the switch row stand side by side on the channel above the arrays. The switch
+    # row sits over the array pins, so the tracks of the small capacitors stay short, and
+    # the OTA is mirrored to bring its summing-node pins next to theirs.
+    variable cell_gap 1.2
 
     # PIN STUBS ON THE CHANNEL, IN EACH CELL'S OWN X
-    variable caps_pins {
-        vss 19.09 21.09   sn 140.70 141.50   c1rp 143.50 144.30   vss 146.30 147.10
-        c1rn 149.10 149.90   sp 151.90 152.70   w1p 154.70 155.50   c1lp 157.50 158.30
-        c1ln 160.30 161.10   w1n 163.10 163.90   cglp 167.40 168.20   cgrp 170.20 171.00
-        cgln 173.00 173.80   cgrn 175.80 176.60   w1p 178.60 179.40   w1n 181.40 182.20
-        ctl 184.20 185.00   shp 187.00 187.80   slp 189.80 190.60   srp 192.60 193.40
-        shn 195.40 196.20   sln 198.20 199.00   srn 201.00 201.80
+    variable caps_pins $caps::pins
+    variable switches_pins $switches::stubs
+    variable ota_pins {}
+    variable ota_bias_pins {}
+    foreach net {sp sn w1p w1n ctl vss vdd} {
+        lappend ota_pins $net {*}[dict get $::ota1_lanes $net]
     }
-    variable ota_pins {
-        sp 6.5 7.5   sn 9.5 10.5   w1p 41.5 42.5   w1n 44.5 45.5   ctl 53.5 54.5
-        vss 82.0 84.0   vdd 88.6 90.6
-    }
-    variable ota_bias_pins {vbpc 56.5 57.5   vbnc 59.5 60.5   vbn 62.5 63.5   vbp 69.5 70.5}
-    variable switches_pins {
-        c1lp 7.515 8.315   c1rp 17.22 18.02   cgrp 23.51 24.31   cglp 28.59 29.39
-        cgln 31.39 32.19   cgrn 36.1 36.9   sn 38.9 39.7   c1rn 42.61 43.41   sp 49.23 50.03
-        c1ln 52.315 53.115   vss 66.5 68.5   vdd 70.5 72.5   w1p 74.5 75.3   shp 77.39 78.19
-        slp 80.19 80.99   w1n 82.99 83.79   srp 85.79 86.59   ctl 88.59 89.39
-        srn 91.39 92.19   shn 96.83 97.63   sln 99.63 100.43
+    foreach net {vbpc vbnc vbn vbp} {
+        lappend ota_bias_pins $net {*}[dict get $::ota1_lanes $net]
     }
 
     # Left-edge tracks of the switch row that are ports: net, bottom and top in the row's own y
-    variable switches_tracks {
-        vdd 17.1 19.1   p1 19.5 19.9   p1b 20.3 20.7   p1e 21.1 21.5   p1eb 21.9 22.3
-        p2 22.7 23.1   p2b 23.5 23.9   dacp 24.3 24.7   dacpb 25.1 25.5   dacn 25.9 26.3
-        dacnb 26.7 27.1   rsti 27.5 27.9   rstb 28.3 28.7   refp 29.1 29.5   refn 29.9 30.3
-        vcmb 30.7 31.1   inp 31.5 31.9   inn 32.3 32.7   w2p 33.1 33.5   w2n 33.9 34.3
-        vss 34.7 36.7
-    }
+    variable switches_tracks $switches::edge
 
-    # CHANNEL TRACKS, BOTTOM FIRST
-    # A drop from a lower stub must end below any track that an upper stub at the same x
-    # drops to, so the order follows those pairs (cglp above c1rp, vss above w1n, and so on).
-    variable tracks {
+    # CHANNEL TRACKS
+    # Preferred order, bottom first. order_tracks moves a net down where its stub from the
+    # arrays meets a stub from above at the same x.
+    variable preferred {
         c1lp c1rp cgrp cglp c1rn c1ln ctl shn slp w1p sn sln w1n vss cgln sp cgrn srn srp shp vdd
     }
     variable power {vdd vss}
+    # A drop's via2 is 0.1 um inside its track, and Magic cuts no via2 in a contact under
+    # 0.28 um, so a track is never narrower than 0.5 um.
+    variable track_width 0.5
+    variable track_space 0.35
 }
 
 proc int1::um {value} {
@@ -90,41 +74,109 @@ proc int1::shifted {pins dx} {
     return $out
 }
 
+# Width and height of a drawn cell, from its bounding box
+proc int1::cell_size {cell} {
+    load $cell -silent
+    select top cell
+    set size [box size]
+    select clear
+    return [list [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}]]
+}
+
+# Stubs of a mirrored cell of the given width, placed at dx
+proc int1::mirrored {pins width dx} {
+    set out {}
+    foreach {net x1 x2} $pins {
+        lappend out $net [expr {$dx + $width - $x2}] [expr {$dx + $width - $x1}]
+    }
+    return $out
+}
+
+# Bottom-first track order in which every stub from below ends under any track that a stub
+# from above, at the same x and on another net, drops to
+proc int1::order_tracks {below above preferred} {
+    set nets {}
+    foreach {net x1 x2} [concat $below $above] {
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set nets [lsort -command [list apply {{preferred a b} {
+        expr {[lsearch $preferred $a] - [lsearch $preferred $b]}
+    }} $preferred] $nets]
+
+    foreach net $nets {
+        set under($net) {}
+    }
+    foreach {low x1 x2} $below {
+        foreach {high x3 x4} $above {
+            if {$low eq $high || $x2 + 0.4 <= $x3 || $x4 + 0.4 <= $x1} continue
+            lappend under($high) $low
+        }
+    }
+
+    set order {}
+    while {[llength $order] < [llength $nets]} {
+        set next ""
+        foreach net $nets {
+            if {$net in $order} continue
+            set ready 1
+            foreach other $under($net) {
+                if {$other ni $order} {
+                    set ready 0
+                    break
+                }
+            }
+            if {$ready} {
+                set next $net
+                break
+            }
+        }
+        if {$next eq ""} {
+            error "channel: no track order suits the stubs of [lsearch -all -inline -not $nets $order]"
+        }
+        lappend order $next
+    }
+    return $order
+}
+
 proc int1::draw {} {
-    variable caps_at
-    variable caps_top
-    variable ota_at
-    variable ota_top
-    variable switches_x
-    variable channel_y
+    variable cell_gap
     variable caps_pins
     variable ota_pins
     variable ota_bias_pins
     variable switches_pins
     variable switches_tracks
-    variable tracks
+    variable preferred
     variable power
+    variable track_width
+    variable track_space
 
+    lassign [cell_size int1_ota] ota_width ota_height
+    set switches_x [expr {$ota_width + $cell_gap}]
+    set channel_y $caps::top
     load int1 -silent
 
+    # STUBS IN INT1'S X
+    set below $caps_pins
+    set above [concat [mirrored $ota_pins $ota_width 0] [shifted $switches_pins $switches_x]]
+    set tracks [order_tracks $below $above $preferred]
+
     # TRACK HEIGHTS
-    set y [expr {$channel_y + 1.5}]
+    set y [expr {$channel_y + 0.5}]
     foreach net $tracks {
-        set width [expr {$net in $power ? 2.0 : 0.6}]
+        set width [expr {$net in $power ? 2.0 : $track_width}]
         set low($net) $y
         set high($net) [expr {$y + $width}]
-        set y [expr {$y + $width + 0.8}]
+        set y [expr {$y + $width + $track_space}]
     }
-    set switches_y [expr {$y + 0.7}]
+    set row_y [expr {$y + 0.3}]
 
     # CELLS
-    place int1_caps {*}$caps_at
-    place int1_ota {*}$ota_at
-    place int1_switches $switches_x $switches_y
-
-    # STUBS IN INT1'S X
-    set below [concat [shifted $caps_pins [lindex $caps_at 0]] [shifted $ota_pins [lindex $ota_at 0]]]
-    set above [shifted $switches_pins $switches_x]
+    place int1_caps 0 0
+    place int1_switches $switches_x $row_y
+    place int1_ota 0 $row_y
+    sideways
 
     # TRACKS AND DROPS
     foreach net $tracks {
@@ -138,21 +190,22 @@ proc int1::draw {} {
         rect metal2 $left $low($net) $right $high($net)
         foreach {name x1 x2} $below {
             if {$name ne $net} continue
-            rect metal3 $x1 $caps_top $x2 $high($net)
+            rect metal3 $x1 $channel_y $x2 $high($net)
             rect via2 [expr {$x1 + 0.1}] [expr {$low($net) + 0.1}] [expr {$x2 - 0.1}] [expr {$high($net) - 0.1}]
         }
         foreach {name x1 x2} $above {
             if {$name ne $net} continue
-            rect metal3 $x1 $low($net) $x2 $switches_y
+            rect metal3 $x1 $low($net) $x2 $row_y
             rect via2 [expr {$x1 + 0.1}] [expr {$low($net) + 0.1}] [expr {$x2 - 0.1}] [expr {$high($net) - 0.1}]
         }
     }
 
     # PORTS
     foreach {net y1 y2} $switches_tracks {
-        port $net metal2 $switches_x [expr {$switches_y + $y1}] [expr {$switches_x + 1}] [expr {$switches_y + $y2}]
+        port $net metal2 $switches_x [expr {$row_y + $y1}] [expr {$switches_x + 1}] [expr {$row_y + $y2}]
     }
-    foreach {net x1 x2} [shifted $ota_bias_pins [lindex $ota_at 0]] {
+    set ota_top [expr {$row_y + $ota_height}]
+    foreach {net x1 x2} [mirrored $ota_bias_pins $ota_width 0] {
         port $net metal3 $x1 [expr {$ota_top - 1}] $x2 $ota_top
     }
     foreach net {w1p w1n} {
