@@ -5,6 +5,11 @@ set cell $::env(CELL)
 drc off
 gds read $cell.gds
 load $cell
+
+# Extracted cell by cell, the arrays lost about 3% of their capacitance to the substrate where
+# the parent's wiring runs over them, so the cell is flattened first.
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 extract no resistance

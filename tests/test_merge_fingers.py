@@ -123,3 +123,12 @@ def test_a_net_cut_in_two_keeps_its_pieces_apart(tmp_path):
     pieces = {node for nodes in tail for node in (nodes[0], nodes[2])} - {"vss"}
     assert "xamp_mid" in pieces
     assert len(pieces) == 2
+
+
+def test_labels_of_a_flattened_cell_take_the_same_names(tmp_path):
+    text = (CASES / "merge_flat.spice").read_text().replace("pair_0/", "pair_0.")
+    status, flattened = run(tmp_path, text)
+    assert status == 0
+    (tmp_path / "plain").mkdir()
+    _, plain = run(tmp_path / "plain")
+    assert flattened.read_text() == plain.read_text()

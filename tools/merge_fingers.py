@@ -115,9 +115,10 @@ def schematic_nets(subcircuits, cell):
 
 
 def net_names(layout_nets, own, inner):
-    """Schematic name of each layout net. A top-cell label keeps its name. A label inside a subcell
-    (int1_ota_0/tail) takes the cell's own net of that name, or the one inner net whose last part it
-    is. Unlabelled nets, and any second net of a name taken already, are numbered."""
+    """Schematic name of each layout net. A top-cell label keeps its name. A label from a subcell
+    (int1_ota_0.tail once flattened, int1_ota_0/tail if not) takes the cell's own net of that name,
+    or the one inner net whose last part it is. Unlabelled nets, and any second net of a name taken
+    already, are numbered."""
     by_leaf = collections.defaultdict(set)
     for leaf, flat in inner:
         by_leaf[leaf].add(flat)
@@ -125,10 +126,10 @@ def net_names(layout_nets, own, inner):
     taken = set()
     numbered = []
     for net in sorted(layout_nets):
-        if "/" not in net and "#" not in net:
+        if "/" not in net and "." not in net and "#" not in net:
             names[net] = net
         else:
-            leaf = net.rsplit("/", 1)[-1]
+            leaf = re.split(r"[/.]", net)[-1]
             if "#" in leaf:
                 numbered.append(net)
                 continue
