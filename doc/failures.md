@@ -53,3 +53,9 @@ Each entry is a failure met while building the first cut, with its cause and its
 - **The agreement bench could not build the modulator.** The command bench's netlist holds the listed cells only, so the top level (`circuits/lowfeed.spice`, which must not be listed above the drawn int1) and the kit's flip-flop that registers `dout` were missing. The bench keeps each `.include` of a block that the netlist does not provide and takes the flop from the kit's cell netlists.
 - **Hold buffers from the clock uncertainty.** With the setup uncertainty of 0.25 ns also applied to hold, the flow added 106 hold buffers to the decimator. Hold uncertainty is 0.05 ns, and one hold buffer remains.
 - **An unknown-bit check that stays set.** In Icarus 13, `$isunknown` of a concatenation of `data` and `valid` stayed 1 after it had once seen an X. The reset test checks the two separately.
+
+## Merged extraction
+
+- **The missing-via fault stopped the build.** A via left out of the layout splits a net into two pieces with the same label, and the first finger-merge script refused a second net of a name already taken, so `make layout` failed and the planted fault was no catch. The script now gives the second piece a numbered name and leaves LVS to find the cut.
+- **3% of int1's capacitance lost.** Extracted cell by cell, Magic left out part of the capacitance to the substrate where the parent's wiring runs over the arrays and OTA1 of the compact floorplan, and the merged netlist held 4238 fF against 4383 fF in the sign-off's own flat extraction. The extraction script now flattens the cell first, and both hold 4383 fF.
+- **The settle figure moved with the order of the netlist.** Magic's flat netlist of the old floorplan settled in 39.20 ns at ss_hot in the whole-modulator settle bench, and the same netlist with its lines reversed in 38.85 ns, against 38.83 ns for the merged one (`signoff sim` runs on commit efe6dc8's layout). The 0.1% exit of that bench moves by about 0.35 ns with the order of the solver's work alone, so a 0.2 ns match between two netlists is a match within the bench's own resolution.
