@@ -217,13 +217,6 @@ while drawing the first integrator.
      - A wiring slip in the layout script (a missing via) must not pass.
      - The planted fault ``tests/faults/int1_c1rn_via_missing.patch``.
      - The ``[[fault]]`` of ``signoff/int1.toml``, which must fail LVS.
-   * - layout
-     - The extracted int1 settled a full DAC step in 38.2 ns at ss_hot against the 40 ns row, a
-       margin of 2 to 4% with no mismatch and no wire resistance. A 34 ns target under a 1.2 mW
-       cap on fast-mode power leaves about 85 uA for OTA1.
-     - OTA1 takes 70 uA of it: a 220 uA tail, 210 uA sinks and 100 uA cascode branches, so it
-       slews at 100 to 110 uA either way, with an input pair twice as wide.
-     - The goal on ``spec.int1_settling`` (34 ns) in ``signoff/int1.toml``; ``power_fast`` at tt.
    * - crossings
      - The corners pair slow transistors with the low supply only; a block could fail at a crossing
        of the specification's ranges.
@@ -266,3 +259,74 @@ Cases met while building the model, its benches and the decimator.
    * - The clock uncertainty applied to hold made the flow add 106 hold buffers.
      - Hold uncertainty of 0.05 ns, setup uncertainty of 0.25 ns.
      - Rows ``flow_hold_slow`` and ``flow_hold_fast``.
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was reviewed from its netlists, layout, benches and a clean-clone CI run, and
+the plan beyond the specification was worked through by hand from the netlists and the kit's model
+files. Findings 16 to 20 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - The extracted first integrator settled a full DAC step in 39.2 ns at ss_hot against 40 ns,
+       a 2% margin with no mismatch and no wire resistance in the run.
+     - OTA1 takes 70 uA more: a 220 uA tail, 210 uA sinks and 100 uA cascode branches, so it
+       slews at 100 to 110 uA either way, with an input pair twice as wide. int1 is redrawn
+       compactly, with OTA1 beside the switch row on the channel and short summing-node routes
+       (59,722 um2 against 84,032).
+     - The goals on ``spec.int1_settling`` (34 ns at every corner) and ``int1.area_um2``
+       (60,000 um2) in ``signoff/int1.toml``, on the extracted int1.
+   * - 17
+     - After power-down, the gate lines recharge from their 5 uA replicas and the SC CMFB then
+       needs 14 cycles, about 3.5 us in fast mode at ss_cold, against a first counted bit at 1.7 us.
+     - A longer reset after ``pd`` falls, chosen from a wake-up bench, and a 5 us row on the bias
+       cell's gate lines.
+     - Not built yet: the power-down pin, the wake-up bench and the drawn bias cell come with the
+       next piece of work on power-down (``pd`` in ``signoff/pending``).
+   * - 18
+     - With the bias reference cut in power-down, the bench current into ``ibias`` has no path, or
+       flows from ``vdd`` to ``vss`` at ten times the power-down budget.
+     - ``ibias`` keeps its diode in power-down, the benches feed it from its own source and print
+       its pin voltage.
+     - Not built yet, with the power-down pin (``pd`` in ``signoff/pending``).
+   * - 19
+     - Magic's conservative merge writes one finger's width with M = n, so each merged device
+       draws one mismatch value sized for a single finger.
+     - ``tools/merge_fingers.py`` merges the fingers of Magic's flat extraction itself and writes
+       each device with its whole width and finger count (w = n w_finger, nf = n), as the
+       schematics do. Its netlist is int1's ``extracted`` view in both configurations.
+     - ``tests/test_merge_fingers.py``; the 40-sample offset bench ``int1_offset`` on the
+       schematic, Magic's flat netlist and the merged one, and the settle and dc benches with both
+       netlists at tt and ss_hot (``make extraction``, outside CI), recorded in ``doc/timing.md``;
+       the sign-off's own check that the view matches the schematic and holds Magic's
+       capacitance.
+   * - 20
+     - Every kit standard cell uses pfet_01v8_hvt, which the specification's device list does not
+       include.
+     - The clock generator is drawn from its own transistors.
+     - Not built yet: the drawn clock generator comes with the power-down work (``clockgen`` in
+       ``signoff/pending``). No kit standard cell stands inside the IP now (``circuits/``).
+   * - minor
+     - The run-time table leaves about 127 CPU-minutes for the modulator benches before the new
+       configurations.
+     - The merged extraction and the shorter startup record; 50 cycles of each newly drawn level
+       are timed before its benches go in, and the DC-accuracy figures come from block runs.
+     - ``doc/timing.md``, from the final clean-clone run.
+   * - minor
+     - In power-down the comparator strobe, the SR latch and the first clock stage must rest in a
+       known state.
+     - With the power-down pin.
+     - Not built yet (``pd`` in ``signoff/pending``).
+   * - minor
+     - The 34 ns goal against the 1.2 mW cap leaves about 85 uA for OTA1.
+     - OTA1 takes 70 uA of it, and the fast-mode power at tt reads 1.165 mW (``signoff sim`` of
+       the dc bench at tt on commit 79046d7).
+     - ``power_fast`` at tt and the goal on it in ``signoff/lowfeed.toml``.
