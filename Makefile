@@ -47,11 +47,16 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole and side by side; each log is printed when all have ended, and its
-# last line is its verdict
+# last line is its verdict. The modulator takes every core but one and each drawn cell one, so the
+# sine record, the longest run, never shares a core with more runs than there are cores.
+CORES := $(shell nproc)
+MODULATOR_JOBS := $(shell n=$(CORES); echo $$(( n > 2 ? n - 1 : 1 )))
+
 signoff: layout
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		case $$config in signoff/lowfeed.toml) jobs=$(MODULATOR_JOBS);; *) jobs=1;; esac; \
+		signoff run -j $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
@@ -59,9 +64,13 @@ signoff: layout
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-# Tests, then every sign-off, then the open items, whatever failed before them
+# The tests and every sign-off side by side, then the open items, whatever failed before them
 check:
-	@status=0; $(MAKE) test || status=1; $(MAKE) signoff || status=1; $(MAKE) pending; exit $$status
+	@mkdir -p build/logs; status=0; \
+	$(MAKE) signoff > build/logs/signoff.out 2>&1 & pid=$$!; \
+	$(MAKE) test || status=1; \
+	wait $$pid || status=1; cat build/logs/signoff.out; \
+	$(MAKE) pending; exit $$status
 
 clean:
 	rm -rf build $(VENV)

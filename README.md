@@ -136,7 +136,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
     make          # the modulator at typical, fast and slow mode (dc bench)
     make check    # the tests and the whole sign-off
 
-`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies), runs the tests, draws the first integrator into `build/int1.gds` and extracts it (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, `int1.toml` for the drawn first integrator), and prints `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/int1_merged.spice`, is the netlist that every bench holding int1 simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. `make extraction` compares it with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), and `make doc/int1_layout.png` draws the picture of the layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
+`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the first integrator into `build/int1.gds` and extracts it (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, `int1.toml` for the drawn first integrator). It prints each log when all have ended, then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/int1_merged.spice`, is the netlist that every bench holding int1 simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. `make extraction` compares it with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), and `make doc/int1_layout.png` draws the picture of the layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
 
 ## Planted faults
 

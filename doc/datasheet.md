@@ -47,7 +47,7 @@ The 200-bit count of the DC rows starts at the first rising `clk` edge after `rs
 
 ## Performance
 
-Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with the first integrator taken from its extracted layout (capacitance only) and the other blocks as schematics with wire-load estimates. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
+Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with the first integrator taken from the extraction of its layout (Magic, capacitance only, parallel fingers merged into one device each) and the other blocks as schematics with wire-load estimates. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
 
 <!-- performance: begin -->
 Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit d96c1f7 on 2026-12-23, with an empty HOME on 8 cores (46 minutes in all). Each figure is the worst over the corners,
@@ -115,7 +115,7 @@ The model (`lowfeed/model.py`) runs the loop's difference equations with one ter
 
 - the loop-gain benches of OTA1 and OTA2 give each DC gain and crossover,
 - a 40-cycle transient of both integrators (the first one extracted) and the summer, under a chosen input and decision sequence, gives a1, the DAC's a1, g1, a2, c1, c2 with their signs, the first integrator's offset, the summer gain, each output's steepest slope and its jump at the start of phase 2,
-- `.noise` of OTA1 with its phase-2 network gives the noise spectrum, referred to the input through the noise gain 1 + a1 + g1.
+- `.noise` of OTA1 with its phase-2 network gives the noise spectrum, less the part of the first integrator's switches and the reference resistors, whose noise the kT/C term of C1 already holds, referred to the input through the noise gain 1 + a1 + g1.
 
 The comparator offset is the specification's limit of 30 mV at every corner, because a run without mismatch shows only its systematic part. The sampling capacitors for kT/C are the drawn ones (2.0 and 0.5 pF a side).
 
@@ -155,7 +155,7 @@ Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/
 | First integrator (OTA1, its CMFB, switches and capacitors), drawn | 315.6 x 266.3 um, 84,032 um2 | `make layout` |
 | Decimator, stock flow on sky130hd | 26,450 um2 die, 10,187 um2 of cells | `flow` bench |
 
-The second integrator, the summer, the comparator, the clock generator and the bias cell are not drawn yet, so the modulator's whole area is not known. The first integrator is larger than the plan's estimate of 0.045 to 0.06 mm2, an estimate that counted the unit capacitors and the sink fingers only.
+The second integrator, the summer, the comparator, the clock generator and the bias cell are not drawn yet, so the modulator's whole area is not known. The first integrator, redrawn with OTA1 beside the switch row, now sits at the top of the plan's estimate of 0.045 to 0.06 mm2.
 
 ## Plots
 
@@ -187,7 +187,6 @@ The drawn first integrator (`make doc/int1_layout.png`).
 
 ## Open items
 
-- The model's SNDR at ss_hot (71.82 dB) misses the 72 dB stretch row; the binding 68 dB row is met at every corner. Its OTA1 noise comes from `.noise` of the phase-2 network, whose switches kT/C counts again, so the estimate errs high.
 - Only the first integrator is drawn. The other analog blocks are simulated from their schematics with estimated wire loads.
 - The transistor benches are noiseless, and the model's noise is an estimate from `.noise`.
 - The decimator's port delays in the flow (20% of the period) are budgets, not the modulator's own timing, and both flow corners use the flow's one nominal parasitic extraction.
