@@ -43,7 +43,7 @@ def table(folders, run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run that made the figures, in words")
-    parser.add_argument("--folders", nargs="+", default=["build/signoff/lowfeed", "build/signoff/int1"], type=Path)
+    parser.add_argument("--folders", nargs="+", default=[Path("build/signoff/lowfeed"), Path("build/signoff/int1")], type=Path)
     parser.add_argument("--readme", default="README.md", type=Path)
     args = parser.parse_args()
     text = args.readme.read_text()

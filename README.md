@@ -52,9 +52,10 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 <!-- results: begin -->
 ## Results
 
-Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit d96c1f7 on 2026-12-23, with an empty HOME on 8 cores (46 minutes in all).
+Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit 521e079 on 2026-12-24, with an empty HOME on 8 cores (36 minutes in all).
 The first integrator is drawn, so every modulator bench that holds `int1` (dc, sine, startup, settle,
-and the block runs of the model and agreement benches) simulates its extracted layout (capacitance only),
+and the block runs of the model and agreement benches) simulates the project's extraction of its layout
+(Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`),
 and the other blocks are schematics. The model, decimator and flow figures come from command benches. The OTA benches
 load each OTA with the schematic network plus the extracted parasitics as lumped loads. In the
 lowfeed table the sign-off command writes "met on the schematic" for every met row, also for the
@@ -69,23 +70,23 @@ Its last line was SIGNOFF PASS, so it is signed off.
 |---|---|---|---|---|---|---|---|
 | Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt xin=0.5 | 0 | 0 | met on the schematic |
 | Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt slow=1 xin=0.5 | 0 | 0 | met on the schematic |
-| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | at least 60 | 77.111 | dB | tt | 77.111 | 77.111 | met on the schematic |
-| First integrator peak differential swing at -6 dBFS | at most 0.25 | 0.20267 | V | tt | 0.20267 | 0.20267 | met on the schematic (stretch) |
-| Supply power, fast mode, clock running | at most 3 | 1.0389 | mW | tt xin=0.5 | 1.0389 | 1.0389 | met on the schematic |
-| Supply power, slow mode, clock running | at most 0.8 | 0.27544 | mW | tt slow=1 xin=0.5 | 0.27544 | 0.27544 | met on the schematic |
-| OTA1 DC gain at the integrator feedback factor and load | at least 55 | 61.9 | dB | ss_hot | 61.9 | 69.264 | met on the schematic |
-| OTA1 differential loop phase margin at the integrator feedback factor and load | at least 60 | 74.991 | deg | ff_cold | 74.991 | 81.38 | met on the schematic |
-| OTA1 common-mode feedback loop phase margin | at least 45 | 93.305 | deg | ff_cold | 93.305 | 94.708 | met on the schematic |
+| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | at least 60 | 76.851 | dB | tt | 76.851 | 76.851 | met on the schematic |
+| First integrator peak differential swing at -6 dBFS | at most 0.25 | 0.20542 | V | tt | 0.20542 | 0.20542 | met on the schematic (stretch) |
+| Supply power, fast mode, clock running | at most 3 | 1.1648 | mW | tt xin=0.5 | 1.1648 | 1.1648 | met on the schematic |
+| Supply power, slow mode, clock running | at most 0.8 | 0.30707 | mW | tt slow=1 xin=0.5 | 0.30707 | 0.30707 | met on the schematic |
+| OTA1 DC gain at the integrator feedback factor and load | at least 55 | 62.119 | dB | ss_hot | 62.119 | 69.575 | met on the schematic |
+| OTA1 differential loop phase margin at the integrator feedback factor and load | at least 60 | 72.506 | deg | ff_cold | 72.506 | 79.077 | met on the schematic |
+| OTA1 common-mode feedback loop phase margin | at least 45 | 95.115 | deg | tt | 95.115 | 95.995 | met on the schematic |
 | OTA2 differential loop phase margin at its feedback factor and load | at least 60 | 71.305 | deg | ff_cold | 71.305 | 79.84 | met on the schematic |
 | OTA2 common-mode feedback loop phase margin | at least 45 | 90.752 | deg | ff_cold | 90.752 | 92.098 | met on the schematic |
-| From the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.29 | us | tt | 0.09 | 0.29 | met on the schematic |
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 39.199 | ns | ss_hot | 23.328 | 39.199 | met on the schematic |
-| OTA1 DC gain, every one of 40 mismatch samples | at least 55 | 58.504 | dB | ss_hot sample 34 | 58.504 | 66.868 | met on the schematic |
+| From the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.39 | us | ff_cold | 0.09 | 0.39 | met on the schematic |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 34.085 | ns | ss_hot | 20.196 | 34.085 | met on the schematic |
+| OTA1 DC gain, every one of 40 mismatch samples | at least 55 | 59.139 | dB | ss_hot sample 34 | 59.139 | 66.966 | met on the schematic |
 | Comparator input offset, untrimmed, every one of 40 mismatch samples | at most 30 | 11.006 | mV | ss_hot sample 10 | 0.095705 | 11.006 | met on the schematic |
-| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 | 71.82 | dB | ss_hot | 71.82 | 72.85 | met on the schematic |
-| Model SNDR, stretch | at least 72 | 71.82 | dB | ss_hot | 71.82 | 72.85 | missed on the schematic (stretch) |
-| Bitstream mean, model against transistors | at most 0.01 | 0.000396 | FS | ff_cold | 4.7e-05 | 0.000396 | met on the schematic |
-| First integrator layout area | no limit | 84032 | um2 | the bounding box of int1 | 84032 | 84032 | measured (stretch) |
+| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 | 72.46 | dB | ss_cold | 72.46 | 72.71 | met on the schematic |
+| Model SNDR, stretch | at least 72 | 72.46 | dB | ss_cold | 72.46 | 72.71 | met on the schematic (stretch) |
+| Bitstream mean, model against transistors | at most 0.01 | 0.000199 | FS | ff_cold | 3.9e-05 | 0.000199 | met on the schematic |
+| First integrator layout area | no limit | 59722 | um2 | the bounding box of int1 | 59722 | 59722 | measured (stretch) |
 | Self-checking bench: output words that differ from the reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench: output words compared | at least 1000 | 1280 |  | tt | 1280 | 1280 | met |
 | Reset test in Icarus: output samples with an unknown bit | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -98,25 +99,25 @@ Its last line was SIGNOFF PASS, so it is signed off.
 | Input switch resistance from 0.1 to 0.6 V | at most 1000 | 428.58 | ohm | ss_hot | 80.138 | 428.58 | met on the schematic |
 | Phase-2 series path of the first integrator: reference, DAC switch, right-plate switch | at most 1200 | 336.9 | ohm | ss_hot | 119.15 | 336.9 | met on the schematic |
 | CMFB switch (1/0.15 um each side) at 0.8 V | at most 5000 | 1446.1 | ohm | ff_cold | 1446.1 | 1446.1 | met on the schematic |
-| Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 3.56 | us | ss_cold slow=1 | 1.16 | 3.56 | met on the schematic |
+| Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 4.36 | us | ss_cold slow=1 | 1.96 | 4.36 | met on the schematic |
 | Comparator offset search run twice in one run: difference | at most 0 | 0 | mV | tt | 0 | 0 | met on the schematic |
 | Comparator decision at 1 mV, slower sign | at most 3 | 1.4496 | ns | ss_cold | 0.4386 | 1.4496 | met on the schematic |
 | Non-overlap of p1 and p2, shortest gap | at least 0.5 | 0.72153 | ns | ff_cold | 0.72153 | 1.445 | met on the schematic |
 | Non-overlap of p1 and p2, longest gap | at most 2.5 | 1.5383 | ns | ss_cold | 0.78354 | 1.5383 | met on the schematic |
 | p1e falls ahead of p1 | at least 0.3 | 0.58853 | ns | ff_cold | 0.58853 | 1.2615 | met on the schematic |
 | Slowest 10-90% edge of p1, p2 and dacp | at most 0.5 | 0.34416 | ns | ss_cold | 0.19413 | 0.34416 | met on the schematic |
-| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48917 | V | ss_cold xin=0.5 | 0.48917 | 0.50258 | met on the schematic |
-| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.51237 | V | ff_cold xin=-0.5 | 0.49624 | 0.51237 | met on the schematic |
-| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10209 | V | ff_cold xin=-0.5 | 0.099996 | 0.10209 | met on the schematic |
-| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.096593 | V | ff_cold xin=-0.5 | 0.096593 | 0.1014 | met on the schematic |
-| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.27753 | V | ss_cold xin=-0.5 | 0.27753 | 0.58277 | met on the schematic |
-| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.27274 | V | ss_cold xin=-0.5 | 0.27274 | 0.58796 | met on the schematic |
-| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50385 | V | ff_cold slow=1 xin=0.5 | 0.50067 | 0.50385 | met on the schematic |
-| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.51175 | V | ff_cold slow=1 xin=0.5 | 0.5048 | 0.51175 | met on the schematic |
-| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10163 | V | tt slow=1 xin=0.5 | 0.10053 | 0.10163 | met on the schematic |
-| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.095388 | V | ff_cold slow=1 xin=0.5 | 0.095388 | 0.098581 | met on the schematic |
-| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.34087 | V | ss_cold slow=1 xin=0.5 | 0.34087 | 0.64757 | met on the schematic |
-| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.34708 | V | ss_cold slow=1 xin=0.5 | 0.34708 | 0.65998 | met on the schematic |
+| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50913 | V | ff_cold xin=-0.5 | 0.49176 | 0.50913 | met on the schematic |
+| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.51316 | V | ff_cold xin=0.5 | 0.497 | 0.51316 | met on the schematic |
+| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.1015 | V | ff_cold xin=-0.5 | 0.09924 | 0.1015 | met on the schematic |
+| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.09341 | V | ff_cold xin=-0.5 | 0.09341 | 0.10007 | met on the schematic |
+| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.30656 | V | ss_cold xin=-0.5 | 0.30656 | 0.61401 | met on the schematic |
+| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.27382 | V | ss_cold xin=0.5 | 0.27382 | 0.59111 | met on the schematic |
+| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50743 | V | ff_cold slow=1 xin=0.5 | 0.50079 | 0.50743 | met on the schematic |
+| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.51196 | V | ff_cold slow=1 xin=0.5 | 0.50487 | 0.51196 | met on the schematic |
+| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.1013 | V | tt slow=1 xin=0.5 | 0.10036 | 0.1013 | met on the schematic |
+| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.094089 | V | ff_cold slow=1 xin=0.5 | 0.094089 | 0.098398 | met on the schematic |
+| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.36611 | V | ss_cold slow=1 xin=0.5 | 0.36611 | 0.67475 | met on the schematic |
+| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.34723 | V | ss_cold slow=1 xin=0.5 | 0.34723 | 0.65809 | met on the schematic |
 
 ### int1
 
@@ -124,8 +125,8 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 38.159 | ns | ss_hot | 23.77 | 38.159 | met |
-| First integrator layout area | no limit | 84032 | um2 | the bounding box of int1 | 84032 | 84032 | measured (stretch) |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 33.018 | ns | ss_hot | 20.514 | 33.018 | met |
+| First integrator layout area | no limit | 59722 | um2 | the bounding box of int1 | 59722 | 59722 | measured (stretch) |
 
 <!-- results: end -->
 

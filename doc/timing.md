@@ -5,69 +5,159 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 ## The final clean-clone run
 
-`.ci/run` on a clean clone of commit d96c1f7, with an empty HOME, under `/usr/bin/time`. Both
-configurations ended SIGNOFF PASS.
+`.ci/run` on a clean clone of commit 521e079, with an empty HOME, under `/usr/bin/time`. Both
+configurations ended SIGNOFF PASS. The tests run beside the sign-off, and the two configurations
+run side by side, the modulator's on 7 cores and int1's on one.
 
-| Quantity | Figure |
-|---|---|
-| Wall time | 2768 s (46.1 minutes) |
-| CPU time, user and system, all processes | 13270 s (221 CPU-minutes) |
-| `signoff run signoff/int1.toml` | about 1.5 minutes (DRC, LVS, extraction, settle at 4 corners, the planted fault) |
-| `signoff run signoff/lowfeed.toml`, spec check | 2485 s |
-| `signoff run signoff/lowfeed.toml`, the three planted faults | 214 s |
+| Quantity | Figure | Budget |
+|---|---|---|
+| Wall time | 2150 s (35.8 minutes) | 30 minutes, missed |
+| CPU time, user and system, all processes | 10989 s (183 CPU-minutes) | 150 CPU-minutes, missed |
+| Longest single run | the sine record, 28.6 minutes | 25 minutes, missed |
+| `signoff run signoff/int1.toml` | about 2 minutes (DRC, LVS, extraction, settle at 4 corners, the planted fault) | |
+| `signoff run signoff/lowfeed.toml`, spec check | 1931 s | |
+| `signoff run signoff/lowfeed.toml`, the three planted faults | 204 s | |
 
 Each bench of that run, from `tools/bench_times.py` on its build folders (a run's time is from its
 deck, or a command's command line, being written to the last line of its log):
 
 | Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
 |---|---|---|---|---|---|
-| int1 | settle | 4 | ff_cold | 0.6 | 2.1 |
-| lowfeed | agree | 4 | ff_cold | 10.5 | 33.1 |
-| lowfeed | clockgen | 4 | ss_cold | 0.2 | 0.6 |
-| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.7 | 17.8 |
-| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 7.8 | 61.8 |
+| lowfeed | agree | 4 | ff_cold | 8.4 | 27.0 |
+| lowfeed | clockgen | 4 | tt | 0.2 | 0.6 |
+| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.7 | 22.4 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 6.0 | 45.4 |
 | lowfeed | decimator | 1 | tt | 0.0 | 0.0 |
-| lowfeed | flow | 1 | tt | 2.8 | 2.8 |
-| lowfeed | model | 4 | ff_cold | 2.5 | 7.1 |
-| lowfeed | ota1 | 84 | ff_cold | 0.1 | 4.1 |
+| lowfeed | flow | 1 | tt | 3.7 | 3.7 |
+| lowfeed | model | 4 | ff_cold | 2.2 | 7.0 |
+| lowfeed | ota1 | 84 | ss_cold_sample_33 | 0.1 | 6.5 |
 | lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.3 |
-| lowfeed | settle | 4 | ff_cold | 2.7 | 9.7 |
-| lowfeed | sine | 1 | tt | 37.0 | 37.0 |
-| lowfeed | startup | 8 | ff_cold | 7.3 | 29.9 |
+| lowfeed | settle | 4 | ff_cold | 2.4 | 8.4 |
+| lowfeed | sine | 1 | tt | 28.6 | 28.6 |
+| lowfeed | startup | 8 | ff_cold | 3.8 | 15.5 |
 | lowfeed | tgate | 4 | ss_hot | 0.0 | 0.0 |
+| int1 | settle | 4 | ss_hot | 0.8 | 2.2 |
 
-A last clean-clone run, of commit a2629a0 (only the docs, the pending list and the wording of the
-results-table tool changed since d96c1f7), also ended SIGNOFF PASS for both configurations, in
-2956 s wall (49.3 minutes) and 14130 s of CPU time.
+Every bench's `minutes` allows at least 3.3 times its longest run here: sine 110 against 28.6
+minutes, agree 45 against 8.4, dc 40 against 6.0, startup 45 against 3.8, model 20 against 2.2,
+flow 15 against 3.7, and the default of 30 against 2.4 or less for the rest.
 
-The agreement bench runs its two transistor records side by side, so its CPU time is about 1.7
-times its wall time, and the flow runs on two threads. Two earlier clean-clone runs of this round
-gave about the same times: commit 7945dd4 took 2716 s wall and 12152 s of CPU time (both
-configurations SIGNOFF PASS, sine record 36.6 minutes), and commit 3238372 took 2634 s and 12833 s
-and ended SIGNOFF FAIL, because its settle bench had no DAC step to time at ff_cold (see the design
-failures). The run before this round, of commit 3906f61, took 2060 s and 7494 s, so the model, the
-agreement bench, the decimator and its flow added about 10 minutes of wall time and 95 CPU-minutes.
+The sine record is the long pole. It started 3.8 minutes into the run, because the sign-off starts
+the runs in the order of the locked rows, and the twelve dc runs come first and took the seven
+cores; putting the sine bench first in the configuration did not change that order. It then ran
+28.6 minutes, about 0.8 s a cycle, and the faults took 3.4 minutes after it. On a machine 3.3
+times slower the same run would take about 118 minutes, just inside the 120-minute wall, so the
+margin that the run-time budget asks for is not there. On 2 cores, the per-bench sums and the faults
+come to about 195 run-minutes (168 in the table, about 19 more for the agreement bench's second
+thread, and about 10 for the faults), so we estimate 95 to 100 minutes there, with the sine record
+on one core beside the rest.
 
-The sine record is still the long pole, and CI now misses its 30-minute aim by about 16 minutes.
-Everything else adds up to about 185 core-minutes, faults included. On 8 cores those end inside
-the sine record. On 4 cores the other benches need about 62 minutes on the three cores the sine
-record leaves, so CI would take about 65 minutes. On 2 cores they need about 185 minutes on one
-core, and CI would pass the 120-minute wall. Such a machine needs the sine record shortened first
-(fewer transistors in the extracted int1, see below) or the dc and startup benches trimmed.
+An earlier clean-clone run of the same design (commit 8df76b4, the tests before the sign-off and
+the modulator on all 8 cores) took 2105 s and 10168 s of CPU time (170 CPU-minutes), with a
+28.0-minute sine record, and ended SIGNOFF PASS for both configurations. The run before this
+round, of commit d96c1f7, took 2768 s and 13270 s (221 CPU-minutes), with a 37.0-minute sine
+record, so the merged extraction and the shorter startup record took 10 minutes of wall time and
+38 to 51 CPU-minutes off, while OTA1's wider devices added back a little.
 
-## The extracted first integrator
+What is left to reach the budget, in the order we would try it:
 
-Every modulator bench now simulates the extracted int1. Magic extracts one transistor a finger,
-so the int1 netlist holds 328 transistors against 77 in its schematic, and about 600 wiring
-capacitors. A 67.5-cycle cut of the dc deck at tt (16.25 cycles of reset) took 35.9 s of analysis
-with the schematic and 66.8 s with the extracted int1, 0.53 and 0.99 s a cycle, with one to four
-other runs beside each. Time steps and Newton iterations were the same (7024 and 7135 accepted
-points), so the extra time is the cost of each iteration.
+- The sine record costs about 0.8 s a cycle with every block simulated. Dropping the extraction's
+  187 capacitors under 0.1 fF (4 fF of 4383) saved 5% on a dc record at tt; the kit flip-flop that
+  loads `dout` holds 24 of the modulator's 400 or so transistors. Neither was adopted without a
+  whole run to check it.
+- A clock edge written as a smooth function, with no breakpoints, cut the dc record at tt from 160
+  to 72 s, but the simulator then stepped over events and the record was wrong (error 0.12 FS), so
+  it is no option as it stands.
+- The dc runs could be shorter only by fewer counted bits, which the rows do not allow.
+
+## The merged extraction
+
+Magic extracts one transistor a finger, so its flat netlist of the drawn int1 holds 408
+transistors against 76 in the schematic, and every modulator bench paid for them. `make layout`
+now writes the project's own extraction: `layout/extract.tcl` flattens int1 and extracts it with
+Magic, capacitance only, one device a finger, and `tools/merge_fingers.py` merges the parallel
+fingers of each transistor into one device with the whole width and the finger count
+(w = n w_finger, nf = n), names the nets as the schematic does and gives the subcircuit the
+schematic's ports. Magic's own conservative merge writes one finger's width with M = n, which the
+kit's mismatch (slope/sqrt(l w mult)) reads as one draw sized for a single finger, so it is not
+used. Both configurations name `build/int1_merged.spice` as int1's `extracted` view, and the
+sign-off checks that it matches the schematic and holds Magic's capacitance.
+
+Before it replaced Magic's netlist, `make extraction` compared the two on the final layout
+(commit 79046d7, the compact floorplan), each with `signoff sim`, Magic's netlist taken with
+`-D int1_view=`:
+
+| Bench, corner | Figure | Magic's flat netlist | Merged netlist |
+|---|---|---|---|
+| settle, tt | t_ns | 26.139 | 26.121 |
+| settle, ss_hot | t_ns | 34.231 | 34.085 |
+| dc +0.5 FS fast, tt | error_fs, power_mw | 0, 1.1647 | 0, 1.1648 |
+| dc +0.5 FS fast, tt | OTA1 / OTA2 output CM, V | 0.50096 / 0.50298 | 0.50097 / 0.50301 |
+| dc +0.5 FS fast, ss_hot | error_fs, power_mw | 0, 1.0163 | 0, 1.0223 |
+| dc +0.5 FS fast, ss_hot | OTA1 / OTA2 output CM, V | 0.49859 / 0.50073 | 0.49635 / 0.50063 |
+| dc +0.5 FS slow, tt | error_fs, power_mw | 0, 0.3071 | 0, 0.30707 |
+| dc +0.5 FS slow, ss_hot | error_fs, power_mw | 0, 0.26929 | 0, 0.27161 |
+| pex | int1.wiring_fF | 4383.3 | 4383.3 |
+
+The settling times agree within 0.15 ns, the dc rows read the same, every common mode and tail
+Vsd agrees within 2.3 mV, and the wiring capacitance is the same, pair of nets by pair of nets.
+The peak of w1 over a dc record differs (0.191 V against 0.129 V at tt in fast mode) because the
+two netlists give different but equally valid bit sequences at +0.5 FS; it is no row.
+
+The mismatch spread, from the 40-sample run of `benches/int1_offset.sp` at ss_hot (int1 alone,
+zero input, alternating DAC, the offset read from eight cycles of drift):
+
+| Netlist | Mean, mV | Sigma, mV | Least, mV | Greatest, mV |
+|---|---|---|---|---|
+| schematic | -0.024 | 0.763 | -2.099 | 1.548 |
+| merged | -0.064 | 0.809 | -1.846 | 1.755 |
+| Magic's flat netlist, one device a finger | 0.159 | 1.074 | -1.747 | 2.570 |
+
+The merged netlist shows the schematic's spread (6% apart, inside the scatter of two 40-sample
+sigmas). A merged device written with M = n would have shown it about four times wider. Magic's
+unmerged netlist reads 1.4 times wider than the schematic; we have not traced why, since the kit's
+formula gives the same sigma for n fingers as for one device of n times the width.
+
+The cost of a modulator cycle, from a fast-mode dc record at tt (217.5 cycles) with the three
+netlists run at once on the same machine (commit 8df76b4):
+
+| int1 netlist | Transistors | Run | Per cycle |
+|---|---|---|---|
+| schematic | as in `circuits/` | 133.9 s | 0.62 s |
+| merged extraction | 76, with 639 wiring capacitors | 165.0 s | 0.76 s |
+| Magic's flat extraction | 408 | 276.2 s | 1.27 s |
+
+## Record lengths
+
+Each record was checked against what its row needs.
+
+| Bench | Record | Needed | Change |
+|---|---|---|---|
+| startup | 30 us (a 10 us ramp, then 20 us) | the 10 us row, and a margin after it to see a slower start-up | cut to 22 us, 12 us after the ramp |
+| dc | 217.5 cycles | 16.25 of reset, 200 counted bits, one period after the last for the post script | none |
+| agree | two records of 217.5 cycles | the same 200 bits at +0.3 and -0.6 FS | none |
+| sine | 2129 cycles | 16.25 of reset, 64 settling cycles, 2048 counted bits | none |
+| settle | 2650 ns | 16 cycles of reset, four cycles before the step, 600 ns of held phase 2 for the final value | none |
+
+The startup cut, at ss_cold with the merged extraction of the layout before OTA1 was resized
+(`signoff sim` of both decks on commit efe6dc8, two runs at once):
+
+| Mode | settle_us, 30 us record | settle_us, 22 us record | Run, 30 us | Run, 22 us |
+|---|---|---|---|---|
+| fast | 0.09 | 0.19 | 3.0 min | 2.0 min |
+| slow | 3.56 | 3.56 | 1.1 min | 0.7 min |
+
+The fast-mode figure moves because its final value is read at the end of the record, and the last
+sample outside the 10 mV band moves with it; both are far inside 10 us. In the final CI run the
+startup bench summed 15.5 minutes over its 8 runs, against 29.9 in the run of commit d96c1f7,
+and read 0.39 us (fast, ff_cold) and 4.36 us (slow, ss_cold); the slow figure grew with OTA1's
+larger devices, which a run of the old deck on the resized OTA1 also showed.
 
 ## The sine record
 
 The plan aims at 25 minutes. The record is 2129 cycles (16.25 of reset, 64 settling cycles, 2048
-counted). We tried these on the 67.5-cycle cut at tt:
+counted). These trials were made on a 67.5-cycle cut at tt in an earlier round, with Magic's one-device-a-finger
+netlist of the old int1 layout:
 
 | Change | Analysis time | Accepted points, iterations | Used |
 |---|---|---|---|
@@ -76,41 +166,18 @@ counted). We tried these on the 67.5-cycle cut at tt:
 | `.tran` step of 20 ns instead of 5 ns | 36.7 s | 6464, 44611 | no |
 | Gear integration | 62.8 s (wall) | | no, slower |
 | default solver instead of KLU | 45.5 s (wall) | | no, slower |
-| none, extracted int1 (KLU) | 66.8 s | 7135, 46240 | this is the deck |
+| none, extracted int1 (KLU) | 66.8 s | 7135, 46240 | the deck then |
 | abstol = 1e-10 | 85.4 s, 4 runs at once | 7148, 46199 | no |
 | vntol = 1e-5 | 92.7 s, 4 runs at once | 7127, 45345 | no |
 | trtol = 10 | 80.9 s, 4 runs at once | 6326, 40656 | no, see below |
 
 A looser `trtol` is the only option that cuts the work, by 12% in iterations, and an earlier
 record at trtol = 20 lost a cycle, so the deck keeps the default tolerances. The clock generator
-is not where the time goes: removing one of its stages changed nothing. The 25-minute target is
-missed, with 37.0 minutes in the final run (30.3 minutes in the run of commit 3906f61, when fewer
-benches ran beside it). The next step is fewer transistors in the extracted
-netlist, for example OTA1's sinks and tail drawn with fewer, wider fingers once their replicas in
-the bias cell follow.
+is not where the time goes: removing one of its stages changed nothing. The record took 37.0 minutes in the
+run of commit d96c1f7 with Magic's netlist, and 28.6 minutes in the final run with the merged one,
+so the 25-minute target is still missed (see the final run above).
 
 Earlier figures, from the first cut with the schematic int1: the sine record took 38 to 42
 minutes of a 45 to 51 minute CI on this kind of machine, and 20 of 21 minutes on another machine of
 the same kind, so the figures move by a factor of two between machines. KLU gave the same 200 bits
 as the default solver on the dc record, 17% sooner.
-
-## Time-outs
-
-Each bench's `minutes` comes from its rate on a loaded machine. With 9 runs at once the schematic
-modulator took 3.0 s a cycle in fast mode and 3.6 s in slow mode, and the extracted int1 adds a
-factor of 1.86.
-
-| Bench | Longest record | At the loaded rate | minutes |
-|---|---|---|---|
-| dc | 217.5 cycles | 20 to 24 minutes | 40 |
-| startup | 30 us, 300 fast cycles | 28 minutes | 45 |
-| sine | 2129 cycles | 199 minutes | 110 |
-| model | 56 cycles of the blocks, two AC runs, one `.noise` | 3 to 6 minutes | 20 |
-| agree | the model's block runs, then two 217.5-cycle records side by side | 25 to 30 minutes | 45 |
-| flow | the stock flow on two threads | 3 minutes in CI | 15 |
-| settle | 26.5 cycles at a 0.25 ns step and reltol 1e-4 | under 5 minutes | default |
-| others | under 30 cycles, AC, or logic | under 3 minutes | default |
-
-The sine record cannot run at the loaded rate for its whole length inside CI's 120-minute wall. It
-gets 110 minutes, which covers 3.1 s a cycle on average, and in CI it runs alone after the first
-ten minutes.
