@@ -18,11 +18,11 @@ fast transistors with high R and C at 1.98 V and -20 C, where the clock margins 
 mixed processes were run on the switches, the comparator and the clock generator, and also on the
 two OTA benches, to read the CMFB control level there.
 
-The figures below come from the `signoff sim` commands of `make crossings`, run on commit 083dd81
-with the extracted first integrator in the settle bench. On that commit the target stopped after its
-first command, because the settle bench failed at ss_cold_high, and it ran no OTA bench at the mixed
-corners; those runs were made as separate `signoff sim` commands with the same options, and the target now runs them all and
-fails at the end if any failed. Mismatch was not simulated.
+The figures below come from `make crossings`, run on commit cd51c5a (OTA1 at its 220 uA tail and
+int1 in its compact floorplan, simulated from the merged extraction in the settle bench) on
+2026-12-24. Every bench it names ran at every crossing; the target ended with status 1 because the
+CMFB switch row reads above 5000 ohm at the 1.62 V crossings, which is outside that row's range
+(below). Mismatch was not simulated.
 
 ## Figures
 
@@ -30,31 +30,32 @@ fails at the end if any failed. Mismatch was not simulated.
 |---|---|---|---|---|---|---|---|
 | Input switch, ohm | at most 1000 | 143 | 314 | 429 | 80 | 253 | 390 |
 | Phase-2 path, ohm | at most 1200 | 164 | 273 | 337 | 119 | 221 | 291 |
-| CMFB switch at 0.8 V, ohm | at most 5000 where ctl exceeds 0.65 V | 2400 | 9095 | 24382 | 1446 | 20171 | 121631 |
-| CMFB control ctl (OTA1), mV | | 540 | 330 | 294 | 572 | 152 | 233 |
-| Comparator offset, mV | | 0.10 | 0.09 | 0.10 | 0.10 | 0.10 | 0.10 |
+| CMFB switch at 0.8 V, ohm | at most 5000 where ctl exceeds 0.65 V | 2400 | 9095 | 24382 | 1446 | 20171 | 121630 |
+| CMFB control ctl (OTA1), mV |  | 541 | 331 | 296 | 573 | 153 | 235 |
+| Comparator offset, mV |  | 0.10 | 0.09 | 0.10 | 0.10 | 0.10 | 0.10 |
 | Comparator decision, ns | at most 3 | 0.58 | 0.67 | 0.97 | 0.44 | 1.30 | 0.99 |
 | Non-overlap, shortest, ns | at least 0.5 | 0.90 | 1.13 | 1.42 | 0.72 | 1.37 | 1.21 |
 | Non-overlap, longest, ns | at most 2.5 | 0.97 | 1.22 | 1.52 | 0.78 | 1.46 | 1.29 |
 | p1e lead, ns | at least 0.3 | 0.72 | 1.02 | 1.26 | 0.59 | 1.13 | 1.02 |
-| OTA1 gain, dB | at least 55 | 69.2 | 62.9 | 61.9 | 69.3 | 65.0 | 66.5 |
-| OTA1 phase margin, deg | at least 60 | 77.8 | 78.3 | 78.9 | 77.2 | 77.7 | 78.0 |
-| OTA1 CM phase margin, deg | at least 45 | 92.9 | 94.6 | 94.8 | 92.9 | 95.6 | 94.1 |
+| OTA1 gain, dB | at least 55 | 69.5 | 63.0 | 62.1 | 69.6 | 65.1 | 66.8 |
+| OTA1 phase margin, deg | at least 60 | 75.3 | 76.0 | 76.6 | 74.7 | 75.0 | 75.6 |
+| OTA1 CM phase margin, deg | at least 45 | 94.5 | 96.7 | 96.8 | 94.7 | 96.6 | 95.7 |
 | OTA2 phase margin, deg | at least 60 | 75.1 | 75.5 | 76.6 | 74.3 | 75.1 | 75.9 |
 | OTA2 CM phase margin, deg | at least 45 | 90.5 | 91.8 | 92.0 | 90.6 | 92.2 | 91.7 |
-| int1 settling, ns | at most 40 | 31.1 (see below) | 29.2 | 31.2 | 28.7 | | |
+| int1 settling, ns | at most 40 | 26.7 | 26.0 | 27.6 | 25.1 |  |  |
 
 Every row holds at every crossing. Two cases needed a closer look.
 
 - **CMFB switch at 0.8 V.** The row applies only where the CMFB control rises above 0.65 V, which
-  happens at 1.98 V alone. At the 1.62 V crossings the control sits between 152 and 330 mV, where the
+  happens at 1.98 V alone. At the 1.62 V crossings the control sits between 153 and 331 mV, where the
   NMOS of the switch conducts, so the high figures there are outside the row's range.
 - **Settling at ss_cold_high.** On commit 083dd81 the settle bench could not run its step there,
   because the comparator, driven with 1 mV through 2 kohm onto 0.85 pF as a summer output, decided
   the wrong way. The cause was the bench's 2 ns time step, not the circuit (next section). With a
-  0.25 ns step at reltol 1e-4 the bench reads 31.1 ns there.
+  0.25 ns step at reltol 1e-4 the bench read 31.1 ns there on that commit, and 26.7 ns on
+  commit cd51c5a.
 
-At ss_cold_high the dc bench (`signoff sim` on the same commit) still converts: the error is 0 FS at
+At ss_cold_high the dc bench (`signoff sim` on commit 083dd81, not run again since) still converts: the error is 0 FS at
 +0.5 FS and 0.01 FS at -0.5 FS in fast mode (limit 0.02), and 0 FS in slow mode. The integrators swing
 further there, 0.30 V peak at w1 and 0.38 V at w2 against 0.19 and 0.15 V at ss_cold. Every common-mode and tail row of
 the reset holds at that corner too (OTA1 output 0.504 V, least tail Vsd 0.56 V).

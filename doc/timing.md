@@ -70,6 +70,29 @@ What is left to reach the budget, in the order we would try it:
   it is no option as it stands.
 - The dc runs could be shorter only by fewer counted bits, which the rows do not allow.
 
+Where a cycle's time goes, from ngspice's `rusage all` and `stat` on the sine deck that
+`signoff sim` writes at tt, cut to 200 cycles and run alone, once each setting (2026-12-24):
+
+| Setting | Wall, s | Timepoints | Rejected | Newton iterations |
+|---|---|---|---|---|
+| the bench as it stands (KLU, default tolerances, 10 ns largest step) | 80.6 | 26271 | 6189 | 134205 |
+| at most 30 Newton iterations a timepoint in place of 10 | 123.5, with three other runs beside it | 26271 | 6189 | 134205 |
+| largest step 2 ns | 145.9, with three other runs beside it | 32117 | 6191 | 150599 |
+| largest step 1 ns | 155.4, with three other runs beside it | 41036 | 6133 | 177649 |
+| Gear integration | 193.4, with three other runs beside it | 53493 | 14562 | 238036 |
+| `newtrunc` | 79.5 | 26271 | 6189 | 134205 |
+
+Alone, a cycle costs 0.40 s, of which 70% is the loading of the devices' equations, 15% the
+factoring and 4% the solving. Every setting tried either did nothing (the 30-iteration limit shows
+that the rejected steps come from the truncation-error check, not from Newton failing; this build of
+ngspice does not act on `newtrunc`) or added timepoints, so the bench keeps its settings. The same
+deck with the same work (the 30-iteration run) took 1.53 times as long with three other runs beside
+it as alone, and the CI run's 0.8 s a cycle is twice the 0.40 s of a run alone: on this machine a
+run beside seven others goes at about half speed, so the run time falls only with the total work.
+Of the modulator's roughly 400 transistors, the clock generator's schematic holds 116, the most of
+any block; it is drawn anew with its power-down in a later issue, and its device count is the
+largest lever on every modulator bench that we have found.
+
 ## The merged extraction
 
 Magic extracts one transistor a finger, so its flat netlist of the drawn int1 holds 408
