@@ -5,66 +5,72 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 ## The final clean-clone run
 
-`.ci/run` on a clean clone of commit 521e079, with an empty HOME, under `/usr/bin/time`. Both
-configurations ended SIGNOFF PASS. The tests run beside the sign-off, and the two configurations
-run side by side, the modulator's on 7 cores and int1's on one.
+`.ci/run` on a clean clone of commit 60e79e0, with an empty HOME, under `/usr/bin/time`, on
+2026-12-24 from 06:18 to 06:42. Both configurations ended SIGNOFF PASS. The tests run beside the
+sign-off, and the two configurations run side by side, the modulator's on 7 cores and int1's on one.
 
 | Quantity | Figure | Budget |
 |---|---|---|
-| Wall time | 2150 s (35.8 minutes) | 30 minutes, missed |
-| CPU time, user and system, all processes | 10989 s (183 CPU-minutes) | 150 CPU-minutes, missed |
-| Longest single run | the sine record, 28.6 minutes | 25 minutes, missed |
-| `signoff run signoff/int1.toml` | about 2 minutes (DRC, LVS, extraction, settle at 4 corners, the planted fault) | |
-| `signoff run signoff/lowfeed.toml`, spec check | 1931 s | |
-| `signoff run signoff/lowfeed.toml`, the three planted faults | 204 s | |
+| Wall time | 1415 s (23.6 minutes) | 30 minutes, met |
+| CPU time, user and system, all processes | 7297 s (121.6 CPU-minutes) | 150 CPU-minutes, met |
+| Longest single run | the sine record, 18.4 minutes | 25 minutes, met |
+| `signoff run signoff/int1.toml` | about 1.5 minutes (DRC 42 s, LVS and extraction 8 s, settle at 4 corners 64 s, the planted fault 11 s) | |
+| `signoff run signoff/lowfeed.toml`, spec check | 1269 s | |
+| `signoff run signoff/lowfeed.toml`, the three planted faults | 133 s | |
 
 Each bench of that run, from `tools/bench_times.py` on its build folders (a run's time is from its
 deck, or a command's command line, being written to the last line of its log):
 
 | Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
 |---|---|---|---|---|---|
-| lowfeed | agree | 4 | ff_cold | 8.4 | 27.0 |
-| lowfeed | clockgen | 4 | tt | 0.2 | 0.6 |
-| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.7 | 22.4 |
-| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 6.0 | 45.4 |
+| lowfeed | agree | 4 | ff_cold | 5.5 | 17.2 |
+| lowfeed | clockgen | 4 | ss_hot | 0.1 | 0.4 |
+| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.5 | 13.1 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 4.1 | 34.1 |
 | lowfeed | decimator | 1 | tt | 0.0 | 0.0 |
-| lowfeed | flow | 1 | tt | 3.7 | 3.7 |
-| lowfeed | model | 4 | ff_cold | 2.2 | 7.0 |
-| lowfeed | ota1 | 84 | ss_cold_sample_33 | 0.1 | 6.5 |
-| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.3 |
-| lowfeed | settle | 4 | ff_cold | 2.4 | 8.4 |
-| lowfeed | sine | 1 | tt | 28.6 | 28.6 |
-| lowfeed | startup | 8 | ff_cold | 3.8 | 15.5 |
-| lowfeed | tgate | 4 | ss_hot | 0.0 | 0.0 |
-| int1 | settle | 4 | ss_hot | 0.8 | 2.2 |
+| lowfeed | flow | 1 | tt | 2.7 | 2.7 |
+| lowfeed | model | 4 | ff_cold | 1.5 | 4.2 |
+| lowfeed | ota1 | 84 | ss_cold_sample_24 | 0.1 | 4.0 |
+| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.2 |
+| lowfeed | settle | 4 | ss_hot | 1.6 | 6.1 |
+| lowfeed | sine | 1 | tt | 18.4 | 18.4 |
+| lowfeed | startup | 8 | ff_cold | 2.9 | 11.5 |
+| lowfeed | tgate | 4 | ff_cold | 0.0 | 0.0 |
+| int1 | settle | 4 | tt | 0.8 | 1.9 |
 
-Every bench's `minutes` allows at least 3.3 times its longest run here: sine 110 against 28.6
-minutes, agree 45 against 8.4, dc 40 against 6.0, startup 45 against 3.8, model 20 against 2.2,
-flow 15 against 3.7, and the default of 30 against 2.4 or less for the rest.
+Every bench's `minutes` allows at least 3.3 times its longest run here: sine 110 against 18.4
+minutes, agree 45 against 5.5, dc 40 against 4.1, startup 45 against 2.9, model 20 against 1.5,
+flow 15 against 2.7, and the default of 30 against 1.6 or less for the rest.
 
-The sine record is the long pole. It started 3.8 minutes into the run, because the sign-off starts
-the runs in the order of the locked rows, and the twelve dc runs come first and took the seven
-cores; putting the sine bench first in the configuration did not change that order. It then ran
-28.6 minutes, about 0.8 s a cycle, and the faults took 3.4 minutes after it. On a machine 3.3
-times slower the same run would take about 118 minutes, just inside the 120-minute wall, so the
-margin that the run-time budget asks for is not there. On 2 cores, the per-bench sums and the faults
-come to about 195 run-minutes (168 in the table, about 19 more for the agreement bench's second
-thread, and about 10 for the faults), so we estimate 95 to 100 minutes there, with the sine record
-on one core beside the rest.
+The sine record started about 3 minutes into the run, behind the dc runs that the sign-off starts
+first (it starts the runs in the order of the locked rows), ran 18.4 minutes (0.52 s a cycle) and
+was the last spec run to end; the faults took 2.2 minutes after it. A machine 3.3 times slower would
+take about 78 minutes for the whole run, inside CI's 120-minute wall. On 2 cores, the per-bench sums
+come to 114 run-minutes, with about 12 more for the agreement bench's second thread and about 7 for
+the faults, so about 133 run-minutes in all (the run's CPU time, 122 minutes, agrees); we estimate
+70 to 75 minutes there, with the sine record on one core beside the rest.
 
-An earlier clean-clone run of the same design (commit 8df76b4, the tests before the sign-off and
-the modulator on all 8 cores) took 2105 s and 10168 s of CPU time (170 CPU-minutes), with a
-28.0-minute sine record, and ended SIGNOFF PASS for both configurations. The run before this
-round, of commit d96c1f7, took 2768 s and 13270 s (221 CPU-minutes), with a 37.0-minute sine
-record, so the merged extraction and the shorter startup record took 10 minutes of wall time and
-38 to 51 CPU-minutes off, while OTA1's wider devices added back a little.
+### The same work, 1.5 times slower
 
-What is left to reach the budget, in the order we would try it:
+The clean-clone run of commit 521e079, earlier the same day, ran the same circuits, benches and
+configurations (the commits between differ in documents and in the order of the benches in the
+modulator's configuration, which does not change the order of the runs) and read the same figures,
+but took 2150 s of wall time (35.8 minutes) and 10989 s of CPU time (183 CPU-minutes), with a
+28.6-minute sine record (0.8 s a cycle), and so missed all three budgets. Every bench took about 1.5
+times as long in it (dc 45.4 run-minutes against 34.1, agree 27.0 against 17.2, comparator 22.4
+against 13.1), so the machine itself ran slower; what else ran on its host then cannot be seen from
+here, and the cause was not established. The budget is met on the final run, with 6.4 minutes of
+wall time and 28 CPU-minutes to spare, which is less than this machine's speed was seen to vary: at
+the earlier run's speed the same work misses it. The run of commit 8df76b4 took 2105 s and 170 CPU-minutes, and the run before this round, of
+commit d96c1f7, took 2768 s and 221 CPU-minutes, with a 37.0-minute sine record.
 
-- The sine record costs about 0.8 s a cycle with every block simulated. Dropping the extraction's
-  187 capacitors under 0.1 fF (4 fF of 4383) saved 5% on a dc record at tt; the kit flip-flop that
-  loads `dout` holds 24 of the modulator's 400 or so transistors. Neither was adopted without a
-  whole run to check it.
+Where more time could come from, in the order we would try it:
+
+- The sine record costs 0.5 to 0.8 s a cycle with every block simulated. Dropping the extraction's
+  187 capacitors under 0.1 fF (4 fF of 4383) saved 5% on a dc record at tt; it was not adopted
+  without a whole run to check it. The kit flip-flop that loads `dout` holds 24 of the modulator's
+  400 or so transistors, but it is the next stage that the specification has the benches load each
+  block with, so it stays.
 - A clock edge written as a smooth function, with no breakpoints, cut the dc record at tt from 160
   to 72 s, but the simulator then stepped over events and the record was wrong (error 0.12 FS), so
   it is no option as it stands.
@@ -87,8 +93,9 @@ factoring and 4% the solving. Every setting tried either did nothing (the 30-ite
 that the rejected steps come from the truncation-error check, not from Newton failing; this build of
 ngspice does not act on `newtrunc`) or added timepoints, so the bench keeps its settings. The same
 deck with the same work (the 30-iteration run) took 1.53 times as long with three other runs beside
-it as alone, and the CI run's 0.8 s a cycle is twice the 0.40 s of a run alone: on this machine a
-run beside seven others goes at about half speed, so the run time falls only with the total work.
+it as alone, and the CI runs' 0.52 and 0.8 s a cycle are 1.3 and 2 times the 0.40 s of a run alone:
+on this machine a run beside seven others goes slower, by an amount that changed from one CI run to
+the next, so the run time falls only with the total work.
 Of the modulator's roughly 400 transistors, the clock generator's schematic holds 116, the most of
 any block; it is drawn anew with its power-down in a later issue, and its device count is the
 largest lever on every modulator bench that we have found.
