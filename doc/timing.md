@@ -43,7 +43,8 @@ minutes, agree 45 against 5.5, dc 40 against 4.1, startup 45 against 2.9, model 
 flow 15 against 2.7, and the default of 30 against 1.6 or less for the rest.
 
 The sine record started about 3 minutes into the run, behind the dc runs that the sign-off starts
-first (it starts the runs in the order of the locked rows), ran 18.4 minutes (0.52 s a cycle) and
+first (it starts the runs in the order of the locked rows; putting the sine bench first in
+the configuration, on commit 521e079, did not change that), ran 18.4 minutes (0.52 s a cycle) and
 was the last spec run to end; the faults took 2.2 minutes after it. A machine 3.3 times slower would
 take about 78 minutes for the whole run, inside CI's 120-minute wall. On 2 cores, the per-bench sums
 come to 114 run-minutes, with about 12 more for the agreement bench's second thread and about 7 for
