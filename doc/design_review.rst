@@ -92,8 +92,8 @@ Serious findings
    * - 11
      - The sine record sat at the 30-minute limit at the plan's estimate of run time.
      - serious
-     - 50 cycles are timed first, the sine bench gets 40 minutes with a 25-minute target, and faults aim
-       at short benches.
+     - 50 cycles are timed first, the sine bench gets at least 3.3 times its run (110 minutes now)
+       with a 25-minute target, and faults aim at short benches.
      - ``doc/timing.md`` holds the 50-cycle timing; the CI log holds each bench's run time.
 
 Minor findings

@@ -98,8 +98,8 @@ it as alone, and the CI runs' 0.52 and 0.8 s a cycle are 1.3 and 2 times the 0.4
 on this machine a run beside seven others goes slower, by an amount that changed from one CI run to
 the next, so the run time falls only with the total work.
 Of the modulator's roughly 400 transistors, the clock generator's schematic holds 116, the most of
-any block; it is drawn anew with its power-down in a later issue, and its device count is the
-largest lever on every modulator bench that we have found.
+any block, but an earlier trial that removed one of its stages saved nothing (the sine record,
+below), so the device count alone does not tell where the time goes.
 
 ## The merged extraction
 
@@ -179,8 +179,9 @@ The startup cut, at ss_cold with the merged extraction of the layout before OTA1
 | slow | 3.56 | 3.56 | 1.1 min | 0.7 min |
 
 The fast-mode figure moves because its final value is read at the end of the record, and the last
-sample outside the 10 mV band moves with it; both are far inside 10 us. In the final CI run the
-startup bench summed 15.5 minutes over its 8 runs, against 29.9 in the run of commit d96c1f7,
+sample outside the 10 mV band moves with it; both are far inside 10 us. In the final CI run (commit
+60e79e0) the startup bench summed 11.5 minutes over its 8 runs (15.5 in the slower run of commit
+521e079), against 29.9 in the run of commit d96c1f7,
 and read 0.39 us (fast, ff_cold) and 4.36 us (slow, ss_cold); the slow figure grew with OTA1's
 larger devices, which a run of the old deck on the resized OTA1 also showed.
 
@@ -205,8 +206,9 @@ netlist of the old int1 layout:
 A looser `trtol` is the only option that cuts the work, by 12% in iterations, and an earlier
 record at trtol = 20 lost a cycle, so the deck keeps the default tolerances. The clock generator
 is not where the time goes: removing one of its stages changed nothing. The record took 37.0 minutes in the
-run of commit d96c1f7 with Magic's netlist, and 28.6 minutes in the final run with the merged one,
-so the 25-minute target is still missed (see the final run above).
+run of commit d96c1f7 with Magic's netlist, and with the merged one 18.4 minutes in the final run
+(commit 60e79e0) and 28.6 minutes in the slower run of commit 521e079, so the 25-minute target is
+met on the final run and was missed on the slower one (see the final run above).
 
 Earlier figures, from the first cut with the schematic int1: the sine record took 38 to 42
 minutes of a 45 to 51 minute CI on this kind of machine, and 20 of 21 minutes on another machine of
