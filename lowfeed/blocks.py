@@ -122,6 +122,11 @@ def ngspice(deck_path, folder):
               or "Timestep too small" in line]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{os.path.basename(deck_path)} failed: " + (errors[0] if errors else f"exit {result.returncode}"))
+    return printed_figures(text)
+
+
+def printed_figures(text):
+    """The last value printed under each name, from the lines of the form `name = number` of a log."""
     figures = {}
     for line in text.splitlines():
         match = re.match(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)

@@ -4,7 +4,6 @@ import argparse
 import csv
 import json
 import math
-import re
 import statistics
 import sys
 import tomllib
@@ -12,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lowfeed import model  # noqa: E402
+from lowfeed import blocks, model  # noqa: E402
 
 BEGIN = "<!-- performance: begin -->"
 END = "<!-- performance: end -->"
@@ -67,7 +66,6 @@ DC_FIGURES = [
     ("ota1_offset_mv", "OTA1 input offset, phase-2 copy", "mV", "{:+.3f}", "{:.3f}"),
     ("gain_error_ppm", "Gain error of the loop as planned at this OTA1 gain, slope over +-0.6 FS", "ppm", "{:+.1f}", "{:.2f}"),
 ]
-FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def number(value):
@@ -103,12 +101,7 @@ def mismatch_runs(configs):
 
 def run_figures(log):
     """The last value printed under each name in a run's log."""
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return blocks.printed_figures(log.read_text(errors="replace"))
 
 
 def spread(values):
