@@ -45,14 +45,17 @@ proc draw_ota1 {cell fingers {pins top}} {
         select clear
     }}
 
+    # Diffusion width of nf fingers of length l: a contact column (0.29) each side of each gate
+    set diffwidth {{nf l} {expr {$nf * ($l + 0.29) + 0.29}}}
+
     # Units of one row, left to right, as {letter nf centre}
     set arrange {{pattern nfs l x0 gap} {
-        set pitch [expr {$l + 0.29}]
+        upvar diffwidth diffwidth
         set units {}
         set x $x0
         foreach letter [split $pattern ""] {
             set nf [dict get $nfs $letter]
-            set width [expr {$nf * $pitch + 0.29}]
+            set width [apply $diffwidth $nf $l]
             lappend units [list $letter $nf [expr {$x + $width / 2.0}]]
             set x [expr {$x + $width + $gap}]
         }
@@ -85,13 +88,13 @@ proc draw_ota1 {cell fingers {pins top}} {
 
     # Unit widths fix the right-hand lanes: vbp and vdd over the tail, the compensation
     # caps and vss right of the loads.
-    set half [expr {($per_unit(pair) * 0.79 + 0.29) / 2.0}]
+    set half [expr {[apply $diffwidth $per_unit(pair) 0.5] / 2.0}]
     set dummy 0.935
     set pairend [expr {$x0 + 4 * $dummy + 8 * 2 * $half + 9 * 0.5}]
     set tailleft [expr {$pairend + 1.0}]
-    set tailwidth [expr {$per_unit(tail) * 2.29 + 0.29}]
+    set tailwidth [apply $diffwidth $per_unit(tail) 2]
     set tailright [expr {$tailleft + $tailwidth}]
-    set loadright [expr {$x0 + 10 * ($per_unit(load) * 1.79 + 0.29) + 9 * 0.5}]
+    set loadright [expr {$x0 + 10 * [apply $diffwidth $per_unit(load) 1.5] + 9 * 0.5}]
     set capleft [expr {$loadright + 2.5}]
     set vss_x [expr {$capleft + 14.0}]
     set vdd_x [expr {$tailright - 3.0}]
@@ -148,7 +151,7 @@ proc draw_ota1 {cell fingers {pins top}} {
     set gatebottom [list [expr {$ypair - 4.705}] [expr {$ypair - 4.205}]]
     foreach unit $units {
         lassign $unit letter nf cx
-        set half [expr {($nf * 0.79 + 0.29) / 2.0}]
+        set half [expr {[apply $diffwidth $nf 0.5] / 2.0}]
         switch $letter {
             A {
                 apply $span metal1 [expr {$cx - $half}] [expr {$cx + $half}] $gatetop
@@ -208,7 +211,7 @@ proc draw_ota1 {cell fingers {pins top}} {
     # SINKS
     set patterns {ABABA BABAB ABBA}
     set count [dict create]
-    set sinkunit [expr {$per_unit(sink) * 3.29 + 0.29}]
+    set sinkunit [apply $diffwidth $per_unit(sink) 3]
     set sinkright [expr {$x0 + 5 * $sinkunit + 4 * 0.4}]
     foreach yc $ysink pattern $patterns {
         set units [apply $arrange $pattern [list A $per_unit(sink) B $per_unit(sink)] 3 $x0 0.4]
@@ -247,7 +250,7 @@ proc draw_ota1 {cell fingers {pins top}} {
         dict incr count $name
         apply $device nfet_01v8 ${name}_[dict get $count $name] 5 0.6 $per_unit(ncas) $cx $yncas
     }
-    set right [expr {[lindex $units end 2] + ($per_unit(ncas) * 0.89 + 0.29) / 2.0}]
+    set right [expr {[lindex $units end 2] + [apply $diffwidth $per_unit(ncas) 0.6] / 2.0}]
     set outright [expr {max($right, 46.0)}]
     set y $yncas
     set tracks [dict create \
@@ -280,7 +283,7 @@ proc draw_ota1 {cell fingers {pins top}} {
         dict incr count $name
         apply $device pfet_01v8 ${name}_[dict get $count $name] 6 0.35 $per_unit(pcas) $cx $ypcas
     }
-    set right [expr {[lindex $units end 2] + ($per_unit(pcas) * 0.64 + 0.29) / 2.0}]
+    set right [expr {[lindex $units end 2] + [apply $diffwidth $per_unit(pcas) 0.35] / 2.0}]
     set outright [expr {max($right, 46.0)}]
     set y $ypcas
     set tracks [dict create \
