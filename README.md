@@ -52,7 +52,7 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 <!-- results: begin -->
 ## Results
 
-Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit 60e79e0 on 2026-12-24, with an empty HOME on 8 cores (24 minutes in all).
+Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit f53a2e9 on 2026-12-24, with an empty HOME on 8 cores (20 minutes in all).
 The first integrator is drawn, so every modulator bench that holds `int1` (dc, sine, startup, settle,
 and the block runs of the model and agreement benches) simulates the project's extraction of its layout
 (Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`),

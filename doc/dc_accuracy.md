@@ -122,6 +122,6 @@ With the factor of the extracted int1, the offset's sigma is 1.06 mV (0.21% of F
 
 ## After the resize of OTA1
 
-The runs above were made before OTA1's input pair was doubled (32 fingers a side) for the first integrator's settling margin. In the clean-clone CI runs of commits 521e079 and 60e79e0, which read the same, the same bench gives an input-referred offset with a sigma of 0.79 mV at ss_hot and 0.75 mV at ss_cold (worst sample 1.87 mV), against 1.00 and 0.97 mV before; the datasheet holds the table of the second. The gain error, -646 ppm as planned and -982 to -1053 ppm with the measured coefficients at ss_hot and ss_cold, did not move. The factor of the right-plate parasitics was not measured again on the redrawn int1.
+The runs above were made before OTA1's input pair was doubled (32 fingers a side) for the first integrator's settling margin. In the clean-clone CI runs of commits 521e079, 60e79e0 and f53a2e9, which read the same, the same bench gives an input-referred offset with a sigma of 0.79 mV at ss_hot and 0.75 mV at ss_cold (worst sample 1.87 mV), against 1.00 and 0.97 mV before; the datasheet holds the table of the last. The gain error, -646 ppm as planned and -982 to -1053 ppm with the measured coefficients at ss_hot and ss_cold, did not move. The factor of the right-plate parasitics was not measured again on the redrawn int1.
 
 A second view of the same spread comes from the offset bench of the whole extracted int1 (`benches/int1_offset.sp`, zero input and an alternating DAC, so the switches' charge injection and their mismatch are in it too). Its 40 samples at ss_hot (`make extraction` on commit 79046d7) read a sigma of 0.81 mV on the merged extraction and 0.76 mV on the schematic, close to the OTA1 bench's figure, so the mismatch of the switches adds little.

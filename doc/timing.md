@@ -5,69 +5,77 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 ## The final clean-clone run
 
-`.ci/run` on a clean clone of commit 60e79e0, with an empty HOME, under `/usr/bin/time`, on
-2026-12-24 from 06:18 to 06:42. Both configurations ended SIGNOFF PASS. The tests run beside the
+`.ci/run` on a clean clone of commit f53a2e9, with an empty HOME, under `/usr/bin/time`, on
+2026-12-24 from 06:51 to 07:11. Both configurations ended SIGNOFF PASS. The tests run beside the
 sign-off, and the two configurations run side by side, the modulator's on 7 cores and int1's on one.
 
 | Quantity | Figure | Budget |
 |---|---|---|
-| Wall time | 1415 s (23.6 minutes) | 30 minutes, met |
-| CPU time, user and system, all processes | 7297 s (121.6 CPU-minutes) | 150 CPU-minutes, met |
-| Longest single run | the sine record, 18.4 minutes | 25 minutes, met |
-| `signoff run signoff/int1.toml` | about 1.5 minutes (DRC 42 s, LVS and extraction 8 s, settle at 4 corners 64 s, the planted fault 11 s) | |
-| `signoff run signoff/lowfeed.toml`, spec check | 1269 s | |
-| `signoff run signoff/lowfeed.toml`, the three planted faults | 133 s | |
+| Wall time | 1206 s (20.1 minutes) | 30 minutes, met |
+| CPU time, user and system, all processes | 6345 s (105.8 CPU-minutes) | 150 CPU-minutes, met |
+| Longest single run | the sine record, 16.0 minutes | 25 minutes, met |
+| `signoff run signoff/int1.toml` | about 2 minutes (DRC 18 s, extraction 20 s, LVS 21 s, settle at 4 corners 44 s, the planted fault 9 s) | |
+| `signoff run signoff/lowfeed.toml`, spec check | 1083 s | |
+| `signoff run signoff/lowfeed.toml`, the three planted faults | 116 s | |
 
 Each bench of that run, from `tools/bench_times.py` on its build folders (a run's time is from its
 deck, or a command's command line, being written to the last line of its log):
 
 | Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
 |---|---|---|---|---|---|
-| lowfeed | agree | 4 | ff_cold | 5.5 | 17.2 |
-| lowfeed | clockgen | 4 | ss_hot | 0.1 | 0.4 |
-| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.5 | 13.1 |
-| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 4.1 | 34.1 |
+| lowfeed | agree | 4 | ff_cold | 4.7 | 15.0 |
+| lowfeed | clockgen | 4 | ff_cold | 0.1 | 0.3 |
+| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.4 | 12.3 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 3.7 | 28.4 |
 | lowfeed | decimator | 1 | tt | 0.0 | 0.0 |
-| lowfeed | flow | 1 | tt | 2.7 | 2.7 |
-| lowfeed | model | 4 | ff_cold | 1.5 | 4.2 |
-| lowfeed | ota1 | 84 | ss_cold_sample_24 | 0.1 | 4.0 |
+| lowfeed | flow | 1 | tt | 2.2 | 2.2 |
+| lowfeed | model | 4 | ff_cold | 1.4 | 4.3 |
+| lowfeed | ota1 | 84 | ff_cold | 0.1 | 3.4 |
 | lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.2 |
-| lowfeed | settle | 4 | ss_hot | 1.6 | 6.1 |
-| lowfeed | sine | 1 | tt | 18.4 | 18.4 |
-| lowfeed | startup | 8 | ff_cold | 2.9 | 11.5 |
-| lowfeed | tgate | 4 | ff_cold | 0.0 | 0.0 |
-| int1 | settle | 4 | tt | 0.8 | 1.9 |
+| lowfeed | settle | 4 | tt | 1.1 | 4.3 |
+| lowfeed | sine | 1 | tt | 16.0 | 16.0 |
+| lowfeed | startup | 8 | ff_cold | 2.3 | 9.6 |
+| lowfeed | tgate | 4 | tt | 0.0 | 0.0 |
+| int1 | settle | 4 | tt | 0.3 | 0.7 |
 
-Every bench's `minutes` allows at least 3.3 times its longest run here: sine 110 against 18.4
-minutes, agree 45 against 5.5, dc 40 against 4.1, startup 45 against 2.9, model 20 against 1.5,
-flow 15 against 2.7, and the default of 30 against 1.6 or less for the rest.
+Every bench's `minutes` allows at least 3.3 times its longest run here, and also in the slowest
+run below (28.6 minutes of sine record against 110, 8.4 of agree against 45, 6.0 of dc against 40,
+3.8 of startup against 45, 2.2 of model against 20, 3.7 of flow against 15, and 2.4 or less against
+the default of 30 for the rest).
 
-The sine record started about 3 minutes into the run, behind the dc runs that the sign-off starts
+The sine record started about 2 minutes into the run, behind the dc runs that the sign-off starts
 first (it starts the runs in the order of the locked rows; putting the sine bench first in
-the configuration, on commit 521e079, did not change that), ran 18.4 minutes (0.52 s a cycle) and
-was the last spec run to end; the faults took 2.2 minutes after it. A machine 3.3 times slower would
-take about 78 minutes for the whole run, inside CI's 120-minute wall. On 2 cores, the per-bench sums
-come to 114 run-minutes, with about 12 more for the agreement bench's second thread and about 7 for
-the faults, so about 133 run-minutes in all (the run's CPU time, 122 minutes, agrees); we estimate
-70 to 75 minutes there, with the sine record on one core beside the rest.
+the configuration, on commit 521e079, did not change that), ran 16.0 minutes (0.45 s a cycle) and
+was the last spec run to end; the faults took 1.9 minutes after it. A machine 3.3 times slower would
+take about 66 minutes for the whole run, inside CI's 120-minute wall. On 2 cores, the per-bench sums
+come to 97 run-minutes, with about 10 more for the agreement bench's second thread and about 6 for
+the faults, so about 113 run-minutes in all (the run's CPU time, 106 minutes, agrees); we estimate
+60 to 65 minutes there, with the sine record on one core beside the rest.
 
-### The same work, 1.5 times slower
+### The same work at other speeds
 
-The clean-clone run of commit 521e079, earlier the same day, ran the same circuits, benches and
-configurations (the commits between differ in documents and in the order of the benches in the
-modulator's configuration, which does not change the order of the runs) and read the same figures,
-but took 2150 s of wall time (35.8 minutes) and 10989 s of CPU time (183 CPU-minutes), with a
-28.6-minute sine record (0.8 s a cycle), and so missed all three budgets. Every bench took about 1.5
-times as long in it (dc 45.4 run-minutes against 34.1, agree 27.0 against 17.2, comparator 22.4
-against 13.1), so the machine itself ran slower; what else ran on its host then cannot be seen from
-here, and the cause was not established. The budget is met on the final run, with 6.4 minutes of
-wall time and 28 CPU-minutes to spare, which is less than this machine's speed was seen to vary: at
-the earlier run's speed the same work misses it. The run of commit 8df76b4 took 2105 s and 170 CPU-minutes, and the run before this round, of
-commit d96c1f7, took 2768 s and 221 CPU-minutes, with a 37.0-minute sine record.
+Three clean-clone runs of the same circuits and benches, on 2026-12-24, read the same figures and
+ended SIGNOFF PASS for both configurations, at three speeds (the commits differ in documents, in the
+order of the benches in the modulator's configuration, which does not change the order of the runs,
+in the parser of the datasheet tool and in how the OTA1 layout script writes its widths, whose GDS
+compares equal in KLayout):
+
+| Commit | Wall, min | CPU, min | Sine record, min | dc, run-minutes | agree, run-minutes |
+|---|---|---|---|---|---|
+| 521e079 | 35.8 | 183 | 28.6 | 45.4 | 27.0 |
+| 60e79e0 | 23.6 | 122 | 18.4 | 34.1 | 17.2 |
+| f53a2e9 (final) | 20.1 | 106 | 16.0 | 28.4 | 15.0 |
+
+Every bench moved by about the same factor, so the machine itself ran at different speeds; what
+else ran on its host cannot be seen from here, and the cause was not established. The budget is met
+on the two later runs and missed on the first: the final run's margin (9.9 minutes of wall time and
+44 CPU-minutes) is smaller than the spread seen. The run of commit 8df76b4 (the tests before the
+sign-off, the modulator on all 8 cores) took 2105 s and 170 CPU-minutes, and the run before this
+round, of commit d96c1f7, took 2768 s and 221 CPU-minutes, with a 37.0-minute sine record.
 
 Where more time could come from, in the order we would try it:
 
-- The sine record costs 0.5 to 0.8 s a cycle with every block simulated. Dropping the extraction's
+- The sine record costs 0.45 to 0.8 s a cycle with every block simulated. Dropping the extraction's
   187 capacitors under 0.1 fF (4 fF of 4383) saved 5% on a dc record at tt; it was not adopted
   without a whole run to check it. The kit flip-flop that loads `dout` holds 24 of the modulator's
   400 or so transistors, but it is the next stage that the specification has the benches load each
@@ -94,7 +102,7 @@ factoring and 4% the solving. Every setting tried either did nothing (the 30-ite
 that the rejected steps come from the truncation-error check, not from Newton failing; this build of
 ngspice does not act on `newtrunc`) or added timepoints, so the bench keeps its settings. The same
 deck with the same work (the 30-iteration run) took 1.53 times as long with three other runs beside
-it as alone, and the CI runs' 0.52 and 0.8 s a cycle are 1.3 and 2 times the 0.40 s of a run alone:
+it as alone, and the CI runs' 0.45 to 0.8 s a cycle are 1.1 to 2 times the 0.40 s of a run alone:
 on this machine a run beside seven others goes slower, by an amount that changed from one CI run to
 the next, so the run time falls only with the total work.
 Of the modulator's roughly 400 transistors, the clock generator's schematic holds 116, the most of
@@ -180,7 +188,7 @@ The startup cut, at ss_cold with the merged extraction of the layout before OTA1
 
 The fast-mode figure moves because its final value is read at the end of the record, and the last
 sample outside the 10 mV band moves with it; both are far inside 10 us. In the final CI run (commit
-60e79e0) the startup bench summed 11.5 minutes over its 8 runs (15.5 in the slower run of commit
+f53a2e9) the startup bench summed 9.6 minutes over its 8 runs (15.5 in the slowest run, of commit
 521e079), against 29.9 in the run of commit d96c1f7,
 and read 0.39 us (fast, ff_cold) and 4.36 us (slow, ss_cold); the slow figure grew with OTA1's
 larger devices, which a run of the old deck on the resized OTA1 also showed.
@@ -206,9 +214,9 @@ netlist of the old int1 layout:
 A looser `trtol` is the only option that cuts the work, by 12% in iterations, and an earlier
 record at trtol = 20 lost a cycle, so the deck keeps the default tolerances. The clock generator
 is not where the time goes: removing one of its stages changed nothing. The record took 37.0 minutes in the
-run of commit d96c1f7 with Magic's netlist, and with the merged one 18.4 minutes in the final run
-(commit 60e79e0) and 28.6 minutes in the slower run of commit 521e079, so the 25-minute target is
-met on the final run and was missed on the slower one (see the final run above).
+run of commit d96c1f7 with Magic's netlist, and with the merged one 16.0 minutes in the final run
+(commit f53a2e9) and 28.6 minutes in the slowest run, of commit 521e079, so the 25-minute target is
+met on the final run and was missed on the slowest (see the final run above).
 
 Earlier figures, from the first cut with the schematic int1: the sine record took 38 to 42
 minutes of a 45 to 51 minute CI on this kind of machine, and 20 of 21 minutes on another machine of
