@@ -14,15 +14,17 @@ LAYOUT := $(wildcard layout/*.tcl)
 typical: layout
 	signoff sim signoff/lowfeed.toml dc --corner tt
 
-# First integrator, drawn; the area is printed from the run's log
-layout: build/int1.gds build/int1_merged.spice
+# Drawn cells; each area is printed from its run's log
+DRAWN := int1
 
-build/int1.gds: $(LAYOUT)
+layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%_merged.spice)
+
+build/%.gds: layout/%.tcl $(LAYOUT)
 	mkdir -p build
-	rm -f $@ build/*.mag
-	cd build && $(MAGIC) ../layout/int1.tcl < /dev/null > int1.log 2>&1
-	@test -s $@ || { tail -20 build/int1.log; echo "layout: build/int1.gds was not written"; exit 1; }
-	@grep 'int1 area' build/int1.log
+	rm -f $@
+	cd build && $(MAGIC) ../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 build/$*.log; echo "layout: build/$*.gds was not written"; exit 1; }
+	@grep '$* area' build/$*.log
 
 # Flat extraction with parallel fingers merged, the netlist that the benches simulate
 build/%_merged.spice: build/%.gds layout/extract.tcl tools/merge_fingers.py $(wildcard circuits/*.spice)
@@ -32,8 +34,8 @@ build/%_merged.spice: build/%.gds layout/extract.tcl tools/merge_fingers.py $(wi
 	@test -s build/extract/$*/$*_flat.spice || { tail -20 build/extract/$*/extract.log; echo "layout: Magic wrote no extraction of $*"; exit 1; }
 	$(PYTHON_BASE) tools/merge_fingers.py build/extract/$*/$*_flat.spice $* circuits/*.spice -o $@
 
-# Picture of the built layout for the docs
-doc/int1_layout.png: build/int1.gds tools/layout_png.py
+# Picture of a built layout for the docs
+doc/%_layout.png: build/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py build/int1.gds $@
 
 $(VENV)/ready: requirements.txt

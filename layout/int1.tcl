@@ -9,7 +9,7 @@ source [file join $layout switches.tcl]
 drc off
 draw_caps
 draw_ota1 int1_ota $ota1_fingers bottom
-draw_switches
+draw_switches int1_switches $int1_switch_row $int1_switch_tracks
 
 namespace eval int1 {
     # PLACEMENT

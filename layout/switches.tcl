@@ -1,45 +1,46 @@
+# First integrator's row: name a b en enb wn wp, left to right; "supply" is the vdd and vss
+# stub column
+set int1_switch_row {
+    {xsip   inp  c1lp p1   p1b   8 4}
+    {xsdpp  refp c1lp dacp dacpb 16 8}
+    {xsdnp  refn c1lp dacn dacnb 4 2}
+    {xsr1p  c1rp refn p1e  p1eb  4 2}
+    {xsr2p  c1rp sn   p2   p2b   16 2}
+    {xsgr2p cgrp sn   p2   p2b   1 1}
+    {xsgr1p cgrp refn p1e  p1eb  1 1}
+    {xsgp   w2n  cglp p1   p1b   1 1}
+    {xsgs   cglp cgln p2   p2b   1 1}
+    {xsgn   cgln w2p  p1   p1b   1 1}
+    {xsgr1n refn cgrn p1e  p1eb  1 1}
+    {xsgr2n sp   cgrn p2   p2b   1 1}
+    {xsr2n  sp   c1rn p2   p2b   16 2}
+    {xsr1n  refn c1rn p1e  p1eb  4 2}
+    {xsdnn  c1ln refp dacn dacnb 16 8}
+    {xsdpn  c1ln refn dacp dacpb 4 2}
+    {xsin   c1ln inn  p1   p1b   8 4}
+    {xsrsn  sn   refn rsti rstb  2 1}
+    {xsrsp  sp   refn rsti rstb  2 1}
+    {xsrst  w1p  w1n  rsti rstb  4 4}
+    {supply}
+    {xsp5   slp  w1p  p2   p2b   1 1}
+    {xsp4   shp  w1p  p2   p2b   1 1}
+    {xsp1   shp  refp p1   p1b   1 1}
+    {xsp2   slp  refn p1   p1b   1 1}
+    {xsp3   srp  vcmb p1   p1b   1 1}
+    {xsp6   srp  ctl  p2   p2b   1 1}
+    {xsn6   srn  ctl  p2   p2b   1 1}
+    {xsn3   srn  vcmb p1   p1b   1 1}
+    {xsn2   sln  refn p1   p1b   1 1}
+    {xsn1   shn  refp p1   p1b   1 1}
+    {xsn4   shn  w1n  p2   p2b   1 1}
+    {xsn5   sln  w1n  p2   p2b   1 1}
+}
+
+# Its horizontal tracks above the devices, bottom to top, between the vdd and vss rails
+set int1_switch_tracks {p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
+                        refp refn vcmb inp inn w2p w2n}
+
 namespace eval switches {
-    # name a b en enb wn wp, left to right; "supply" is the vdd and vss stub column
-    variable row {
-        {xsip   inp  c1lp p1   p1b   8 4}
-        {xsdpp  refp c1lp dacp dacpb 16 8}
-        {xsdnp  refn c1lp dacn dacnb 4 2}
-        {xsr1p  c1rp refn p1e  p1eb  4 2}
-        {xsr2p  c1rp sn   p2   p2b   16 2}
-        {xsgr2p cgrp sn   p2   p2b   1 1}
-        {xsgr1p cgrp refn p1e  p1eb  1 1}
-        {xsgp   w2n  cglp p1   p1b   1 1}
-        {xsgs   cglp cgln p2   p2b   1 1}
-        {xsgn   cgln w2p  p1   p1b   1 1}
-        {xsgr1n refn cgrn p1e  p1eb  1 1}
-        {xsgr2n sp   cgrn p2   p2b   1 1}
-        {xsr2n  sp   c1rn p2   p2b   16 2}
-        {xsr1n  refn c1rn p1e  p1eb  4 2}
-        {xsdnn  c1ln refp dacn dacnb 16 8}
-        {xsdpn  c1ln refn dacp dacpb 4 2}
-        {xsin   c1ln inn  p1   p1b   8 4}
-        {xsrsn  sn   refn rsti rstb  2 1}
-        {xsrsp  sp   refn rsti rstb  2 1}
-        {xsrst  w1p  w1n  rsti rstb  4 4}
-        {supply}
-        {xsp5   slp  w1p  p2   p2b   1 1}
-        {xsp4   shp  w1p  p2   p2b   1 1}
-        {xsp1   shp  refp p1   p1b   1 1}
-        {xsp2   slp  refn p1   p1b   1 1}
-        {xsp3   srp  vcmb p1   p1b   1 1}
-        {xsp6   srp  ctl  p2   p2b   1 1}
-        {xsn6   srn  ctl  p2   p2b   1 1}
-        {xsn3   srn  vcmb p1   p1b   1 1}
-        {xsn2   sln  refn p1   p1b   1 1}
-        {xsn1   shn  refp p1   p1b   1 1}
-        {xsn4   shn  w1n  p2   p2b   1 1}
-        {xsn5   sln  w1n  p2   p2b   1 1}
-    }
-
-    # horizontal tracks above the devices, bottom to top, between the vdd and vss rails
-    variable tracks {p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
-                     refp refn vcmb inp inn w2p w2n}
-
     # Pins as drawn: stubs on the bottom edge (net, left, right) and left-edge tracks
     # (net, bottom, top)
     variable stubs {}
@@ -86,12 +87,10 @@ proc switches::m3_to_m2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc switches::draw {} {
-    variable row
-    variable tracks
+proc switches::draw {cell row tracks} {
     variable stubs {}
     variable edge {}
-    load int1_switches -silent
+    load $cell -silent
 
     # COLUMNS
     # Each gate is one column: nfet gate line on the left, device slots of at most 4 um,
@@ -307,6 +306,6 @@ proc switches::draw {} {
     box 0 0 0 0
 }
 
-proc draw_switches {} {
-    switches::draw
+proc draw_switches {cell row tracks} {
+    switches::draw $cell $row $tracks
 }
