@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical layout venv test signoff pending check clean results datasheet crossings extraction
+.PHONY: all typical layout antenna venv test signoff pending check clean results datasheet crossings extraction
 
 all: typical
 
@@ -33,6 +33,10 @@ build/%_merged.spice: build/%.gds layout/extract.tcl tools/merge_fingers.py $(wi
 	cd build/extract/$* && CELL=$* $(MAGIC) ../../../layout/extract.tcl < /dev/null > extract.log 2>&1
 	@test -s build/extract/$*/$*_flat.spice || { tail -20 build/extract/$*/extract.log; echo "layout: Magic wrote no extraction of $*"; exit 1; }
 	$(PYTHON_BASE) tools/merge_fingers.py build/extract/$*/$*_flat.spice $* circuits/*.spice -o $@
+
+# Magic's antenna check of every drawn cell, run by the extraction; any violation fails
+antenna: layout
+	$(PYTHON_BASE) tools/antenna_report.py $(DRAWN:%=build/extract/%/extract.log)
 
 # Picture of a built layout for the docs
 doc/%_layout.png: build/%.gds tools/layout_png.py
@@ -66,12 +70,14 @@ signoff: layout
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-# The tests and every sign-off side by side, then the open items, whatever failed before them
+# The tests and every sign-off side by side, then the antenna check and the open items, whatever
+# failed before them
 check:
 	@mkdir -p build/logs; status=0; \
 	$(MAKE) signoff > build/logs/signoff.out 2>&1 & pid=$$!; \
 	$(MAKE) test || status=1; \
 	wait $$pid || status=1; cat build/logs/signoff.out; \
+	$(MAKE) antenna || status=1; \
 	$(MAKE) pending; exit $$status
 
 clean:

@@ -1,4 +1,4 @@
-# Flat extraction of one drawn cell, capacitance only, one device a finger.
+# Flat extraction of one drawn cell, capacitance only, one device a finger, then the antenna check.
 # Run from the folder that holds CELL.gds, with CELL in the environment.
 
 set cell $::env(CELL)
@@ -20,4 +20,9 @@ ext2spice hierarchy off
 ext2spice cthresh 0
 ext2spice merge none
 ext2spice -o ${cell}_flat.spice
+
+# Magic's antenna rules, which the sign-off does not check. Without debug a batch run only
+# leaves feedback areas, so each violation is printed for tools/antenna_report.py to read.
+antennacheck debug
+antennacheck
 quit -noprompt
