@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical layout antenna venv test signoff pending check clean results datasheet crossings extraction
+.PHONY: all typical layout antenna venv test signoff pending check clean results datasheet crossings extraction cycles
 
 all: typical
 
@@ -125,3 +125,14 @@ extraction: layout
 			--out build/extraction/dc_$$view > build/extraction/dc_$$view.txt || status=1; \
 	done; \
 	grep -h "mismatch:\|^settle\|^dc" build/extraction/*.txt; exit $$status
+
+# 50 cycles of the modulator at tt, with the drawn cells extracted and with every block a schematic,
+# outside CI; each run's time in build/cycles/
+cycles: layout
+	mkdir -p build/cycles
+	@status=0; \
+	signoff sim extraction/cycles.toml cycles --corner tt --out build/cycles/extracted > build/cycles/extracted.txt & one=$$!; \
+	signoff sim extraction/cycles.toml cycles --corner tt --schematic --out build/cycles/schematic > build/cycles/schematic.txt & two=$$!; \
+	wait $$one || status=1; wait $$two || status=1; \
+	grep -h "dout_mean" build/cycles/*.txt; \
+	$(PYTHON_BASE) tools/bench_times.py --seconds build/cycles/extracted build/cycles/schematic || status=1; exit $$status

@@ -1,4 +1,4 @@
-"""Each bench's run times from a finished `signoff run`: python bench_times.py build/signoff/lowfeed ...
+"""Each bench's run times from a finished `signoff run`: python bench_times.py [--seconds] build/signoff/lowfeed ...
 
 A run's time is taken from its folder, from the deck (or a command's command line) written at its
 start to the last line of its log.
@@ -15,11 +15,16 @@ def runs(folder):
 
 
 def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: bench_times.py FOLDER ...")
-    print("| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |")
+    names = sys.argv[1:]
+    unit, scale = "min", 60.0
+    if names[:1] == ["--seconds"]:
+        names = names[1:]
+        unit, scale = "s", 1.0
+    if not names:
+        sys.exit("usage: bench_times.py [--seconds] FOLDER ...")
+    print(f"| Configuration | Bench | Runs | Longest run | Longest, {unit} | Sum of runs, {unit} |")
     print("|---|---|---|---|---|---|")
-    for name in sys.argv[1:]:
+    for name in names:
         folder = Path(name)
         table = {}
         for bench, run, seconds in runs(folder):
@@ -29,7 +34,7 @@ def main():
         for bench, items in sorted(table.items()):
             longest, where = max(items)
             total = sum(seconds for seconds, _ in items)
-            print(f"| {folder.name} | {bench} | {len(items)} | {where} | {longest / 60:.1f} | {total / 60:.1f} |")
+            print(f"| {folder.name} | {bench} | {len(items)} | {where} | {longest / scale:.1f} | {total / scale:.1f} |")
 
 
 if __name__ == "__main__":
