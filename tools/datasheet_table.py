@@ -31,22 +31,29 @@ PARAMETERS = [
 
 # What each bench simulates.
 SOURCES = {
-    "dc": "transistors, extracted int1",
-    "sine": "transistors, extracted int1",
-    "startup": "transistors, extracted int1",
-    "settle": "transistors, extracted int1",
-    "agree": "transistors (extracted int1) and model",
-    "model": "model, block runs with extracted int1",
+    "dc": "transistors, extracted int1, int2 and quantizer",
+    "sine": "transistors, extracted int1, int2 and quantizer",
+    "startup": "transistors, extracted int1, int2 and quantizer",
+    "settle": "transistors, extracted int1, int2 and quantizer",
+    "agree": "transistors (extracted int1, int2 and quantizer) and model",
+    "model": "model, block runs with extracted int1, int2 and quantizer",
     "ota1": "schematic, extracted loads",
-    "ota2": "schematic",
+    "ota2": "schematic, extracted loads",
     "comparator": "schematic",
     "tgate": "schematic",
     "clockgen": "schematic",
     "decimator": "RTL in Icarus",
     "flow": "decimator layout, OpenROAD",
     "int1": "layout",
+    "int2": "layout",
+    "quantizer": "layout",
+    "int2_settle": "extracted int2",
+    "quantizer_decision": "extracted quantizer",
 }
 
+
+# Configurations in the table, the modulator's first
+CONFIGS = ["lowfeed", "int1", "int2", "quantizer"]
 
 # Rows whose limits file gives no description.
 ABOUT = {
@@ -257,8 +264,8 @@ def replace(text, begin, end, block):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run that made the figures, in words")
-    parser.add_argument("--configs", nargs="+", type=Path, default=[Path("signoff/lowfeed.toml"), Path("signoff/int1.toml")])
-    parser.add_argument("--folders", nargs="+", type=Path, default=[Path("build/signoff/lowfeed"), Path("build/signoff/int1")])
+    parser.add_argument("--configs", nargs="+", type=Path, default=[Path(f"signoff/{name}.toml") for name in CONFIGS])
+    parser.add_argument("--folders", nargs="+", type=Path, default=[Path(f"build/signoff/{name}") for name in CONFIGS])
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
     args = parser.parse_args()
     try:
