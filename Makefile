@@ -15,7 +15,7 @@ typical: layout
 	signoff sim signoff/lowfeed.toml dc --corner tt
 
 # Drawn cells; each area is printed from its run's log
-DRAWN := int1
+DRAWN := int1 int2
 
 layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%_merged.spice)
 
@@ -40,7 +40,7 @@ antenna: layout
 
 # Picture of a built layout for the docs
 doc/%_layout.png: build/%.gds tools/layout_png.py
-	$(PYTHON_EXE) tools/layout_png.py build/int1.gds $@
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)

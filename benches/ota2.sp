@@ -26,11 +26,30 @@ xnet1 vin vin bp bn sum1p sum1n w1 w1 refp refn s1 s1b s1e s1eb s2 s2b vss vdd v
 + int1_network
 xsummer vin vin w1 w1 bp bn cmpp cmpn refp refn s1 s1b s2 s2b vdd vss summer
 
-* WIRE LOADS, AS IN INT2 AND THE TOP LEVEL
-cwbp bp vss 55f
-cwbn bn vss 55f
-cwsp sump vss 10f
-cwsn sumn vss 10f
+* WIRE LOADS
+* Parasitics of the drawn integrator, rounded from its merged extraction, and 15 fF of route to
+* the next stage on each output. Couplings to the OTA's inner nets and the plates are lumped to vss.
+cwbp bp vss 119f
+cwbn bn vss 124f
+cwbb bp bn 37f
+cwfp bp sumn 64f         $ fringe beside Ci2
+cwfn bn sump 67f
+cwxp bp sump 5f
+cwxn bn sumn 4f
+cwsp sump vss 68f
+cwsn sumn vss 63f
+cwss sump sumn 10f
+cwcp bp ctl 10f
+cwcn bn ctl 9f
+cwctl ctl vss 53f
+* OTA2's inner nets, each with its whole extracted capacitance. ngspice names a node xota.fold_p
+* of this subcircuit exactly as it names fold_p inside xota, so these loads land on the OTA's own
+* nets; a renamed instance would leave them on new nodes of their own.
+cwfoldp xota.fold_p vss 72f
+cwfoldn xota.fold_n vss 77f
+cwtopp xota.top_p vss 23f
+cwtopn xota.top_n vss 24f
+cwtail xota.tail vss 52f
 
 * DC-ONLY HELPERS
 * The summing nodes, the summer and ctl have no DC path in an AC analysis. A 1e12 ohm resistor there lets the

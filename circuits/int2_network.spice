@@ -56,12 +56,4 @@ xcin10 sp w2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xsrst w2p w2n rsti rstb vdd vss tgate wn=2 wp=2        $ clears 1 pF within a cycle
 xsrsp sp refn rsti rstb vdd vss tgate wn=1 wp=1
 xsrsn sn refn rsti rstb vdd vss tgate wn=1 wp=1
-* PLATE LOADS
-* A bottom plate adds about 2 fF to substrate for each 100 fF unit.
-cwc2lap c2lap vss 10f    $ 4 bottom plates and wire
-cwc2lan c2lan vss 10f    $ 4 bottom plates and wire
-cwc2lbp c2lbp vss 4f     $ 1 bottom plate and wire
-cwc2lbn c2lbn vss 4f     $ 1 bottom plate and wire
-cwc2rp c2rp vss 5f       $ wire estimate
-cwc2rn c2rn vss 5f       $ wire estimate
 .ends int2_network

@@ -18,12 +18,4 @@ xpcasn outn vbpc top_n vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 nf=7 ad=12.18 as=
 xloadp top_p ctl vdd vdd sky130_fd_pr__pfet_01v8 w=9.45 l=1.5 nf=7 ad=2.7405 as=2.7405 pd=19.48 ps=19.48 ; same gate level as the OTA1 loads
 xloadn top_n ctl vdd vdd sky130_fd_pr__pfet_01v8 w=9.45 l=1.5 nf=7 ad=2.7405 as=2.7405 pd=19.48 ps=19.48 ; matches xloadp
 
-* WIRE ESTIMATES
-cw_tail tail vss 3f ; wire estimate
-cw_fold_p fold_p vss 3f ; wire estimate
-cw_fold_n fold_n vss 3f ; wire estimate
-cw_top_p top_p vss 2f ; wire estimate
-cw_top_n top_n vss 2f ; wire estimate
-cw_outp outp vss 8f ; wire estimate, output bus to the switches
-cw_outn outn vss 8f ; wire estimate, output bus to the switches
 .ends ota2

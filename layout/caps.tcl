@@ -1,12 +1,4 @@
 namespace eval caps {
-    # LARGE UNIT, 250 FF
-    variable big_size 11.03
-    variable big_width 12.89          ;# bottom plate including the via3 strip
-    variable big_height 11.43
-    variable big_pitch_x 14.09
-    variable big_pitch_y 16.43
-    variable big_gap_y 5.0
-
     # SMALL UNIT, 13 FF
     variable small_size 2.4
     variable small_width 4.26
@@ -18,8 +10,41 @@ namespace eval caps {
     variable plate_clearance 1.2
 
     variable top 0.0
+    variable ring_right 0.0
     variable main_right 0.0
     variable pins {}                  ;# net, left and right of each pin on the top edge
+}
+
+# First integrator's main array: C1 (C, c) and Ci1 (I, i) of 250 fF, rows bottom first. Each
+# group gives its instance name format, top and bottom plate nets, and the channel it reaches.
+set int1_main_array {
+    size 11.03 width 12.89 height 11.43 pitch_x 14.09 pitch_y 16.43 gap_y 5.0
+    groups {
+        C {xc1p%d c1rp c1lp up}
+        c {xc1n%d c1rn c1ln down}
+        I {xcip%02d sn w1p up}
+        i {xcin%02d sp w1n down}
+    }
+    rows {
+        IiIiIiIi iIiIiIiI IiIiIiIi iIiIiIiI CcCcCcCc cCcCcCcC IiIiIiIi iIiIiIiI IiIiIiIi iIiIiIiI
+    }
+    trunks {
+        sn metal4 c1rp metal4 vss metal4 c1rn metal4 sp metal4
+        w1p metal3 c1lp metal3 c1ln metal3 w1n metal3
+    }
+}
+
+# Its small array: width, riser nets left to right, and the columns (bottom plate net, then
+# units from the top down with their top plate nets)
+set int1_small_arrays {
+    {51.0 {cglp cgrp cgln cgrn w1p w1n ctl shp slp srp shn sln srn} {
+        srn {xcsn4 sln xcsn0 shn xcsn1 shn xcsn2 shn xcsn3 shn}
+        srp {xcsp4 slp xcsp0 shp xcsp1 shp xcsp2 shp xcsp3 shp}
+        ctl {xccn0 w1n xccn1 w1n xccn2 w1n xccn3 w1n xccn4 w1n xccn5 w1n xccn6 w1n xccn7 w1n
+             xccp0 w1p xccp1 w1p xccp2 w1p xccp3 w1p xccp4 w1p xccp5 w1p xccp6 w1p xccp7 w1p}
+        cgln {xcgn cgrn}
+        cglp {xcgp cgrp}
+    }}
 }
 
 proc caps::um {value} {
@@ -51,34 +76,32 @@ proc caps::pin {net x1 x2} {
     label $net FreeSans 0.3 0 0 0 c metal3
 }
 
-# Main array: 8 columns by 10 rows of C1 and Ci1 in a ring of dummies. Each unit reaches
-# the channel above (P side) or below (N side), where one metal3 and one metal4 track per
-# row carry its bottom and top plate nets to trunks on the right of the ring.
-proc caps::draw_main {} {
-    variable big_size
-    variable big_width
-    variable big_height
-    variable big_pitch_x
-    variable big_pitch_y
-    variable big_gap_y
+# Main array: the units of the map in a ring of dummies. Each unit reaches the channel above
+# (up) or below (down), where one metal3 and one metal4 track per row and side carry its
+# bottom and top plate nets to trunks on the right of the ring. A unit whose bottom plate net
+# differs from the first of its row and side takes a metal2 track of its own, between the
+# plates and the metal3 track.
+proc caps::draw_main {array} {
     variable plate_clearance
     variable top
+    variable ring_right
     variable main_right
 
-    set columns 8
-    set rows 10
+    dict with array {}
+    set columns [string length [lindex $rows 0]]
+    set row_count [llength $rows]
     set track_width 0.6
-    set top [expr {($rows + 1) * $big_pitch_y + $big_height + 3.0}]
+    set top [expr {($row_count + 1) * $pitch_y + $height + 3.0}]
+
+    # Metal4 of the top plate on its way out, a plate's width in from its right edge
+    set stub_left [expr {$size - 5.53}]
+    set stub_right [expr {$size - 3.03}]
 
     # TRUNKS
-    set ring_right [expr {($columns + 1) * $big_pitch_x + $big_width}]
-    # In phase 2 c1rp joins sn and c1rn joins sp, so a vss trunk parts the two pairs. The
-    # driven left plates part w1p from w1n.
-    set trunk_nets {sn c1rp vss c1rn sp w1p c1lp c1ln w1n}
-    set trunk_layers {metal4 metal4 metal4 metal4 metal4 metal3 metal3 metal3 metal3}
-    set trunk_bottom [expr {$big_pitch_y - $big_gap_y + 1.0}]
+    set ring_right [expr {($columns + 1) * $pitch_x + $width}]
+    set trunk_bottom [expr {$pitch_y - $gap_y + 1.0}]
     set index 0
-    foreach net $trunk_nets layer $trunk_layers {
+    foreach {net layer} $trunks {
         set x [expr {$ring_right + 1.0 + 2.8 * $index}]
         incr index
         set trunk_x($net) $x
@@ -92,54 +115,66 @@ proc caps::draw_main {} {
     }
     set main_right [expr {$x + 0.8}]
 
+    # CHANNEL OF EACH ROW AND SIDE
+    set index 0
+    foreach line $rows {
+        foreach key [split $line ""] {
+            lassign [dict get $groups $key] format top_net bottom_net side
+            set channel [expr {$side eq "up" ? $index + 1 : $index}]
+            set track [expr {$side eq "up" ? "a" : "b"}]
+            if {![info exists nets($track,$channel)]} {
+                set nets($track,$channel) [list $top_net $bottom_net]
+            } elseif {[lindex $nets($track,$channel) 0] ne $top_net} {
+                error "caps: row $index has two top plate nets on one side"
+            }
+        }
+        incr index
+    }
+
     # UNITS
-    set count(c1p) 0
-    set count(c1n) 0
-    set count(cip) 0
-    set count(cin) 0
+    foreach key [dict keys $groups] {
+        set count($key) 0
+    }
     set count(dummy) 0
-    for {set row -1} {$row <= $rows} {incr row} {
+    set extra {}
+    for {set row -1} {$row <= $row_count} {incr row} {
         for {set column -1} {$column <= $columns} {incr column} {
-            set x [expr {($column + 1) * $big_pitch_x}]
-            set y [expr {($row + 1) * $big_pitch_y}]
-            if {$row < 0 || $row >= $rows || $column < 0 || $column >= $columns} {
-                unit xdm[incr count(dummy)] $x $y $big_size
-                rect metal4 [expr {$x + 10.5}] [expr {$y + 4.5}] [expr {$x + 12.87}] [expr {$y + 7.0}]
+            set x [expr {($column + 1) * $pitch_x}]
+            set y [expr {($row + 1) * $pitch_y}]
+            if {$row < 0 || $row >= $row_count || $column < 0 || $column >= $columns} {
+                unit xdm[incr count(dummy)] $x $y $size
+                rect metal4 [expr {$x + $width - 2.39}] [expr {$y + 4.5}] [expr {$x + $width - 0.02}] [expr {$y + 7.0}]
                 continue
             }
-            set positive [expr {($row + $column) % 2 == 0}]
-            if {$row == 4 || $row == 5} {
-                if {$positive} {
-                    set name xc1p[incr count(c1p)]
-                    lassign {c1rp c1lp} top_net bottom_net
-                } else {
-                    set name xc1n[incr count(c1n)]
-                    lassign {c1rn c1ln} top_net bottom_net
-                }
-            } elseif {$positive} {
-                set name xcip[format %02d [incr count(cip)]]
-                lassign {sn w1p} top_net bottom_net
-            } else {
-                set name xcin[format %02d [incr count(cin)]]
-                lassign {sp w1n} top_net bottom_net
-            }
-            unit $name $x $y $big_size
+            set key [string index [lindex $rows $row] $column]
+            lassign [dict get $groups $key] format top_net bottom_net side
+            unit [format $format [incr count($key)]] $x $y $size
 
-            # P units go up to track A of the channel above, N units down to track B below
-            if {$positive} {
+            if {$side eq "up"} {
                 set channel [expr {$row + 1}]
-                set track_a($channel) [list $top_net $bottom_net]
-                rect metal3 [expr {$x + 1.5}] [expr {$y + 11.0}] [expr {$x + 3.5}] \
-                    [expr {$y + $big_height + $plate_clearance + $track_width}]
-                rect metal4 [expr {$x + 5.5}] [expr {$y + 10.5}] [expr {$x + 8.0}] \
-                    [expr {$y + $big_height + $plate_clearance + $track_width}]
+                set own [expr {[lindex $nets(a,$channel) 1] eq $bottom_net}]
+                set gap_bottom [expr {$y + $height}]
+                set reach [expr {$gap_bottom + $plate_clearance + $track_width}]
+                if {!$own} {
+                    set m2 [list [expr {$gap_bottom + 0.3}] [expr {$gap_bottom + 0.9}]]
+                    lappend extra $bottom_net $x {*}$m2
+                    set reach [lindex $m2 1]
+                }
+                rect metal3 [expr {$x + 1.5}] [expr {$y + $height - 0.43}] [expr {$x + 3.5}] $reach
+                rect metal4 [expr {$x + $stub_left}] [expr {$y + $height - 0.93}] [expr {$x + $stub_right}] \
+                    [expr {$gap_bottom + $plate_clearance + $track_width}]
             } else {
                 set channel $row
-                set track_b($channel) [list $top_net $bottom_net]
-                rect metal3 [expr {$x + 1.5}] [expr {$y - $plate_clearance - $track_width}] \
-                    [expr {$x + 3.5}] [expr {$y + 0.4}]
-                rect metal4 [expr {$x + 5.5}] [expr {$y - $plate_clearance - $track_width}] \
-                    [expr {$x + 8.0}] [expr {$y + 0.9}]
+                set own [expr {[lindex $nets(b,$channel) 1] eq $bottom_net}]
+                set reach [expr {$y - $plate_clearance - $track_width}]
+                if {!$own} {
+                    set m2 [list [expr {$y - 0.9}] [expr {$y - 0.3}]]
+                    lappend extra $bottom_net $x {*}$m2
+                    set reach [lindex $m2 0]
+                }
+                rect metal3 [expr {$x + 1.5}] $reach [expr {$x + 3.5}] [expr {$y + 0.4}]
+                rect metal4 [expr {$x + $stub_left}] [expr {$y - $plate_clearance - $track_width}] \
+                    [expr {$x + $stub_right}] [expr {$y + 0.9}]
             }
         }
     }
@@ -147,33 +182,33 @@ proc caps::draw_main {} {
     # CHANNEL TRACKS
     # Metal3 tracks drop to metal2 and metal4 tracks to metal3 past the last core column,
     # so they cross the dummy column and the other trunks on a free layer.
-    set track_left [expr {$big_pitch_x + 1.0}]
-    set last_column [expr {$columns * $big_pitch_x}]
+    set track_left [expr {$pitch_x + 1.0}]
+    set last_column [expr {$columns * $pitch_x}]
     set drop2 [expr {$last_column + 4.5}]
     set drop3 [expr {$last_column + 9.0}]
-    for {set channel 0} {$channel <= $rows} {incr channel} {
-        set gap_bottom [expr {$channel * $big_pitch_y + $big_height}]
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set gap_bottom [expr {$channel * $pitch_y + $height}]
         set tracks {}
-        if {[info exists track_a($channel)]} {
-            lappend tracks [expr {$gap_bottom + $plate_clearance}] $track_a($channel)
+        if {[info exists nets(a,$channel)]} {
+            lappend tracks [expr {$gap_bottom + $plate_clearance}] $nets(a,$channel)
         }
-        if {[info exists track_b($channel)]} {
-            lappend tracks [expr {$gap_bottom + $big_gap_y - $plate_clearance - $track_width}] \
-                $track_b($channel)
+        if {[info exists nets(b,$channel)]} {
+            lappend tracks [expr {$gap_bottom + $gap_y - $plate_clearance - $track_width}] \
+                $nets(b,$channel)
         }
         # A vss shield on metal3 and metal4 between the P track and the N track, joined to
         # the metal4 bar of the left dummy column
-        set y1 [expr {$gap_bottom + 0.5 * $big_gap_y - 0.3}]
+        set y1 [expr {$gap_bottom + 0.5 * $gap_y - 0.3}]
         set y2 [expr {$y1 + $track_width}]
         set shield_right [expr {$drop2 - 1.0}]
-        rect metal4 5.5 $y1 $shield_right $y2
+        rect metal4 $stub_left $y1 $shield_right $y2
         rect metal3 $track_left $y1 $shield_right $y2
         foreach x [list $track_left [expr {$shield_right - 0.6}]] {
             via via3 $x $y1 [expr {$x + 0.6}] $y2
         }
 
-        foreach {y1 nets} $tracks {
-            lassign $nets top_net bottom_net
+        foreach {y1 pair} $tracks {
+            lassign $pair top_net bottom_net
             set y2 [expr {$y1 + $track_width}]
 
             rect metal3 $track_left $y1 [expr {$drop2 + 0.6}] $y2
@@ -190,53 +225,47 @@ proc caps::draw_main {} {
         }
     }
 
+    # Own bottom plate tracks, metal2 from the unit's stub to its trunk
+    foreach {net x y1 y2} $extra {
+        set right [expr {$trunk_x($net) + 0.8}]
+        rect metal2 [expr {$x + 1.5}] $y1 $right $y2
+        via via2 [expr {$x + 1.5}] $y1 [expr {$x + 3.5}] $y2
+        via via2 $trunk_x($net) $y1 $right $y2
+    }
+
     # DUMMY RING ON VSS
     # Every dummy has its top plate bridged to its own bottom plate strip. Metal4 bars
     # join the ring: across the rows at top and bottom, down the columns at the sides.
-    set ring_top [expr {($rows + 1) * $big_pitch_y}]
+    set ring_top [expr {($row_count + 1) * $pitch_y}]
     foreach y [list 0.0 $ring_top] {
         rect metal4 0.5 [expr {$y + 4.5}] [expr {$ring_right - 0.02}] [expr {$y + 7.0}]
     }
-    foreach x [list 0.0 [expr {($columns + 1) * $big_pitch_x}]] {
-        rect metal4 [expr {$x + 5.5}] 5.0 [expr {$x + 8.0}] [expr {$ring_top + 6.0}]
+    foreach x [list 0.0 [expr {($columns + 1) * $pitch_x}]] {
+        rect metal4 [expr {$x + $stub_left}] 5.0 [expr {$x + $stub_right}] [expr {$ring_top + 6.0}]
     }
-    set x [expr {$big_pitch_x + 5.0}]
-    rect metal3 $x [expr {$ring_top + 11.0}] [expr {$x + 2.0}] $top
+    set x [expr {$pitch_x + 5.0}]
+    rect metal3 $x [expr {$ring_top + $height - 0.43}] [expr {$x + 2.0}] $top
     pin vss $x [expr {$x + 2.0}]
 }
 
-# Small array: Cg and the CMFB's Cc and Cs, one column of units per group, stacked down
-# and to the left in the order of the pins. Every net drops from its pin on a metal4 riser.
-# Top plates reach the riser on their left through a metal4 stub; bottom plates join the
-# riser on their right through the units' own metal4 strips, or the one on their left
+# Small array: the CMFB's Cc and Cs (and Cg in int1), one column of units per group, stacked
+# down and to the left in the order of the pins. Every net drops from its pin on a metal4
+# riser. Top plates reach the riser on their left through a metal4 stub; bottom plates join
+# the riser on their right through the units' own metal4 strips, or the one on their left
 # through metal3, so no two nets cross. Metal4 vss shields hang between the risers.
-proc caps::draw_small {} {
+proc caps::draw_small {left width riser_nets columns} {
     variable small_size
     variable small_width
     variable small_height
-    variable big_pitch_x
-    variable big_width
     variable top
-    variable main_right
+    variable ring_right
 
-    set left [expr {$main_right + 3.0}]
-    set right [expr {$left + 51.0}]
-    set riser_nets {cglp cgrp cgln cgrn w1p w1n ctl shp slp srp shn sln srn}
+    set right [expr {$left + $width}]
     set index 0
     foreach net $riser_nets {
         set riser_x($net) [expr {$left + 0.5 + 2.8 * $index}]
         set order($net) $index
         incr index
-    }
-
-    # Bottom plate net of each column, then its units from the top down with their top nets
-    set columns {
-        srn {xcsn4 sln xcsn0 shn xcsn1 shn xcsn2 shn xcsn3 shn}
-        srp {xcsp4 slp xcsp0 shp xcsp1 shp xcsp2 shp xcsp3 shp}
-        ctl {xccn0 w1n xccn1 w1n xccn2 w1n xccn3 w1n xccn4 w1n xccn5 w1n xccn6 w1n xccn7 w1n
-             xccp0 w1p xccp1 w1p xccp2 w1p xccp3 w1p xccp4 w1p xccp5 w1p xccp6 w1p xccp7 w1p}
-        cgln {xcgn cgrn}
-        cglp {xcgp cgrp}
     }
     set pitch 4.0
     set strip_x [expr {$small_width - 0.5}]     ;# bottom plate strip of the unit
@@ -304,19 +333,30 @@ proc caps::draw_small {} {
         }
         rect metal4 $x $y [expr {$x + 0.4}] [expr {$bar_y + 0.6}]
     }
-    set outer [expr {$riser_x(cglp) - 1.2}]
+    set outer [expr {$riser_x([lindex $riser_nets 0]) - 1.2}]
     rect metal4 $outer $bar_y [expr {$x + 0.4}] [expr {$bar_y + 0.6}]
     rect metal4 $outer 4.5 [expr {$outer + 0.4}] $bar_y
     rect metal4 [expr {$right - 0.5}] 4.5 $right [expr {$top - 3.0}]
-    set ring_right [expr {9 * $big_pitch_x + $big_width}]
     rect metal4 [expr {$ring_right - 0.7}] 4.5 $right 7.0
+    return $right
 }
 
-proc draw_caps {} {
+# The small arrays stand left to right beside the main array's trunks.
+proc draw_caps {{cell int1_caps} {main {}} {small {}}} {
+    if {$main eq {}} {
+        set main $::int1_main_array
+    }
+    if {$small eq {}} {
+        set small $::int1_small_arrays
+    }
     set caps::pins {}
-    load int1_caps -silent
-    caps::draw_main
-    caps::draw_small
+    load $cell -silent
+    caps::draw_main $main
+    set left [expr {$caps::main_right + 3.0}]
+    foreach array $small {
+        lassign $array width risers columns
+        set left [expr {[caps::draw_small $left $width $risers $columns] + 1.5}]
+    }
     select clear
     box 0 0 0 0
 }

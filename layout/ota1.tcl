@@ -1,13 +1,21 @@
 # Fingers per matched unit of each row, and the number of fingers of each tail half
 set ota1_fingers {pair 8 tail 22 sink 6 ncas 4 pcas 4 load 4}
 
+# Units of each row left to right: A and B the two sides, D a dummy; one pattern per sink row
+set ota1_patterns {pair DABBAABBAD sink {ABABA BABAB ABBA} ncas ABBAABBAAB pcas ABBAABBAAB load ABBAABBAAB}
+
 # Metal3 lane of each net, its left and right edge; the last three follow the sizes
 set ota1_lanes {}
 
 # The signal and supply pins go on the top or the bottom edge; the bias pins stay on top.
-proc draw_ota1 {cell fingers {pins top}} {
+# Without compensation caps the vss lane moves in beside the loads.
+proc draw_ota1 {cell fingers {pins top} {patterns {}} {outputs {w1p w1n}} {compensation 1}} {
     global ota1_lanes
-    set signals {sp sn w1p w1n ctl vdd vss}
+    if {$patterns eq {}} {
+        set patterns $::ota1_patterns
+    }
+    lassign $outputs outp outn
+    set signals [list sp sn $outp $outn ctl vdd vss]
     load $cell -silent
     box 0um 0um 0um 0um
 
@@ -89,14 +97,16 @@ proc draw_ota1 {cell fingers {pins top}} {
     # Unit widths fix the right-hand lanes: vbp and vdd over the tail, the compensation
     # caps and vss right of the loads.
     set half [expr {[apply $diffwidth $per_unit(pair) 0.5] / 2.0}]
-    set dummy 0.935
-    set pairend [expr {$x0 + 4 * $dummy + 8 * 2 * $half + 9 * 0.5}]
+    set pairunits [apply $arrange [dict get $patterns pair] [list D 2 A $per_unit(pair) B $per_unit(pair)] 0.5 $x0 0.5]
+    set last [lindex $pairunits end]
+    set pairend [expr {[lindex $last 2] + [apply $diffwidth [lindex $last 1] 0.5] / 2.0}]
     set tailleft [expr {$pairend + 1.0}]
     set tailwidth [apply $diffwidth $per_unit(tail) 2]
     set tailright [expr {$tailleft + $tailwidth}]
-    set loadright [expr {$x0 + 10 * [apply $diffwidth $per_unit(load) 1.5] + 9 * 0.5}]
+    set loadunits [string length [dict get $patterns load]]
+    set loadright [expr {$x0 + $loadunits * [apply $diffwidth $per_unit(load) 1.5] + ($loadunits - 1) * 0.5}]
     set capleft [expr {$loadright + 2.5}]
-    set vss_x [expr {$capleft + 14.0}]
+    set vss_x [expr {$compensation ? $capleft + 14.0 : $capleft}]
     set vdd_x [expr {$tailright - 3.0}]
     set vbp_x [expr {$tailleft + 2.4}]
 
@@ -110,17 +120,26 @@ proc draw_ota1 {cell fingers {pins top}} {
     # LANES
     set lane [dict create vddloads {0.5 2.5} sp {6.5 7.5} sn {9.5 10.5} \
         fold_p {15.5 16.5} fold_n {18.5 19.5} top_p {23.5 24.5} \
-        top_n {26.5 27.5} w1p {41.5 42.5} w1n {44.5 45.5} ctl {53.5 54.5} \
+        top_n {26.5 27.5} $outp {41.5 42.5} $outn {44.5 45.5} ctl {53.5 54.5} \
         vbpc {56.5 57.5} vbnc {59.5 60.5} vbn {62.5 63.5} \
         vbp [list $vbp_x [expr {$vbp_x + 1.0}]] \
         vss [list $vss_x [expr {$vss_x + 2.0}]] \
         vdd [list $vdd_x [expr {$vdd_x + 2.0}]]]
     set ota1_lanes $lane
+
+    # A track runs on past its row's devices to the far edge of every lane it drops to.
+    set reach {{right args} {
+        upvar lane lane
+        foreach net $args {
+            set right [expr {max($right, [lindex [dict get $lane $net] 1])}]
+        }
+        return $right
+    }}
     set drops {}
     set substrate {}
 
     # INPUT PAIR
-    set units [apply $arrange DABBAABBAD [list D 2 A $per_unit(pair) B $per_unit(pair)] 0.5 $x0 0.5]
+    set units $pairunits
     set count [dict create]
     foreach unit $units {
         lassign $unit letter nf cx
@@ -140,8 +159,9 @@ proc draw_ota1 {cell fingers {pins top}} {
     set vias [apply $columns $units 0.5 $tracks]
     apply $paint metal2 $x0 [expr {$ypair - 1.0}] $tailleft [expr {$ypair + 1.0}]
     label tail FreeSans 0.5 0 0 0 c metal2
-    apply $paint metal2 $pairleft [expr {$ypair + 1.4}] $pairright [expr {$ypair + 3.9}]
-    apply $paint metal2 $pairleft [expr {$ypair - 3.9}] $pairright [expr {$ypair - 1.4}]
+    set foldright [apply $reach $pairright fold_p fold_n]
+    apply $paint metal2 $pairleft [expr {$ypair + 1.4}] $foldright [expr {$ypair + 3.9}]
+    apply $paint metal2 $pairleft [expr {$ypair - 3.9}] $foldright [expr {$ypair - 1.4}]
     dict lappend drops fold_n [list [expr {$ypair + 1.4}] [expr {$ypair + 3.9}]]
     dict lappend drops fold_p [list [expr {$ypair - 3.9}] [expr {$ypair - 1.4}]]
 
@@ -209,11 +229,12 @@ proc draw_ota1 {cell fingers {pins top}} {
     apply $paint metal2 0.3 [lindex $taprow 0] $tailright $railtop
 
     # SINKS
-    set patterns {ABABA BABAB ABBA}
+    set sinkrows [dict get $patterns sink]
     set count [dict create]
     set sinkunit [apply $diffwidth $per_unit(sink) 3]
-    set sinkright [expr {$x0 + 5 * $sinkunit + 4 * 0.4}]
-    foreach yc $ysink pattern $patterns {
+    set widest [tcl::mathfunc::max {*}[lmap pattern $sinkrows {string length $pattern}]]
+    set sinkright [expr {$x0 + $widest * $sinkunit + ($widest - 1) * 0.4}]
+    foreach yc [lrange $ysink 0 [llength $sinkrows]-1] pattern $sinkrows {
         set units [apply $arrange $pattern [list A $per_unit(sink) B $per_unit(sink)] 3 $x0 0.4]
         foreach unit $units {
             lassign $unit letter nf cx
@@ -232,7 +253,7 @@ proc draw_ota1 {cell fingers {pins top}} {
         }
         set gate [list [expr {$yc + 2.31}] [expr {$yc + 2.81}]]
         apply $span metal1 $x0 $right $gate
-        apply $span metal2 $x0 $right $gate
+        apply $span metal2 $x0 [apply $reach $right vbn] $gate
         apply $span via1 [expr {$x0 + 0.3}] [expr {$right - 0.3}] $gate
         dict lappend drops vss $vsstrack
         dict lappend drops fold_p $foldp
@@ -242,7 +263,7 @@ proc draw_ota1 {cell fingers {pins top}} {
     }
 
     # NMOS CASCODES
-    set units [apply $arrange ABBAABBAAB [list A $per_unit(ncas) B $per_unit(ncas)] 0.6 $x0 0.5]
+    set units [apply $arrange [dict get $patterns ncas] [list A $per_unit(ncas) B $per_unit(ncas)] 0.6 $x0 0.5]
     set count [dict create]
     foreach unit $units {
         lassign $unit letter nf cx
@@ -259,14 +280,14 @@ proc draw_ota1 {cell fingers {pins top}} {
         B1 [list [expr {$y + 0.2}] [expr {$y + 1.0}]] \
         A1 [list [expr {$y + 1.4}] [expr {$y + 2.2}]]]
     lappend vias {*}[apply $columns $units 0.6 $tracks]
-    apply $span metal2 [expr {$x0 - 0.3}] $right [dict get $tracks A0]
-    apply $span metal2 [expr {$x0 - 0.3}] $right [dict get $tracks B0]
+    apply $span metal2 [expr {$x0 - 0.3}] [apply $reach $right fold_p] [dict get $tracks A0]
+    apply $span metal2 [expr {$x0 - 0.3}] [apply $reach $right fold_n] [dict get $tracks B0]
     apply $span metal2 [expr {$x0 - 0.3}] $outright [dict get $tracks B1]
     apply $span metal2 [expr {$x0 - 0.3}] $outright [dict get $tracks A1]
     dict lappend drops fold_p [dict get $tracks A0]
     dict lappend drops fold_n [dict get $tracks B0]
-    dict lappend drops w1n [dict get $tracks B1]
-    dict lappend drops w1p [dict get $tracks A1]
+    dict lappend drops $outn [dict get $tracks B1]
+    dict lappend drops $outp [dict get $tracks A1]
     set gate [list [expr {$y + 2.66}] [expr {$y + 3.16}]]
     apply $span metal1 $x0 $right $gate
     apply $span metal2 $x0 60.5 $gate
@@ -275,7 +296,7 @@ proc draw_ota1 {cell fingers {pins top}} {
     lappend substrate [list 11.8 12.3]
 
     # PMOS CASCODES
-    set units [apply $arrange ABBAABBAAB [list A $per_unit(pcas) B $per_unit(pcas)] 0.35 $x0 0.5]
+    set units [apply $arrange [dict get $patterns pcas] [list A $per_unit(pcas) B $per_unit(pcas)] 0.35 $x0 0.5]
     set count [dict create]
     foreach unit $units {
         lassign $unit letter nf cx
@@ -292,14 +313,14 @@ proc draw_ota1 {cell fingers {pins top}} {
         B1 [list [expr {$y + 0.25}] [expr {$y + 1.25}]] \
         A1 [list [expr {$y + 1.75}] [expr {$y + 2.75}]]]
     lappend vias {*}[apply $columns $units 0.35 $tracks]
-    apply $span metal2 [expr {$x0 - 0.3}] $right [dict get $tracks A0]
-    apply $span metal2 [expr {$x0 - 0.3}] $right [dict get $tracks B0]
+    apply $span metal2 [expr {$x0 - 0.3}] [apply $reach $right top_p] [dict get $tracks A0]
+    apply $span metal2 [expr {$x0 - 0.3}] [apply $reach $right top_n] [dict get $tracks B0]
     apply $span metal2 [expr {$x0 - 0.3}] $outright [dict get $tracks B1]
     apply $span metal2 [expr {$x0 - 0.3}] $outright [dict get $tracks A1]
     dict lappend drops top_p [dict get $tracks A0]
     dict lappend drops top_n [dict get $tracks B0]
-    dict lappend drops w1n [dict get $tracks B1]
-    dict lappend drops w1p [dict get $tracks A1]
+    dict lappend drops $outn [dict get $tracks B1]
+    dict lappend drops $outp [dict get $tracks A1]
     set gate [list [expr {$y + 3.205}] [expr {$y + 3.705}]]
     apply $span metal1 $x0 $right $gate
     apply $span metal2 $x0 57.5 $gate
@@ -311,7 +332,7 @@ proc draw_ota1 {cell fingers {pins top}} {
     apply $paint metal1 $x0 [expr {$y - 3.435}] $right [expr {$y - 3.205}]
 
     # PMOS LOADS
-    set units [apply $arrange ABBAABBAAB [list A $per_unit(load) B $per_unit(load)] 1.5 $x0 0.5]
+    set units [apply $arrange [dict get $patterns load] [list A $per_unit(load) B $per_unit(load)] 1.5 $x0 0.5]
     set count [dict create]
     foreach unit $units {
         lassign $unit letter nf cx
@@ -333,7 +354,7 @@ proc draw_ota1 {cell fingers {pins top}} {
     dict lappend drops top_n [dict get $tracks B1]
     set gate [list [expr {$y + 0.88}] [expr {$y + 1.38}]]
     apply $span metal1 $x0 $loadright $gate
-    apply $span metal2 $x0 $loadright $gate
+    apply $span metal2 $x0 [apply $reach $loadright ctl] $gate
     apply $span via1 [expr {$x0 + 0.3}] [expr {$loadright - 0.3}] $gate
     dict lappend drops ctl $gate
 
@@ -378,27 +399,29 @@ proc draw_ota1 {cell fingers {pins top}} {
     dict lappend drops vddloads [list [lindex $taprow 0] [expr {[lindex $taprow 0] + 0.6}]] $tapbottom
 
     # COMPENSATION CAPS
-    set capcx [expr {$capleft + 5.185}]
-    foreach name {xcompp xcompn} yc {5.455 14.955} {
-        box ${capcx}um ${yc}um ${capcx}um ${yc}um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 8.51 l 8.51
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        set dx [expr {round($capleft * 200 - $x1) / 200.0}]
-        set dy [expr {round($yc * 200 - $y1 - 891) / 200.0}]
-        if {$dx != 0} {move e [format %.3f $dx]um}
-        if {$dy != 0} {move n [format %.3f $dy]um}
-        select clear
-    }
-    # Both bottom plates are joined into one shape, because capm.11 treats
-    # a separate piece of m3 as unrelated even when it is on the same net.
-    set capright [expr {$capleft + 10.37}]
-    apply $paint metal3 $capleft 9.91 $capright 10.5
-    foreach net {w1p w1n} yc {5.455 14.955} {
-        lassign [dict get $lane $net] xa xb
-        apply $paint metal4 $xa [expr {$yc - 0.5}] [expr {$capcx - 4.0}] [expr {$yc + 0.5}]
-        apply $paint via3 [expr {$xa + 0.05}] [expr {$yc - 0.45}] [expr {$xb - 0.05}] [expr {$yc + 0.45}]
-        apply $paint metal3 $capright [expr {$yc - 3.0}] $vss_x [expr {$yc + 3.0}]
+    if {$compensation} {
+        set capcx [expr {$capleft + 5.185}]
+        foreach name {xcompp xcompn} yc {5.455 14.955} {
+            box ${capcx}um ${yc}um ${capcx}um ${yc}um
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 8.51 l 8.51
+            select cell $name
+            lassign [box values] x1 y1 x2 y2
+            set dx [expr {round($capleft * 200 - $x1) / 200.0}]
+            set dy [expr {round($yc * 200 - $y1 - 891) / 200.0}]
+            if {$dx != 0} {move e [format %.3f $dx]um}
+            if {$dy != 0} {move n [format %.3f $dy]um}
+            select clear
+        }
+        # Both bottom plates are joined into one shape, because capm.11 treats
+        # a separate piece of m3 as unrelated even when it is on the same net.
+        set capright [expr {$capleft + 10.37}]
+        apply $paint metal3 $capleft 9.91 $capright 10.5
+        foreach net $outputs yc {5.455 14.955} {
+            lassign [dict get $lane $net] xa xb
+            apply $paint metal4 $xa [expr {$yc - 0.5}] [expr {$capcx - 4.0}] [expr {$yc + 0.5}]
+            apply $paint via3 [expr {$xa + 0.05}] [expr {$yc - 0.45}] [expr {$xb - 0.05}] [expr {$yc + 0.45}]
+            apply $paint metal3 $capright [expr {$yc - 3.0}] $vss_x [expr {$yc + 3.0}]
+        }
     }
 
     # LANES
@@ -408,8 +431,8 @@ proc draw_ota1 {cell fingers {pins top}} {
         foreach track [dict get $drops $net] {lappend ys {*}$track}
         set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]
         set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.1}]
-        if {$net in {w1p w1n}} {set ya [expr {min($ya, 4.855)}]}
-        if {$net eq "vss"} {set ya [expr {min($ya, 2.455)}]} ;# down to the cap plates
+        if {$compensation && $net in $outputs} {set ya [expr {min($ya, 4.855)}]}
+        if {$compensation && $net eq "vss"} {set ya [expr {min($ya, 2.455)}]} ;# down to the cap plates
         if {$pins eq "bottom" && $net in $signals} {
             set ya 0.0
         } elseif {$net ni {fold_p fold_n top_p top_n vddloads}} {
@@ -438,7 +461,7 @@ proc draw_ota1 {cell fingers {pins top}} {
     }
 
     # PINS
-    foreach net {sp sn w1p w1n ctl vbp vbpc vbnc vbn vdd vss} {
+    foreach net [list sp sn $outp $outn ctl vbp vbpc vbnc vbn vdd vss] {
         lassign [dict get $lane $net] xa xb
         set ya [expr {$top - 2.5}]
         if {$pins eq "bottom" && $net in $signals} {
