@@ -38,8 +38,8 @@ xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 .tran 5n {tstop}
 
 .control
-save v(vdd) v(clk) v(dout) v(rst) v(xin) i(vdd) v(tclkv) xdut.xint1.xota_tail xdut.xint2.xota.tail xdut.xint1.sp xdut.xint1.sn xdut.w1p xdut.w1n
-+ xdut.xint2.sp xdut.xint2.sn xdut.w2p xdut.w2n xdut.cmpp xdut.cmpn
+save v(vdd) v(clk) v(dout) v(rst) v(xin) i(vdd) v(tclkv) xdut.xint1.xota_tail xdut.xint2.xota_tail xdut.xint1.sp xdut.xint1.sn xdut.w1p xdut.w1n
++ xdut.xint2.sp xdut.xint2.sn xdut.w2p xdut.w2n xdut.xquant.cmpp xdut.xquant.cmpn
 run
 set wr_singlescale
 set wr_vecnames
@@ -56,7 +56,7 @@ let icm1 = (v(xdut.xint1.sp) + v(xdut.xint1.sn))/2
 let ocm1 = (v(xdut.w1p) + v(xdut.w1n))/2
 let icm2 = (v(xdut.xint2.sp) + v(xdut.xint2.sn))/2
 let ocm2 = (v(xdut.w2p) + v(xdut.w2n))/2
-let ccm = (v(xdut.cmpp) + v(xdut.cmpn))/2
+let ccm = (v(xdut.xquant.cmpp) + v(xdut.xquant.cmpn))/2
 meas tran ota1_icm_v find icm1 at=$&tfirst
 meas tran ota1_ocm_v find ocm1 at=$&tfirst
 meas tran ota2_icm_v find icm2 at=$&tfirst
@@ -66,7 +66,7 @@ meas tran comp_icm_v find ccm at=$&tfirst
 * LEAST TAIL VSD OVER THE COUNTED BITS
 let tlast = 217*tclk
 let vsd1 = v(vdd) - v(xdut.xint1.xota_tail)
-let vsd2 = v(vdd) - v(xdut.xint2.xota.tail)
+let vsd2 = v(vdd) - v(xdut.xint2.xota_tail)
 meas tran ota1_tail_vsd_v min vsd1 from=$&tfirst to=$&tlast
 meas tran ota2_tail_vsd_v min vsd2 from=$&tfirst to=$&tlast
 .endc

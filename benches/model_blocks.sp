@@ -26,8 +26,7 @@ xclock clk rst outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p
 xint1 inp inn w2p w2n w1p w1n refp refn p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
 + vbp vbpc vbnc vbn vcmb vdd 0 int1
 xint2 w1p w1n w2p w2n refp refn p1 p1b p1e p1eb p2 p2b rsti rstb vbp vbpc vbnc vbn vcmb vdd 0 int2
-xsummer inp inn w1p w1n w2p w2n cmpp cmpn refp refn p1 p1b p2d p2db vdd 0 summer
-xcomp cmpp cmpn clkc compp compn compd vdd 0 comparator
+xquant inp inn w1p w1n w2p w2n refp refn p1 p1b p2d p2db clkc compp compn compd vdd 0 quantizer
 
 * ROUTES BETWEEN BLOCKS, AS IN THE TOP LEVEL
 cwinp inp 0 20f
@@ -43,14 +42,14 @@ cwrefn refn 0 30f
 .tran 1n {tstop}
 
 .control
-save v(vdd) v(p2) v(inp) v(inn) v(w1p) v(w1n) v(w2p) v(w2n) v(cmpp) v(cmpn)
+save v(vdd) v(p2) v(inp) v(inn) v(w1p) v(w1n) v(w2p) v(w2n) v(xquant.cmpp) v(xquant.cmpn)
 run
 set wr_singlescale
 set wr_vecnames
 let x = v(inp) - v(inn)
 let w1 = v(w1p) - v(w1n)
 let w2 = v(w2p) - v(w2n)
-let y = v(cmpp) - v(cmpn)
+let y = v(xquant.cmpp) - v(xquant.cmpn)
 let p2n = v(p2)/v(vdd)
 wrdata blocks.txt p2n x w1 w2 y
 .endc

@@ -40,13 +40,13 @@ xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 .tran 10n {tstop} uic
 
 .control
-save v(vdd) v(tclkv) xdut.w1p xdut.w1n xdut.w2p xdut.w2n xdut.vbn xdut.vbp xdut.cmpp xdut.cmpn
+save v(vdd) v(tclkv) xdut.w1p xdut.w1n xdut.w2p xdut.w2n xdut.vbn xdut.vbp xdut.xquant.cmpp xdut.xquant.cmpn
 run
 let cm1 = (v(xdut.w1p) + v(xdut.w1n))/2
 let cm2 = (v(xdut.w2p) + v(xdut.w2n))/2
 let vbn = v(xdut.vbn)
 let vsgp = v(vdd) - v(xdut.vbp)
-let cmc = (v(xdut.cmpp) + v(xdut.cmpn))/2
+let cmc = (v(xdut.xquant.cmpp) + v(xdut.xquant.cmpn))/2
 
 * Each quantity is read once a cycle at the end of phase 2, where the loop is quiet.
 let tclk = vecmax(v(tclkv))

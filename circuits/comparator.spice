@@ -3,8 +3,8 @@
 
 * STRONGARM
 xtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; keeps the pair's sources near vdd
-xinp dn inp tail tail sky130_fd_pr__pfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; area for offset, bulk tied to source for headroom
-xinn dp inn tail tail sky130_fd_pr__pfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; matches xinp
+xinp dn inp tail tail sky130_fd_pr__pfet_01v8 w=12 l=0.6 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; four 3 um fingers, area for offset, bulk tied to source for headroom
+xinn dp inn tail tail sky130_fd_pr__pfet_01v8 w=12 l=0.6 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; matches xinp
 xlatpp op on dp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; short channel for low |Vt| at 1.62 V
 xlatpn on op dn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xlatpp
 xlatnp op on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; longer channel has the lower Vt here
@@ -45,24 +45,4 @@ xsetqb_p1 qb1 outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xsetqb_p2 qb q qb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair
 xdout_n dout qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives one flip-flop and a wire
 xdout_p dout qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; rise as fast as fall
-
-* WIRE LOADS
-cwtail tail vss 3f ; wire estimate
-cwdp dp vss 2f ; wire estimate
-cwdn dn vss 2f ; wire estimate
-cwop op vss 2f ; wire estimate
-cwon on vss 2f ; wire estimate
-cwblkp blkp vss 1f ; wire estimate
-cwblkn blkn vss 1f ; wire estimate
-cwmidp midp vss 0.5f ; wire estimate
-cwmidn midn vss 0.5f ; wire estimate
-cwndp ndp vss 1f ; wire estimate
-cwndn ndn vss 1f ; wire estimate
-cwoutp outp vss 5f ; wire estimate
-cwoutn outn vss 5f ; wire estimate
-cwq1 q1 vss 0.5f ; wire estimate
-cwqb1 qb1 vss 0.5f ; wire estimate
-cwq q vss 1f ; wire estimate
-cwqb qb vss 1f ; wire estimate
-cwdout dout vss 5f ; wire estimate
 .ends comparator

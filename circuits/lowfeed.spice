@@ -5,12 +5,11 @@ xclock clk rst outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p
 xint1 inp inn w2p w2n w1p w1n refp refn p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
 + vbp vbpc vbnc vbn vcmb vdd vss int1
 xint2 w1p w1n w2p w2n refp refn p1 p1b p1e p1eb p2 p2b rsti rstb vbp vbpc vbnc vbn vcmb vdd vss int2
-xsummer inp inn w1p w1n w2p w2n cmpp cmpn refp refn p1 p1b p2d p2db vdd vss summer
-xcomp cmpp cmpn clkc outp outn dout vdd vss comparator
+xquant inp inn w1p w1n w2p w2n refp refn p1 p1b p2d p2db clkc outp outn dout vdd vss quantizer
 
 * ROUTES BETWEEN BLOCKS
 * The first integrator's own wiring comes from its extracted layout. These are the routes
-* to the second integrator, the summer and the pins.
+* to the second integrator, the quantizer and the pins.
 cwinp inp vss 20f        $ pin to int1 and summer
 cwinn inn vss 20f
 cww1p w1p vss 30f        $ int1 to int2 and summer
@@ -19,4 +18,7 @@ cww2p w2p vss 15f        $ int2 back to Cg and summer
 cww2n w2n vss 15f
 cwrefp refp vss 30f
 cwrefn refn vss 30f
+cwoutp outp vss 5f       $ quantizer to the DAC gates
+cwoutn outn vss 5f
+cwdout dout vss 5f       $ quantizer to the pin
 .ends lowfeed

@@ -63,32 +63,4 @@ xc2an4 cmpn c2an sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
 xc2bn cmpn c2bn sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
 
 xsrn cmpn refn p2d p2db vdd vss tgate wn=2 wp=1
-
-* WIRE AND PLATE LOADS
-cwinp inp vss 15f        $ wire estimate
-cwinn inn vss 15f        $ wire estimate
-cww1p w1p vss 15f        $ wire estimate
-cww1n w1n vss 15f        $ wire estimate
-cww2p w2p vss 15f        $ wire estimate
-cww2n w2n vss 15f        $ wire estimate
-cwcmpp cmpp vss 20f      $ top plates and wire to the comparator
-cwcmpn cmpn vss 20f      $ top plates and wire to the comparator
-cwcxap cxap vss 1f       $ bottom plate and wire
-cwcxbp cxbp vss 1f       $ bottom plate and wire
-cwcxan cxan vss 1f       $ bottom plate and wire
-cwcxbn cxbn vss 1f       $ bottom plate and wire
-cwc1ap c1ap vss 8f       $ 4 bottom plates and wire
-cwc1bp c1bp vss 3f       $ bottom plate and wire
-cwc1an c1an vss 8f       $ 4 bottom plates and wire
-cwc1bn c1bn vss 3f       $ bottom plate and wire
-cwc2ap c2ap vss 8f       $ 4 bottom plates and wire
-cwc2bp c2bp vss 3f       $ bottom plate and wire
-cwc2an c2an vss 8f       $ 4 bottom plates and wire
-cwc2bn c2bn vss 3f       $ bottom plate and wire
-cwrefp refp vss 15f      $ wire estimate
-cwrefn refn vss 15f      $ wire estimate
-cwp1 p1 vss 10f          $ wire estimate
-cwp1b p1b vss 10f        $ wire estimate
-cwp2d p2d vss 10f        $ wire estimate
-cwp2db p2db vss 10f      $ wire estimate
 .ends summer

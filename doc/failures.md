@@ -59,3 +59,8 @@ Each entry is a failure met while building the first cut, with its cause and its
 - **The missing-via fault stopped the build.** A via left out of the layout splits a net into two pieces with the same label, and the first finger-merge script refused a second net of a name already taken, so `make layout` failed and the planted fault was no catch. The script now gives the second piece a numbered name and leaves LVS to find the cut.
 - **3% of int1's capacitance lost.** Extracted cell by cell, Magic left out part of the capacitance to the substrate where the parent's wiring runs over the arrays and OTA1 of the compact floorplan, and the merged netlist held 4238 fF against 4383 fF in the sign-off's own flat extraction. The extraction script now flattens the cell first, and both hold 4383 fF.
 - **The settle figure moved with the order of the netlist.** Magic's flat netlist of the old floorplan settled in 39.20 ns at ss_hot in the whole-modulator settle bench, and the same netlist with its lines reversed in 38.85 ns, against 38.83 ns for the merged one (`signoff sim` runs on commit efe6dc8's layout). The 0.1% exit of that bench moves by about 0.35 ns with the order of the solver's work alone, so a 0.2 ns match between two netlists is a match within the bench's own resolution.
+
+## Second integrator layout
+
+- **Metal3 spacing in the channel.** A drop from the switch row landed 0.07 um beside the array's own c2lap pin, and both Magic (met3.2) and KLayout (m3.2) failed. The channel join now merges a drop with a pin of the same net below it on their track.
+- **OTA2's fold nodes settled slower than estimated.** The fold nodes extract at 72 to 77 fF against the 3 fF of the schematic's estimate, so the extracted int2 settles its step in 21.1 ns at tt against 14.5 ns on the schematic. The row (45 ns) holds with 15 ns to spare at ss_hot, and the OTA2 bench now loads those nodes with their extracted capacitance.
