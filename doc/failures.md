@@ -64,3 +64,12 @@ Each entry is a failure met while building the first cut, with its cause and its
 
 - **Metal3 spacing in the channel.** A drop from the switch row landed 0.07 um beside the array's own c2lap pin, and both Magic (met3.2) and KLayout (m3.2) failed. The channel join now merges a drop with a pin of the same net below it on their track.
 - **OTA2's fold nodes settled slower than estimated.** The fold nodes extract at 72 to 77 fF against the 3 fF of the schematic's estimate, so the extracted int2 settles its step in 21.1 ns at tt against 14.5 ns on the schematic. The row (45 ns) holds with 15 ns to spare at ss_hot, and the OTA2 bench now loads those nodes with their extracted capacitance.
+
+## Quantizer layout
+
+- **46 mV systematic offset on the first extraction.** The mirrored nets of the comparator sat on different track levels beside different neighbours, which gave 2 fF of imbalance between dn and dp and uneven clkc coupling onto op and on. Each mirrored pair now shares one level on its own half, with shields and lanes on both sides, and the extracted threshold is 3 to 5 mV.
+- **Decision at 3.06 ns at ss_cold after that fix.** The full-width cross-coupling tracks and edge lanes doubled the latch capacitance. The cross-coupling moved into the latch's gate band and the lanes moved in, for 2.69 ns against the 3 ns row.
+- **Colliding columns of multi-finger short devices.** The kit's generator spreads the columns of a 0.15 um device with several fingers to stagger its gate contacts, so the computed column positions were wrong. Short-channel devices are drawn one finger to an instance.
+- **Positive and negative plate nets shorted in the channel.** The trunk list kept the net names of the side drawn last. The trunks are stored without their side and named per side.
+- **Negative switch row's tracks left open.** A stub pushed past the supply column makes a row's bounding box 0.3 um wider than its tracks, so the bridge over the comparator stopped short. Each bridge now reaches 0.5 um into its rows.
+- **Tail tap unconnected.** Once no device column landed on it, the tap of the input pair's well had no via, and LVS failed. Every tap has its own vias at both ends.
