@@ -319,7 +319,9 @@ files. Findings 16 to 20 come from that review.
        configurations.
      - The merged extraction and the shorter startup record; 50 cycles of each newly drawn level
        are timed before its benches go in, and the DC-accuracy figures come from block runs.
-     - ``doc/timing.md``, from the final clean-clone run.
+     - ``doc/timing.md``, from each clean-clone run, and ``make cycles`` (50 modulator cycles at
+       tt, outside CI), run before the extractions of int2 and the quantizer went into the
+       benches.
    * - minor
      - In power-down the comparator strobe, the SR latch and the first clock stage must rest in a
        known state.

@@ -45,10 +45,6 @@ SOURCES = {
     "decimator": "RTL in Icarus",
     "flow": "decimator layout, OpenROAD",
     "int1": "layout",
-    "int2": "layout",
-    "quantizer": "layout",
-    "int2_settle": "extracted int2",
-    "quantizer_decision": "extracted quantizer",
 }
 
 
@@ -219,7 +215,12 @@ def table(configs, folders, run):
             if spec.get("stretch") and "stretch" not in about.lower():
                 about += " (stretch)"
             where = PLACE.get(bench, where)
-            source = SOURCES[bench] + (f", {config.stem} alone" if alone and bench != "int1" else "")
+            if not alone:
+                source = SOURCES[bench]
+            elif bench == config.stem:
+                source = "layout"
+            else:
+                source = f"extracted {config.stem} alone"
             lines.append(f"| {about} | {number(value)} | {spec.get('unit', '')} | {where} | {limit(spec)} | {source} |")
     merit, corner, sndr, power = figure_of_merit(folders[0])
     lines.append(f"| Schreier figure of merit, SNDR + 10 log10(BW/P), from {sndr:.2f} dB and {power:.4g} mW | "

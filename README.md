@@ -24,10 +24,11 @@ The loop is the low-distortion input-feedforward form. The input is fed forward 
 | SC CMFB | `circuits/cmfb.spice` | switched-capacitor common-mode feedback onto the PMOS load gates |
 | First integrator | `circuits/int1.spice` | connects OTA1, its CMFB and its network; drawn in `layout/` |
 | First network | `circuits/int1_network.spice` | C1, Ci1, Cg, DAC and reset switches |
-| Second integrator | `circuits/int2.spice` | connects OTA2, its CMFB and its network |
+| Second integrator | `circuits/int2.spice` | connects OTA2, its CMFB and its network; drawn in `layout/` |
 | Second network | `circuits/int2_network.spice` | C2, Ci2, reset switches |
 | Passive summer | `circuits/summer.spice` | Cx : Cw1 : Cw2 = 50 : 400 : 400 fF, split left plates |
 | Comparator | `circuits/comparator.spice` | PMOS-input StrongARM with SR latch |
+| Quantizer | `circuits/quantizer.spice` | joins the summer and the comparator; drawn in `layout/` |
 | Clock generator | `circuits/clockgen.spice` | non-overlapping phases, early phase, DAC gates |
 | Bias cell | `circuits/bias.spice` | cascode bias from `ibias`, quarter current when `slow` is high |
 | Top level | `circuits/lowfeed.spice` | instances only |
@@ -52,14 +53,14 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 <!-- results: begin -->
 ## Results
 
-Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit f53a2e9 on 2026-12-24, with an empty HOME on 8 cores (20 minutes in all).
-The first integrator is drawn, so every modulator bench that holds `int1` (dc, sine, startup, settle,
-and the block runs of the model and agreement benches) simulates the project's extraction of its layout
-(Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`),
-and the other blocks are schematics. The model, decimator and flow figures come from command benches. The OTA benches
-load each OTA with the schematic network plus the extracted parasitics as lumped loads. In the
+Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit 576e91a on 2026-12-24, with an empty HOME on 8 cores (30 minutes in all).
+The first and second integrators and the quantizer are drawn, so every modulator bench (dc, sine, startup,
+settle, and the block runs of the model and agreement benches) simulates the project's extraction of their
+layouts (Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`), and the clock
+generator and the bias cell are schematics. The model, decimator and flow figures come from command benches.
+The OTA benches load each OTA with the schematic network plus the extracted parasitics as lumped loads. In the
 lowfeed table the sign-off command writes "met on the schematic" for every met row, also for the
-rows whose bench holds the extracted int1.
+rows whose bench holds the extracted cells.
 The open items are listed in `signoff/pending`.
 
 ### lowfeed
@@ -68,24 +69,24 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | at least 60 | 77.921 | dB | tt | 77.921 | 77.921 | met on the schematic |
+| First integrator peak differential swing at -6 dBFS | at most 0.25 | 0.20888 | V | tt | 0.20888 | 0.20888 | met on the schematic (stretch) |
 | Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt xin=0.5 | 0 | 0 | met on the schematic |
 | Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt slow=1 xin=0.5 | 0 | 0 | met on the schematic |
-| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | at least 60 | 76.851 | dB | tt | 76.851 | 76.851 | met on the schematic |
-| First integrator peak differential swing at -6 dBFS | at most 0.25 | 0.20542 | V | tt | 0.20542 | 0.20542 | met on the schematic (stretch) |
-| Supply power, fast mode, clock running | at most 3 | 1.1648 | mW | tt xin=0.5 | 1.1648 | 1.1648 | met on the schematic |
-| Supply power, slow mode, clock running | at most 0.8 | 0.30707 | mW | tt slow=1 xin=0.5 | 0.30707 | 0.30707 | met on the schematic |
+| Supply power, fast mode, clock running | at most 3 | 1.1832 | mW | tt xin=0.5 | 1.1832 | 1.1832 | met on the schematic |
+| Supply power, slow mode, clock running | at most 0.8 | 0.31176 | mW | tt slow=1 xin=0.5 | 0.31176 | 0.31176 | met on the schematic |
 | OTA1 DC gain at the integrator feedback factor and load | at least 55 | 62.119 | dB | ss_hot | 62.119 | 69.575 | met on the schematic |
-| OTA1 differential loop phase margin at the integrator feedback factor and load | at least 60 | 72.506 | deg | ff_cold | 72.506 | 79.077 | met on the schematic |
-| OTA1 common-mode feedback loop phase margin | at least 45 | 95.115 | deg | tt | 95.115 | 95.995 | met on the schematic |
-| OTA2 differential loop phase margin at its feedback factor and load | at least 60 | 71.305 | deg | ff_cold | 71.305 | 79.84 | met on the schematic |
-| OTA2 common-mode feedback loop phase margin | at least 45 | 90.752 | deg | ff_cold | 90.752 | 92.098 | met on the schematic |
-| From the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.39 | us | ff_cold | 0.09 | 0.39 | met on the schematic |
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 34.085 | ns | ss_hot | 20.196 | 34.085 | met on the schematic |
+| OTA1 differential loop phase margin at the integrator feedback factor and load | at least 60 | 72.166 | deg | ff_cold | 72.166 | 78.82 | met on the schematic |
+| OTA1 common-mode feedback loop phase margin | at least 45 | 95.152 | deg | tt | 95.152 | 96.031 | met on the schematic |
+| OTA2 differential loop phase margin at its feedback factor and load | at least 60 | 73.401 | deg | ff_cold | 73.401 | 79.093 | met on the schematic |
+| OTA2 common-mode feedback loop phase margin | at least 45 | 90.982 | deg | tt | 90.982 | 92.165 | met on the schematic |
+| From the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.29 | us | tt | 0.09 | 0.29 | met on the schematic |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 34.05 | ns | ss_hot | 20.178 | 34.05 | met on the schematic |
 | OTA1 DC gain, every one of 40 mismatch samples | at least 55 | 59.139 | dB | ss_hot sample 34 | 59.139 | 66.966 | met on the schematic |
-| Comparator input offset, untrimmed, every one of 40 mismatch samples | at most 30 | 11.006 | mV | ss_hot sample 10 | 0.095705 | 11.006 | met on the schematic |
-| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 | 72.46 | dB | ss_cold | 72.46 | 72.71 | met on the schematic |
-| Model SNDR, stretch | at least 72 | 72.46 | dB | ss_cold | 72.46 | 72.71 | met on the schematic (stretch) |
-| Bitstream mean, model against transistors | at most 0.01 | 0.000199 | FS | ff_cold | 3.9e-05 | 0.000199 | met on the schematic |
+| Comparator input offset, untrimmed, every one of 40 mismatch samples | at most 30 | 12.164 | mV | ss_hot sample 10 | 0.095774 | 12.164 | met on the schematic |
+| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 | 72.45 | dB | ff_cold | 72.45 | 73.28 | met on the schematic |
+| Model SNDR, stretch | at least 72 | 72.45 | dB | ff_cold | 72.45 | 73.28 | met on the schematic (stretch) |
+| Bitstream mean, model against transistors | at most 0.01 | 0.000137 | FS | ff_cold | 6.5e-05 | 0.000137 | met on the schematic |
 | First integrator layout area | no limit | 59722 | um2 | the bounding box of int1 | 59722 | 59722 | measured (stretch) |
 | Self-checking bench: output words that differ from the reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench: output words compared | at least 1000 | 1280 |  | tt | 1280 | 1280 | met |
@@ -101,23 +102,23 @@ Its last line was SIGNOFF PASS, so it is signed off.
 | CMFB switch (1/0.15 um each side) at 0.8 V | at most 5000 | 1446.1 | ohm | ff_cold | 1446.1 | 1446.1 | met on the schematic |
 | Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 4.36 | us | ss_cold slow=1 | 1.96 | 4.36 | met on the schematic |
 | Comparator offset search run twice in one run: difference | at most 0 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| Comparator decision at 1 mV, slower sign | at most 3 | 1.4496 | ns | ss_cold | 0.4386 | 1.4496 | met on the schematic |
-| Non-overlap of p1 and p2, shortest gap | at least 0.5 | 0.72153 | ns | ff_cold | 0.72153 | 1.445 | met on the schematic |
-| Non-overlap of p1 and p2, longest gap | at most 2.5 | 1.5383 | ns | ss_cold | 0.78354 | 1.5383 | met on the schematic |
-| p1e falls ahead of p1 | at least 0.3 | 0.58853 | ns | ff_cold | 0.58853 | 1.2615 | met on the schematic |
-| Slowest 10-90% edge of p1, p2 and dacp | at most 0.5 | 0.34416 | ns | ss_cold | 0.19413 | 0.34416 | met on the schematic |
-| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50913 | V | ff_cold xin=-0.5 | 0.49176 | 0.50913 | met on the schematic |
-| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.51316 | V | ff_cold xin=0.5 | 0.497 | 0.51316 | met on the schematic |
-| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.1015 | V | ff_cold xin=-0.5 | 0.09924 | 0.1015 | met on the schematic |
-| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.09341 | V | ff_cold xin=-0.5 | 0.09341 | 0.10007 | met on the schematic |
-| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.30656 | V | ss_cold xin=-0.5 | 0.30656 | 0.61401 | met on the schematic |
-| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.27382 | V | ss_cold xin=0.5 | 0.27382 | 0.59111 | met on the schematic |
-| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50743 | V | ff_cold slow=1 xin=0.5 | 0.50079 | 0.50743 | met on the schematic |
-| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.51196 | V | ff_cold slow=1 xin=0.5 | 0.50487 | 0.51196 | met on the schematic |
-| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.1013 | V | tt slow=1 xin=0.5 | 0.10036 | 0.1013 | met on the schematic |
-| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.094089 | V | ff_cold slow=1 xin=0.5 | 0.094089 | 0.098398 | met on the schematic |
-| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.36611 | V | ss_cold slow=1 xin=0.5 | 0.36611 | 0.67475 | met on the schematic |
-| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.34723 | V | ss_cold slow=1 xin=0.5 | 0.34723 | 0.65809 | met on the schematic |
+| Comparator decision at 1 mV, slower sign | at most 3 | 1.3674 | ns | ss_cold | 0.40485 | 1.3674 | met on the schematic |
+| Non-overlap of p1 and p2, shortest gap | at least 0.5 | 0.73453 | ns | ff_cold | 0.73453 | 1.445 | met on the schematic |
+| Non-overlap of p1 and p2, longest gap | at most 2.5 | 1.5383 | ns | ss_cold | 0.78357 | 1.5383 | met on the schematic |
+| p1e falls ahead of p1 | at least 0.3 | 0.58554 | ns | ff_cold | 0.58554 | 1.2612 | met on the schematic |
+| Slowest 10-90% edge of p1, p2 and dacp | at most 0.5 | 0.34419 | ns | ss_cold | 0.19675 | 0.34419 | met on the schematic |
+| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.49182 | V | ss_cold xin=0.5 | 0.49182 | 0.5078 | met on the schematic |
+| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48836 | V | ss_cold xin=-0.5 | 0.48836 | 0.50524 | met on the schematic |
+| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10237 | V | ff_cold xin=-0.5 | 0.099725 | 0.10237 | met on the schematic |
+| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.096001 | V | ff_cold xin=-0.5 | 0.096001 | 0.10139 | met on the schematic |
+| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.30654 | V | ss_cold xin=-0.5 | 0.30654 | 0.61555 | met on the schematic |
+| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.27765 | V | ss_cold xin=-0.5 | 0.27765 | 0.59739 | met on the schematic |
+| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50774 | V | ff_cold slow=1 xin=0.5 | 0.50091 | 0.50774 | met on the schematic |
+| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50741 | V | ff_cold slow=1 xin=0.5 | 0.50052 | 0.50741 | met on the schematic |
+| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10171 | V | tt slow=1 xin=0.5 | 0.10058 | 0.10171 | met on the schematic |
+| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.093836 | V | ff_cold slow=1 xin=0.5 | 0.093836 | 0.098941 | met on the schematic |
+| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.36694 | V | ss_cold slow=1 xin=0.5 | 0.36694 | 0.67624 | met on the schematic |
+| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.34976 | V | ss_cold slow=1 xin=0.5 | 0.34976 | 0.66709 | met on the schematic |
 
 ### int1
 
@@ -128,7 +129,37 @@ Its last line was SIGNOFF PASS, so it is signed off.
 | First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 33.018 | ns | ss_hot | 20.514 | 33.018 | met |
 | First integrator layout area | no limit | 59722 | um2 | the bounding box of int1 | 59722 | 59722 | measured (stretch) |
 
+### int2
+
+Its last line was SIGNOFF PASS, so it is signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Second integrator: a full step at its input settles to 0.1% within phase 2, extracted | at most 45 | 29.895 | ns | ss_hot | 16.044 | 29.895 | met |
+| Second integrator layout area | no limit | 23713 | um2 | the bounding box of int2 | 23713 | 23713 | measured (stretch) |
+
+### quantizer
+
+Its last line was SIGNOFF PASS, so it is signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Quantizer: a decision at 1 mV through the summer, slower sign, extracted | at most 3 | 2.6945 | ns | ss_cold | 0.82377 | 2.6945 | met |
+| Quantizer layout area | no limit | 13845 | um2 | the bounding box of quantizer | 13845 | 13845 | measured (stretch) |
+
 <!-- results: end -->
+
+## Layout
+
+Three cells are drawn in Magic from the kit's device generators, each DRC and LVS clean with its own configuration and row. The bounding boxes below are printed by `make layout`.
+
+| Cell | Contents | Size | Area |
+|---|---|---|---|
+| `int1` | OTA1, its CMFB, C1, Ci1 and Cg in common-centroid arrays with dummy rings, and their switches | 222.8 x 268.1 um | 59,722 um2 |
+| `int2` | OTA2, its CMFB, C2 and Ci2 in one common-centroid array with a dummy ring, and their switches | 141.3 x 167.8 um | 23,713 um2 |
+| `quantizer` | the summer's units common-centroid per side with dummy rings, their switches, and the StrongARM with its SR latch | 193.0 x 71.8 um | 13,845 um2 |
+
+The clock generator and the bias cell are not drawn yet, so the modulator has no drawn top and its whole area is not known. The pictures are `doc/int1_layout.png`, `doc/int2_layout.png` and `doc/quantizer_layout.png`.
 
 ## Set-up
 
@@ -137,7 +168,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
     make          # the modulator at typical, fast and slow mode (dc bench)
     make check    # the tests and the whole sign-off
 
-`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the first integrator into `build/int1.gds` and extracts it (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, `int1.toml` for the drawn first integrator). It prints each log when all have ended, then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/int1_merged.spice`, is the netlist that every bench holding int1 simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. `make extraction` compares it with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), and `make doc/int1_layout.png` draws the picture of the layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
+`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the first integrator, the second integrator and the quantizer into `build/CELL.gds` and extracts each (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, and `int1.toml`, `int2.toml` and `quantizer.toml` for the drawn cells). It prints each log when all have ended, then the antenna check of every drawn cell (`make antenna`), then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/CELL_merged.spice`, is the netlist that every bench holding that cell simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. The sign-off does not check antennas, so the extraction script also runs Magic's antenna rules, and `tools/antenna_report.py` fails `make check` on any violation or on a log where the check did not finish. `make extraction` compares it with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), `make cycles` times 50 modulator cycles at tt with the drawn cells extracted and with every block a schematic, outside CI (see `doc/timing.md`), and `make doc/CELL_layout.png` draws the picture of a cell's layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
 
 ## Planted faults
 
@@ -149,18 +180,20 @@ Each is a patch that `signoff run` applies to a copy of the project, and each mu
 | A missing via on the first integrator's C1 right plate (layout) | `int1_c1rn_via_missing.patch` | LVS of `int1` |
 | The Cg path uncrossed, alike in schematic and layout, which flips g1 | `int1_cg_uncrossed.patch` | `model_sndr` at every corner |
 | The decimator's third comb delay loaded from the first comb | `decimator_comb_delay.patch` | `decimator_failures` |
+| The refn unit of the second integrator's negative C2 wired to the refp part's bottom plate (layout) | `int2_c2lbn_unit_on_c2lan.patch` | LVS of `int2` |
+| The via3 from the quantizer's negative top-plate bus to its riser left out (layout) | `quantizer_cmpn_via3_missing.patch` | LVS of `quantizer` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
-| `layout/` | Magic Tcl scripts that draw the first integrator: capacitor arrays, OTA1, switch row, and `int1.tcl`, which joins them; `extract.tcl`, the flat extraction of a drawn cell |
-| `extraction/` | the configuration that compares int1's netlists, run by `make extraction` |
+| `layout/` | Magic Tcl scripts of the drawn cells: the capacitor arrays, OTA and switch-row procedures and the channel join that both integrators call with their own sizes (`int1.tcl`, `int2.tcl`), the summer arrays and the comparator that `quantizer.tcl` joins, and `extract.tcl`, the flat extraction and antenna check of a drawn cell |
+| `extraction/` | the configuration that compares int1's netlists, run by `make extraction`, and the one that times 50 cycles, run by `make cycles` |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `rtl/` | the sinc3 decimator in SystemVerilog |
 | `flow/` | the decimator's configuration and script for the stock OpenROAD flow |
-| `tools/` | the finger merge of the extraction, the README's results table, the datasheet's plots and table, the layout picture, the model bitstreams of the decimator bench, the offset share of the first integrator |
+| `tools/` | the finger merge of the extraction, the antenna report, the README's results table, the datasheet's plots and table, the layout picture, the model bitstreams of the decimator bench, the offset share of the first integrator |
 | `benches/` | ngspice decks and their post scripts |
 | `lowfeed/` | the measurement package that turns waveforms into figures, the behavioural model, the block runs that give its parameters, and the agreement measure |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |

@@ -2,7 +2,7 @@
 
 Lowfeed is a second-order, 1-bit switched-capacitor delta-sigma modulator on SKY130, the power-telemetry ADC of a processor die. It uses the low-distortion input-feedforward loop with two delaying integrators, a small resonator path (Cg) and a passive summer ahead of a PMOS-input StrongARM comparator. In fast mode it runs from a 10 MHz clock at OSR 64 (78.1 kHz band), and in slow mode from 2.5 MHz at a quarter of the bias current (19.5 kHz band). A sinc3 decimator by 64 in SystemVerilog turns the bitstream into 20-bit words.
 
-Every figure here comes from the CI run of .ci/run on a clean clone of commit f53a2e9 on 2026-12-24, with an empty HOME on 8 cores, unless a line names another run.
+Every figure here comes from the CI run of .ci/run on a clean clone of commit 576e91a on 2026-12-24, with an empty HOME on 8 cores, unless a line names another run.
 
 ## Ports
 
@@ -47,32 +47,32 @@ The 200-bit count of the DC rows starts at the first rising `clk` edge after `rs
 
 ## Performance
 
-Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with the first integrator taken from the extraction of its layout (Magic, capacitance only, parallel fingers merged into one device each) and the other blocks as schematics with wire-load estimates. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
+Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with the first and second integrators and the quantizer taken from the extractions of their layouts (Magic, capacitance only, parallel fingers merged into one device each) and the clock generator and the bias cell as schematics. The settle bench is the one exception: it holds a fixed 1 mV at the comparator, so it keeps the summer and the comparator apart as schematics around the extracted integrators. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
 
 <!-- performance: begin -->
-Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit f53a2e9 on 2026-12-24, with an empty HOME on 8 cores (20 minutes in all). Each figure is the worst over the corners,
+Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit 576e91a on 2026-12-24, with an empty HOME on 8 cores (30 minutes in all). Each figure is the worst over the corners,
 modes and samples that its row covers.
 
 | Parameter | Worst | Unit | Where | Limit | Simulated on |
 |---|---|---|---|---|---|
-| Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt xin=0.5 | at most 0.02 | transistors, extracted int1 |
-| Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt slow=1 xin=0.5 | at most 0.02 | transistors, extracted int1 |
-| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | 76.85 | dB | tt | at least 60 | transistors, extracted int1 |
-| First integrator peak differential swing at -6 dBFS (stretch) | 0.2054 | V | tt | at most 0.25 | transistors, extracted int1 |
-| Supply power, fast mode, clock running | 1.165 | mW | tt xin=0.5 | at most 3 | transistors, extracted int1 |
-| Supply power, slow mode, clock running | 0.3071 | mW | tt slow=1 xin=0.5 | at most 0.8 | transistors, extracted int1 |
+| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | 77.92 | dB | tt | at least 60 | transistors, extracted int1, int2 and quantizer |
+| First integrator peak differential swing at -6 dBFS (stretch) | 0.2089 | V | tt | at most 0.25 | transistors, extracted int1, int2 and quantizer |
+| Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt xin=0.5 | at most 0.02 | transistors, extracted int1, int2 and quantizer |
+| Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt slow=1 xin=0.5 | at most 0.02 | transistors, extracted int1, int2 and quantizer |
+| Supply power, fast mode, clock running | 1.183 | mW | tt xin=0.5 | at most 3 | transistors, extracted int1, int2 and quantizer |
+| Supply power, slow mode, clock running | 0.3118 | mW | tt slow=1 xin=0.5 | at most 0.8 | transistors, extracted int1, int2 and quantizer |
 | OTA1 DC gain at the integrator feedback factor and load | 62.12 | dB | ss_hot | at least 55 | schematic, extracted loads |
-| OTA1 differential loop phase margin at the integrator feedback factor and load | 72.51 | deg | ff_cold | at least 60 | schematic, extracted loads |
-| OTA1 common-mode feedback loop phase margin | 95.11 | deg | tt | at least 45 | schematic, extracted loads |
-| OTA2 differential loop phase margin at its feedback factor and load | 71.31 | deg | ff_cold | at least 60 | schematic |
-| OTA2 common-mode feedback loop phase margin | 90.75 | deg | ff_cold | at least 45 | schematic |
-| From the end of a supply ramp, bias currents and OTA output common modes settled | 0.39 | us | ff_cold | at most 10 | transistors, extracted int1 |
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 34.09 | ns | ss_hot | at most 40 | transistors, extracted int1 |
+| OTA1 differential loop phase margin at the integrator feedback factor and load | 72.17 | deg | ff_cold | at least 60 | schematic, extracted loads |
+| OTA1 common-mode feedback loop phase margin | 95.15 | deg | tt | at least 45 | schematic, extracted loads |
+| OTA2 differential loop phase margin at its feedback factor and load | 73.4 | deg | ff_cold | at least 60 | schematic, extracted loads |
+| OTA2 common-mode feedback loop phase margin | 90.98 | deg | tt | at least 45 | schematic, extracted loads |
+| From the end of a supply ramp, bias currents and OTA output common modes settled | 0.29 | us | tt | at most 10 | transistors, extracted int1, int2 and quantizer |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 34.05 | ns | ss_hot | at most 40 | transistors, extracted int1, int2 and quantizer |
 | OTA1 DC gain, every one of 40 mismatch samples | 59.14 | dB | ss_hot sample 34 | at least 55 | schematic, extracted loads |
-| Comparator input offset, untrimmed, every one of 40 mismatch samples | 11.01 | mV | ss_hot sample 10 | at most 30 | schematic |
-| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | 72.46 | dB | ss_cold | at least 68 | model, block runs with extracted int1 |
-| Model SNDR, stretch | 72.46 | dB | ss_cold | at least 72 | model, block runs with extracted int1 |
-| Bitstream mean, model against transistors | 0.000199 | FS | ff_cold | at most 0.01 | transistors (extracted int1) and model |
+| Comparator input offset, untrimmed, every one of 40 mismatch samples | 12.16 | mV | ss_hot sample 10 | at most 30 | schematic |
+| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | 72.45 | dB | ff_cold | at least 68 | model, block runs with extracted int1, int2 and quantizer |
+| Model SNDR, stretch | 72.45 | dB | ff_cold | at least 72 | model, block runs with extracted int1, int2 and quantizer |
+| Bitstream mean, model against transistors | 0.000137 | FS | ff_cold | at most 0.01 | transistors (extracted int1, int2 and quantizer) and model |
 | First integrator layout area (stretch) | 59722 | um2 | the bounding box of int1 | printed | layout |
 | Self-checking bench: output words that differ from the reference model | 0 |  | logic, no corner | at most 0 | RTL in Icarus |
 | Self-checking bench: output words compared | 1280 |  | logic, no corner | at least 1000 | RTL in Icarus |
@@ -86,28 +86,32 @@ modes and samples that its row covers.
 | Input switch resistance from 0.1 to 0.6 V | 428.6 | ohm | ss_hot | at most 1000 | schematic |
 | Phase-2 series path of the first integrator: reference, DAC switch, right-plate switch | 336.9 | ohm | ss_hot | at most 1200 | schematic |
 | CMFB switch (1/0.15 um each side) at 0.8 V | 1446 | ohm | ff_cold | at most 5000 | schematic |
-| Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | 4.36 | us | ss_cold slow=1 | at most 10 | transistors, extracted int1 |
+| Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | 4.36 | us | ss_cold slow=1 | at most 10 | transistors, extracted int1, int2 and quantizer |
 | Comparator offset search run twice in one run: difference | 0 | mV | tt | at most 0 | schematic |
-| Comparator decision at 1 mV, slower sign | 1.45 | ns | ss_cold | at most 3 | schematic |
-| Non-overlap of p1 and p2, shortest gap | 0.7215 | ns | ff_cold | at least 0.5 | schematic |
+| Comparator decision at 1 mV, slower sign | 1.367 | ns | ss_cold | at most 3 | schematic |
+| Non-overlap of p1 and p2, shortest gap | 0.7345 | ns | ff_cold | at least 0.5 | schematic |
 | Non-overlap of p1 and p2, longest gap | 1.538 | ns | ss_cold | at most 2.5 | schematic |
-| p1e falls ahead of p1 | 0.5885 | ns | ff_cold | at least 0.3 | schematic |
+| p1e falls ahead of p1 | 0.5855 | ns | ff_cold | at least 0.3 | schematic |
 | Slowest 10-90% edge of p1, p2 and dacp | 0.3442 | ns | ss_cold | at most 0.5 | schematic |
-| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.4918 | V | ss_cold xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1 |
-| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.497 | V | ss_cold xin=-0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1 |
-| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.09924 | V | ss_cold xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1 |
-| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09341 | V | ff_cold xin=-0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1 |
-| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3066 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, extracted int1 |
-| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | 0.2738 | V | ss_cold xin=0.5 | at least 0.25 | transistors, extracted int1 |
-| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5008 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1 |
-| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5049 | V | ss_hot slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1 |
-| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.1004 | V | ss_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1 |
-| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09409 | V | ff_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1 |
-| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3661 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, extracted int1 |
-| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | 0.3472 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, extracted int1 |
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 33.02 | ns | ss_hot | at most 40 | transistors, extracted int1, int1 alone |
+| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.4918 | V | ss_cold xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1, int2 and quantizer |
+| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.4884 | V | ss_cold xin=-0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1, int2 and quantizer |
+| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.09972 | V | ss_cold xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1, int2 and quantizer |
+| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.096 | V | ff_cold xin=-0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1, int2 and quantizer |
+| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3065 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, extracted int1, int2 and quantizer |
+| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | 0.2777 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, extracted int1, int2 and quantizer |
+| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5009 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1, int2 and quantizer |
+| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5005 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1, int2 and quantizer |
+| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.1006 | V | ss_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1, int2 and quantizer |
+| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09384 | V | ff_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1, int2 and quantizer |
+| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3669 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, extracted int1, int2 and quantizer |
+| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | 0.3498 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, extracted int1, int2 and quantizer |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 33.02 | ns | ss_hot | at most 40 | extracted int1 alone |
 | First integrator layout area (stretch) | 59722 | um2 | the bounding box of int1 | printed | layout |
-| Schreier figure of merit, SNDR + 10 log10(BW/P), from 72.46 dB and 1.165 mW | 150.7 | dB | model ss_cold, power at tt | printed | model, block runs with extracted int1; transistors, extracted int1 |
+| Second integrator: a full step at its input settles to 0.1% within phase 2, extracted | 29.89 | ns | ss_hot | at most 45 | extracted int2 alone |
+| Second integrator layout area (stretch) | 23713 | um2 | the bounding box of int2 | printed | layout |
+| Quantizer: a decision at 1 mV through the summer, slower sign, extracted | 2.694 | ns | ss_cold | at most 3 | extracted quantizer alone |
+| Quantizer layout area (stretch) | 13845 | um2 | the bounding box of quantizer | printed | layout |
+| Schreier figure of merit, SNDR + 10 log10(BW/P), from 72.45 dB and 1.183 mW | 150.6 | dB | model ff_cold, power at tt | printed | model, block runs with extracted int1, int2 and quantizer; transistors, extracted int1, int2 and quantizer |
 
 DC accuracy over the 40 mismatch samples of the OTA1 loop bench at each corner (schematic, extracted
 loads), and the model's gain error with each corner's measured coefficients. The offset is OTA1's,
@@ -123,8 +127,8 @@ the loop as planned, and the other contributions are in the DC accuracy note.
 | OTA1 input offset, phase-2 copy | ss_cold | -0.066 | 0.747 | +1.792 | mV | schematic, extracted loads |
 | Gain error of the loop as planned at this OTA1 gain, slope over +-0.6 FS | ss_hot | -646.5 | 0.02 | -646.5 | ppm | schematic, extracted loads |
 | Gain error of the loop as planned at this OTA1 gain, slope over +-0.6 FS | ss_cold | -646.4 | 0.01 | -646.5 | ppm | schematic, extracted loads |
-| Gain error, model with this corner's coefficients, slope over +-0.6 FS | ss_hot | -982.4 | one run | -982.4 | ppm | model, block runs with extracted int1 |
-| Gain error, model with this corner's coefficients, slope over +-0.6 FS | ss_cold | -1052.9 | one run | -1052.9 | ppm | model, block runs with extracted int1 |
+| Gain error, model with this corner's coefficients, slope over +-0.6 FS | ss_hot | -1063.9 | one run | -1063.9 | ppm | model, block runs with extracted int1, int2 and quantizer |
+| Gain error, model with this corner's coefficients, slope over +-0.6 FS | ss_cold | -1147.2 | one run | -1147.2 | ppm | model, block runs with extracted int1, int2 and quantizer |
 <!-- performance: end -->
 
 ## Model
@@ -138,42 +142,44 @@ The model (`lowfeed/model.py`) runs the loop's difference equations with one ter
 The comparator offset is the specification's limit of 30 mV at every corner, because a run without mismatch shows only its systematic part. The sampling capacitors for kT/C are the drawn ones (2.0 and 0.5 pF a side).
 
 <!-- model: begin -->
-Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/run on a clean clone of commit f53a2e9 on 2026-12-24, with an empty HOME on 8 cores (20 minutes in all).
+Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/run on a clean clone of commit 576e91a on 2026-12-24, with an empty HOME on 8 cores (30 minutes in all).
 
 | Parameter | Unit | ff_cold | ss_cold | ss_hot | tt |
 |---|---|---|---|---|---|
 | a1 |  | 0.2500 | 0.2499 | 0.2498 | 0.2499 |
-| a1_dac |  | 0.2504 | 0.2500 | 0.2499 | 0.2500 |
-| g1 | 1e-3 | +1.790 | +1.753 | +1.724 | +1.656 |
-| a2 |  | 0.4994 | 0.4986 | 0.4974 | 0.4989 |
-| c1 |  | 8.192 | 7.814 | 7.814 | 7.999 |
-| c2 |  | 8.195 | 7.815 | 7.815 | 7.999 |
-| summer_gain |  | 0.0545 | 0.0577 | 0.0577 | 0.0562 |
-| offset_v | uV | 58 | 66 | 61 | 44 |
+| a1_dac |  | 0.2501 | 0.2500 | 0.2499 | 0.2500 |
+| g1 | 1e-3 | +1.580 | +1.747 | +1.716 | +1.658 |
+| a2 |  | 0.5001 | 0.4995 | 0.4978 | 0.4995 |
+| c1 |  | 8.052 | 7.734 | 7.731 | 7.890 |
+| c2 |  | 8.041 | 7.726 | 7.723 | 7.881 |
+| summer_gain |  | 0.0553 | 0.0582 | 0.0582 | 0.0568 |
+| offset_v | uV | 65 | 59 | 74 | 33 |
 | gain1 | V/V | 3011 | 1936 | 1276 | 2381 |
 | gain2 | V/V | 2667 | 1714 | 1161 | 2149 |
-| tau1_ns | ns | 1.94 | 2.40 | 3.15 | 2.44 |
-| tau2_ns | ns | 1.70 | 2.22 | 2.87 | 2.17 |
+| tau1_ns | ns | 1.93 | 2.39 | 3.14 | 2.43 |
+| tau2_ns | ns | 2.22 | 2.79 | 3.59 | 2.78 |
 | slew1_v_per_us | V/us | 72 | 57 | 53 | 63 |
-| slew2_v_per_us | V/us | 29 | 30 | 29 | 31 |
-| kick1 | steps | 1.54 | 1.57 | 1.49 | 1.55 |
-| kick2 | steps | 1.66 | 1.78 | 1.77 | 1.77 |
-| phase2_ns | ns | 49.0 | 47.6 | 47.6 | 48.4 |
-| ota1_noise_total_v2 | 1e-9 V2 | 9.6 | 8.6 | 13.9 | 11.2 |
+| slew2_v_per_us | V/us | 27 | 27 | 24 | 27 |
+| kick1 | steps | 1.53 | 1.55 | 1.47 | 1.54 |
+| kick2 | steps | 1.56 | 1.61 | 1.69 | 1.62 |
+| phase2_ns | ns | 49.0 | 47.5 | 47.6 | 48.3 |
+| ota1_noise_total_v2 | 1e-9 V2 | 9.6 | 8.6 | 14.0 | 11.3 |
 | temp_c | C | -20 | -20 | 100 | 27 |
-| SNDR at -6 dBFS | dB | 72.71 | 72.46 | 72.47 | 72.56 |
+| SNDR at -6 dBFS | dB | 72.45 | 73.28 | 72.61 | 72.62 |
 <!-- model: end -->
 
 ## Area and power
 
 | Quantity | Value | Source |
 |---|---|---|
-| Supply power, fast mode | 1.165 mW | transistors at tt, DC input of +0.5 FS, clock running |
-| Supply power, slow mode | 0.307 mW | transistors at tt, DC input of +0.5 FS, clock running |
+| Supply power, fast mode | 1.183 mW | transistors at tt, DC input of +0.5 FS, clock running |
+| Supply power, slow mode | 0.312 mW | transistors at tt, DC input of +0.5 FS, clock running |
 | First integrator (OTA1, its CMFB, switches and capacitors), drawn | 222.8 x 268.1 um, 59,722 um2 | `make layout` |
+| Second integrator (OTA2, its CMFB, switches and capacitors), drawn | 141.3 x 167.8 um, 23,713 um2 | `make layout` |
+| Quantizer (summer, StrongARM and SR latch), drawn | 193.0 x 71.8 um, 13,845 um2 | `make layout` |
 | Decimator, stock flow on sky130hd | 26,450 um2 die, 10,187 um2 of cells | `flow` bench |
 
-The second integrator, the summer, the comparator, the clock generator and the bias cell are not drawn yet, so the modulator's whole area is not known. The first integrator, redrawn with OTA1 beside the switch row, now sits at the top of the plan's estimate of 0.045 to 0.06 mm2.
+The clock generator and the bias cell are not drawn yet, and there is no drawn top, so the modulator's whole area is not known. The three drawn cells add up to 97,280 um2 before the wiring between them.
 
 ## Plots
 
@@ -189,7 +195,7 @@ SNDR against input level from the model at tt and at the worst corner, 2^16 samp
 
 ![Transistor spectrum](plots/sine_spectrum.png)
 
-The transistor record at tt: 2048 bits of a -6 dBFS sine in bin 5 after 64 settling cycles, Hann window. The band ends at bin 16, the signal takes bins 3 to 7, and bins 0 to 2 are left out, so the in-band noise is read from nine bins (8 to 16). The record is noiseless, so its SNDR (77.1 dB) is a quantization and distortion figure with a coarse noise floor, not a noise figure.
+The transistor record at tt: 2048 bits of a -6 dBFS sine in bin 5 after 64 settling cycles, Hann window. The band ends at bin 16, the signal takes bins 3 to 7, and bins 0 to 2 are left out, so the in-band noise is read from nine bins (8 to 16). The record is noiseless, so its SNDR (77.9 dB) is a quantization and distortion figure with a coarse noise floor, not a noise figure.
 
 ![OTA1 loop gain](plots/ota1_loop.png)
 
@@ -203,9 +209,18 @@ The extracted first integrator at ss_hot after a 2 FS DAC step, in the whole-mod
 
 The drawn first integrator (`make doc/int1_layout.png`).
 
+![Layout of int2](int2_layout.png)
+
+The drawn second integrator (`make doc/int2_layout.png`): OTA2 on the left of the channel, the switch row on the right, C2 and Ci2 in one array below with the CMFB's two small arrays beside it.
+
+![Layout of the quantizer](quantizer_layout.png)
+
+The drawn quantizer (`make doc/quantizer_layout.png`): the comparator in the middle, each side's summer array and switch row mirrored about it.
+
 ## Open items
 
 - OTA1's offset reaches the input nearly one for one: over 40 mismatch samples its sigma is 0.79 mV at ss_hot in the OTA1 bench (0.16% of full scale, about 6% more with the right-plate parasitics of the layout), and the worst sample reads 1.87 mV. The modulator has no trim and no chopping, so a user who needs better DC accuracy must calibrate the offset out. The DC accuracy note gives the derivation.
-- Only the first integrator is drawn. The other analog blocks are simulated from their schematics with estimated wire loads.
+- The clock generator and the bias cell are not drawn, and are simulated from their schematics with estimated wire loads.
+- The extracted quantizer decides a 1 mV input in 2.69 ns at ss_cold against 3 ns (1.37 ns on the schematic in the comparator bench), because in the extraction each latch node carries about 29 fF and the pair's tail about 42 fF. Its decision bench also prints a systematic threshold of 3.1 to 5.3 mV over the corners, against 0.1 mV on the schematic, from small asymmetries of the drawn latch. Both are inside their rows, the first with a margin of 10%.
 - The transistor benches are noiseless, and the model's noise is an estimate from `.noise`.
 - The decimator's port delays in the flow (20% of the period) are budgets, not the modulator's own timing, and both flow corners use the flow's one nominal parasitic extraction.

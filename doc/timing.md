@@ -3,7 +3,73 @@
 Every run below is ngspice 45 on one thread. The machine has 8 cores, and most runs had other
 simulations beside them, so the figures are those of a loaded machine, as in CI.
 
-## The final clean-clone run
+## The drawn second integrator and quantizer
+
+`.ci/run` on a clean clone of commit 576e91a, with an empty HOME, under `/usr/bin/time`, on
+2026-12-24 from 15:47 to 16:17, with int1, int2 and the quantizer extracted in every modulator
+bench. All four configurations ended SIGNOFF PASS, and the tests (133) passed.
+
+| Quantity | Figure | Budget |
+|---|---|---|
+| Wall time | 1803 s (30.1 minutes) | 30 minutes, missed by 3 s |
+| CPU time, user and system, all processes | 9891 s (164.9 CPU-minutes) | 150 CPU-minutes, missed |
+| Longest single run | the sine record, 25.9 minutes | 25 minutes, missed |
+| `signoff run signoff/lowfeed.toml`, spec check | 1562 s | |
+| `signoff run signoff/lowfeed.toml`, the three planted faults | 211 s | |
+
+| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
+|---|---|---|---|---|---|
+| lowfeed | agree | 4 | ff_cold | 7.8 | 23.7 |
+| lowfeed | clockgen | 4 | tt | 0.1 | 0.5 |
+| lowfeed | comparator | 84 | ss_hot_sample_10 | 0.5 | 17.5 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 5.5 | 44.5 |
+| lowfeed | decimator | 1 | tt | 0.0 | 0.0 |
+| lowfeed | flow | 1 | tt | 3.1 | 3.1 |
+| lowfeed | model | 4 | ff_cold | 1.8 | 5.3 |
+| lowfeed | ota1 | 84 | ss_cold_sample_12 | 0.1 | 4.6 |
+| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.3 |
+| lowfeed | settle | 4 | ff_cold | 1.7 | 6.3 |
+| lowfeed | sine | 1 | tt | 25.9 | 25.9 |
+| lowfeed | startup | 8 | ff_cold | 3.5 | 15.0 |
+| lowfeed | tgate | 4 | tt | 0.0 | 0.0 |
+| int1 | settle | 4 | tt | 0.4 | 1.1 |
+| int2 | int2_settle | 4 | ss_cold | 0.5 | 1.5 |
+| quantizer | quantizer_decision | 4 | ss_hot | 0.4 | 1.3 |
+
+Against the run of commit f53a2e9 below, the benches that do not hold the new extractions ran 1.35
+to 1.42 times as long (comparator 17.5 against 12.3 run-minutes, though it lost its wire loads, ota1
+4.6 against 3.4, and the flow, which holds no circuit at all, 3.1 against 2.2), and those that hold
+the modulator 1.56 to 1.62 times (sine 25.9 against 16.0, dc 44.5 against 28.4, startup 15.0
+against 9.6, agree 23.7 against 15.0). So most of the rise is the machine's speed in this run, as
+between the three runs of the same work below, and the two new extractions add about 14% to a
+modulator bench (1.6 / 1.4). At the speed of the f53a2e9 run this work would take about 18
+minutes of sine record, 22 minutes of wall time and 120 CPU-minutes.
+
+Before the CI run, 50 modulator cycles at tt (`benches/cycles.sp`, fast mode from reset) were
+timed on commit 576e91a with three views side by side, by `make cycles` for two of them and, for
+the third, a copy of its configuration with only int1's layout key, written in `build/` for that
+run:
+
+| View | 50 cycles, s | s a cycle |
+|---|---|---|
+| int1 extracted, the rest schematics, as before this work | 35.0 | 0.70 |
+| int1, int2 and the quantizer extracted | 35.4 | 0.71 |
+| every block a schematic | 31.3 | 0.63 |
+
+A record that is one third reset shows the new extractions adding about 1% to a cycle, while the
+bench times of the whole run above suggest up to 14% on the converting cycles of the long records;
+neither makes a cycle several times dearer, as Magic's unmerged int1 once did. The cells alone, 20
+cycles of their own benches at tt on one thread, ran 0.24 s a cycle extracted against 0.19 s for
+the int2 schematic, and 0.92 to 0.98 s against 0.67 to 0.81 s for the quantizer's decision bench (a
+0.1 ns step at reltol 1e-4).
+
+Each new bench's `minutes` is the default 30, against a longest run of 0.5 minutes. The modulator
+benches keep at least 4.2 times their longest run here (sine 25.9 against 110, agree 7.8 against
+45, dc 5.5 against 40, startup 3.5 against 45, model 1.8 against 20, flow 3.1 against 15). On 2
+cores, the per-bench sums come to 151 run-minutes and about 160 with the faults, so about 80 to
+90 minutes of wall time at this run's speed, inside CI's 120-minute wall only while no bench grows.
+
+## The clean-clone run of the first integrator's last issue
 
 `.ci/run` on a clean clone of commit f53a2e9, with an empty HOME, under `/usr/bin/time`, on
 2026-12-24 from 06:51 to 07:11. Both configurations ended SIGNOFF PASS. The tests run beside the
