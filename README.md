@@ -53,7 +53,7 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 <!-- results: begin -->
 ## Results
 
-Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit 576e91a on 2026-12-24, with an empty HOME on 8 cores (30 minutes in all).
+Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit cffae14 on 2026-12-24, with an empty HOME on 8 cores (29 minutes in all).
 The first and second integrators and the quantizer are drawn, so every modulator bench (dc, sine, startup,
 settle, and the block runs of the model and agreement benches) simulates the project's extraction of their
 layouts (Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`), and the clock
@@ -168,7 +168,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
     make          # the modulator at typical, fast and slow mode (dc bench)
     make check    # the tests and the whole sign-off
 
-`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the first integrator, the second integrator and the quantizer into `build/CELL.gds` and extracts each (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, and `int1.toml`, `int2.toml` and `quantizer.toml` for the drawn cells). It prints each log when all have ended, then the antenna check of every drawn cell (`make antenna`), then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/CELL_merged.spice`, is the netlist that every bench holding that cell simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. The sign-off does not check antennas, so the extraction script also runs Magic's antenna rules, and `tools/antenna_report.py` fails `make check` on any violation or on a log where the check did not finish. `make extraction` compares it with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), `make cycles` times 50 modulator cycles at tt with the drawn cells extracted and with every block a schematic, outside CI (see `doc/timing.md`), and `make doc/CELL_layout.png` draws the picture of a cell's layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
+`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the first integrator, the second integrator and the quantizer into `build/CELL.gds` and extracts each (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, and `int1.toml`, `int2.toml` and `quantizer.toml` for the drawn cells). It prints each log when all have ended, then the antenna check of every drawn cell (`make antenna`), then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/CELL_merged.spice`, is the netlist that every bench holding that cell simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. The sign-off does not check antennas, so the extraction script also runs Magic's antenna rules, and `tools/antenna_report.py` fails `make check` on any violation or on a log where the check did not finish. `make extraction` compares int1's merged netlist with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), `make cycles` times 50 modulator cycles at tt with the drawn cells extracted and with every block a schematic, outside CI (see `doc/timing.md`), and `make doc/CELL_layout.png` draws the picture of a cell's layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
 
 ## Planted faults
 

@@ -5,17 +5,42 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 ## The drawn second integrator and quantizer
 
-`.ci/run` on a clean clone of commit 576e91a, with an empty HOME, under `/usr/bin/time`, on
-2026-12-24 from 15:47 to 16:17, with int1, int2 and the quantizer extracted in every modulator
-bench. All four configurations ended SIGNOFF PASS, and the tests (133) passed.
+`.ci/run` ran twice on clean clones, with an empty HOME, under `/usr/bin/time`, on 2026-12-24,
+with int1, int2 and the quantizer extracted in every modulator bench: on commit 576e91a from 15:47
+to 16:17, and on commit cffae14 (the same code, with the documents of the first run) from 16:27 to
+16:57. Both ended SIGNOFF PASS in all four configurations, with 133 tests passed and every figure
+of the four results tables the same in both.
 
-| Quantity | Figure | Budget |
-|---|---|---|
-| Wall time | 1803 s (30.1 minutes) | 30 minutes, missed by 3 s |
-| CPU time, user and system, all processes | 9891 s (164.9 CPU-minutes) | 150 CPU-minutes, missed |
-| Longest single run | the sine record, 25.9 minutes | 25 minutes, missed |
-| `signoff run signoff/lowfeed.toml`, spec check | 1562 s | |
-| `signoff run signoff/lowfeed.toml`, the three planted faults | 211 s | |
+| Quantity | 576e91a | cffae14 (final) | Budget |
+|---|---|---|---|
+| Wall time | 1803 s (30.1 minutes) | 1748 s (29.1 minutes) | 30 minutes: missed by 3 s, then met |
+| CPU time, user and system, all processes | 9891 s (164.9 CPU-minutes) | 9366 s (156.1 CPU-minutes) | 150 CPU-minutes: missed in both |
+| Longest single run, the sine record | 25.9 minutes | 24.7 minutes | 25 minutes: missed, then met |
+| `signoff run signoff/lowfeed.toml`, spec check | 1562 s | 1492 s | |
+| `signoff run signoff/lowfeed.toml`, the three planted faults | 211 s | 228 s | |
+
+Each bench of the final run:
+
+| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
+|---|---|---|---|---|---|
+| lowfeed | agree | 4 | ff_cold | 6.8 | 20.9 |
+| lowfeed | clockgen | 4 | ss_hot | 0.1 | 0.5 |
+| lowfeed | comparator | 84 | ss_hot_sample_31 | 0.4 | 17.0 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 5.1 | 42.1 |
+| lowfeed | decimator | 1 | tt | 0.0 | 0.0 |
+| lowfeed | flow | 1 | tt | 3.0 | 3.0 |
+| lowfeed | model | 4 | ff_cold | 1.7 | 5.2 |
+| lowfeed | ota1 | 84 | ss_cold_sample_8 | 0.1 | 4.5 |
+| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.2 |
+| lowfeed | settle | 4 | tt | 1.7 | 6.5 |
+| lowfeed | sine | 1 | tt | 24.7 | 24.7 |
+| lowfeed | startup | 8 | ff_cold | 3.5 | 14.0 |
+| lowfeed | tgate | 4 | ss_hot | 0.0 | 0.0 |
+| int1 | settle | 4 | tt | 0.8 | 2.1 |
+| int2 | int2_settle | 4 | ss_cold | 0.5 | 1.2 |
+| quantizer | quantizer_decision | 4 | ff_cold | 0.3 | 1.0 |
+
+Each bench of the run of 576e91a:
 
 | Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
 |---|---|---|---|---|---|
@@ -36,7 +61,7 @@ bench. All four configurations ended SIGNOFF PASS, and the tests (133) passed.
 | int2 | int2_settle | 4 | ss_cold | 0.5 | 1.5 |
 | quantizer | quantizer_decision | 4 | ss_hot | 0.4 | 1.3 |
 
-Against the run of commit f53a2e9 below, the benches that do not hold the new extractions ran 1.35
+Against the run of commit f53a2e9 below, in the run of 576e91a the benches that do not hold the new extractions ran 1.35
 to 1.42 times as long (comparator 17.5 against 12.3 run-minutes, though it lost its wire loads, ota1
 4.6 against 3.4, and the flow, which holds no circuit at all, 3.1 against 2.2), and those that hold
 the modulator 1.56 to 1.62 times (sine 25.9 against 16.0, dc 44.5 against 28.4, startup 15.0
@@ -66,7 +91,7 @@ the int2 schematic, and 0.92 to 0.98 s against 0.67 to 0.81 s for the quantizer'
 Each new bench's `minutes` is the default 30, against a longest run of 0.5 minutes. The modulator
 benches keep at least 4.2 times their longest run here (sine 25.9 against 110, agree 7.8 against
 45, dc 5.5 against 40, startup 3.5 against 45, model 1.8 against 20, flow 3.1 against 15). On 2
-cores, the per-bench sums come to 151 run-minutes and about 160 with the faults, so about 80 to
+cores, the per-bench sums of the first run come to 151 run-minutes and about 160 with the faults, so about 80 to
 90 minutes of wall time at this run's speed, inside CI's 120-minute wall only while no bench grows.
 
 ## The clean-clone run of the first integrator's last issue
