@@ -342,13 +342,7 @@ proc caps::draw_small {left width riser_nets columns} {
 }
 
 # The small arrays stand left to right beside the main array's trunks.
-proc draw_caps {{cell int1_caps} {main {}} {small {}}} {
-    if {$main eq {}} {
-        set main $::int1_main_array
-    }
-    if {$small eq {}} {
-        set small $::int1_small_arrays
-    }
+proc draw_caps {cell main small} {
     set caps::pins {}
     load $cell -silent
     caps::draw_main $main

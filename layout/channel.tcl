@@ -1,6 +1,6 @@
 # An integrator's three cells joined through one channel: the capacitor arrays below, the OTA
 # mirrored on the left and the switch row on the right above, every pin stub dropping onto a
-# metal2 track of its net.
+# metal2 track of its net. Needs caps.tcl.
 
 namespace eval channel {
     variable cell_gap 1.2
@@ -12,23 +12,26 @@ namespace eval channel {
     variable track_space 0.35
 }
 
-proc channel::um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc channel::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 proc channel::port {net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
+    caps::rect $layer $x1 $y1 $x2 $y2
     label $net c $layer
 }
 
 proc channel::place {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
+    box [caps::um $x]um [caps::um $y]um [caps::um $x]um [caps::um $y]um
     getcell $cell
+}
+
+# Left and right end of a net's track, over every stub of it
+proc channel::extent {net pins} {
+    set left 1e9
+    set right -1e9
+    foreach {name x1 x2} $pins {
+        if {$name ne $net} continue
+        set left [expr {min($left, $x1)}]
+        set right [expr {max($right, $x2)}]
+    }
+    return [list $left $right]
 }
 
 # Stubs of one cell shifted into the parent's x
@@ -155,29 +158,23 @@ proc channel::join {cell caps ota switches outputs preferred} {
 
     # TRACKS AND DROPS
     foreach net $tracks {
-        set left 1e9
-        set right -1e9
-        foreach {name x1 x2} [concat $below $above] {
-            if {$name ne $net} continue
-            set left [expr {min($left, $x1)}]
-            set right [expr {max($right, $x2)}]
-        }
-        rect metal2 $left $low($net) $right $high($net)
+        lassign [extent $net [concat $below $above]] left right
+        caps::rect metal2 $left $low($net) $right $high($net)
         foreach {name x1 x2} $below {
             if {$name ne $net} continue
-            rect metal3 $x1 $channel_y $x2 $high($net)
-            rect via2 [expr {$x1 + 0.1}] [expr {$low($net) + 0.1}] [expr {$x2 - 0.1}] [expr {$high($net) - 0.1}]
+            caps::rect metal3 $x1 $channel_y $x2 $high($net)
+            caps::rect via2 [expr {$x1 + 0.1}] [expr {$low($net) + 0.1}] [expr {$x2 - 0.1}] [expr {$high($net) - 0.1}]
         }
         foreach {name x1 x2} $above {
             if {$name ne $net} continue
-            rect metal3 $x1 $low($net) $x2 $row_y
-            rect via2 [expr {$x1 + 0.1}] [expr {$low($net) + 0.1}] [expr {$x2 - 0.1}] [expr {$high($net) - 0.1}]
+            caps::rect metal3 $x1 $low($net) $x2 $row_y
+            caps::rect via2 [expr {$x1 + 0.1}] [expr {$low($net) + 0.1}] [expr {$x2 - 0.1}] [expr {$high($net) - 0.1}]
 
             # A drop that lands beside a stub of its own net from below is joined to it on
             # the track, where a gap under 0.3 um would break metal3 spacing.
             foreach {other x3 x4} $below {
                 if {$other eq $net && $x3 < $x2 + 0.3 && $x1 < $x4 + 0.3} {
-                    rect metal3 [expr {min($x1, $x3)}] $low($net) [expr {max($x2, $x4)}] $high($net)
+                    caps::rect metal3 [expr {min($x1, $x3)}] $low($net) [expr {max($x2, $x4)}] $high($net)
                 }
             }
         }

@@ -8,8 +8,8 @@ source [file join $layout switches.tcl]
 source [file join $layout channel.tcl]
 
 drc off
-draw_caps
-draw_ota1 int1_ota $ota1_fingers bottom
+draw_caps int1_caps $int1_main_array $int1_small_arrays
+draw_ota1 int1_ota $ota1_fingers bottom $ota1_patterns {w1p w1n} 1
 draw_switches int1_switches $int1_switch_row $int1_switch_tracks
 
 # OTA1 and the switch row stand side by side on the channel above the arrays. The switch row

@@ -45,7 +45,7 @@ set int2_small_arrays {
 
 # SWITCH ROW
 # Summing-node and plate switches in the order of the array trunks, then the CMFB's
-set int2_switch_row {
+set int2_switch_row [concat {
     {xsrsn  sn    refn  rsti rstb  1 1}
     {xsr2p  sn    c2rp  p2   p2b   4 2}
     {xsr1p  c2rp  refn  p1e  p1eb  4 2}
@@ -62,19 +62,7 @@ set int2_switch_row {
     {xsran  refp  c2lan p2   p2b   4 2}
     {xsan   c2lan w1n   p1   p1b   4 4}
     {supply}
-    {xsp5   slp   w2p   p2   p2b   1 1}
-    {xsp4   shp   w2p   p2   p2b   1 1}
-    {xsp1   shp   refp  p1   p1b   1 1}
-    {xsp2   slp   refn  p1   p1b   1 1}
-    {xsp3   srp   vcmb  p1   p1b   1 1}
-    {xsp6   srp   ctl   p2   p2b   1 1}
-    {xsn6   srn   ctl   p2   p2b   1 1}
-    {xsn3   srn   vcmb  p1   p1b   1 1}
-    {xsn2   sln   refn  p1   p1b   1 1}
-    {xsn1   shn   refp  p1   p1b   1 1}
-    {xsn4   shn   w2n   p2   p2b   1 1}
-    {xsn5   sln   w2n   p2   p2b   1 1}
-}
+} [cmfb_switches w2p w2n]]
 set int2_switch_tracks {p1 p1b p1e p1eb p2 p2b rsti rstb refp refn vcmb w1p w1n}
 
 drc off

@@ -9,11 +9,8 @@ set ota1_lanes {}
 
 # The signal and supply pins go on the top or the bottom edge; the bias pins stay on top.
 # Without compensation caps the vss lane moves in beside the loads.
-proc draw_ota1 {cell fingers {pins top} {patterns {}} {outputs {w1p w1n}} {compensation 1}} {
+proc draw_ota1 {cell fingers pins patterns outputs compensation} {
     global ota1_lanes
-    if {$patterns eq {}} {
-        set patterns $::ota1_patterns
-    }
     lassign $outputs outp outn
     set signals [list sp sn $outp $outn ctl vdd vss]
     load $cell -silent

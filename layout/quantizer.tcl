@@ -144,13 +144,7 @@ proc quantizer::draw {} {
     foreach net $tracks {
         set y1 $low($net)
         set y2 [expr {$y1 + $track_width}]
-        set left 1e9
-        set right -1e9
-        foreach {name x1 x2} [concat $below $above] {
-            if {$name ne $net} continue
-            set left [expr {min($left, $x1)}]
-            set right [expr {max($right, $x2)}]
-        }
+        lassign [channel::extent $net [concat $below $above]] left right
         lappend shapes $net metal2 $left $y1 $right $y2
         foreach {name x1 x2} $below {
             if {$name ne $net} continue

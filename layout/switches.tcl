@@ -1,6 +1,24 @@
+# The SC CMFB's switches of an integrator with outputs outp and outn, in the order of its
+# small array's risers
+proc cmfb_switches {outp outn} {
+    return [list \
+        [list xsp5 slp $outp p2 p2b 1 1] \
+        [list xsp4 shp $outp p2 p2b 1 1] \
+        {xsp1 shp refp p1 p1b 1 1} \
+        {xsp2 slp refn p1 p1b 1 1} \
+        {xsp3 srp vcmb p1 p1b 1 1} \
+        {xsp6 srp ctl p2 p2b 1 1} \
+        {xsn6 srn ctl p2 p2b 1 1} \
+        {xsn3 srn vcmb p1 p1b 1 1} \
+        {xsn2 sln refn p1 p1b 1 1} \
+        {xsn1 shn refp p1 p1b 1 1} \
+        [list xsn4 shn $outn p2 p2b 1 1] \
+        [list xsn5 sln $outn p2 p2b 1 1]]
+}
+
 # First integrator's row: name a b en enb wn wp, left to right; "supply" is the vdd and vss
 # stub column
-set int1_switch_row {
+set int1_switch_row [concat {
     {xsip   inp  c1lp p1   p1b   8 4}
     {xsdpp  refp c1lp dacp dacpb 16 8}
     {xsdnp  refn c1lp dacn dacnb 4 2}
@@ -22,19 +40,7 @@ set int1_switch_row {
     {xsrsp  sp   refn rsti rstb  2 1}
     {xsrst  w1p  w1n  rsti rstb  4 4}
     {supply}
-    {xsp5   slp  w1p  p2   p2b   1 1}
-    {xsp4   shp  w1p  p2   p2b   1 1}
-    {xsp1   shp  refp p1   p1b   1 1}
-    {xsp2   slp  refn p1   p1b   1 1}
-    {xsp3   srp  vcmb p1   p1b   1 1}
-    {xsp6   srp  ctl  p2   p2b   1 1}
-    {xsn6   srn  ctl  p2   p2b   1 1}
-    {xsn3   srn  vcmb p1   p1b   1 1}
-    {xsn2   sln  refn p1   p1b   1 1}
-    {xsn1   shn  refp p1   p1b   1 1}
-    {xsn4   shn  w1n  p2   p2b   1 1}
-    {xsn5   sln  w1n  p2   p2b   1 1}
-}
+} [cmfb_switches w1p w1n]]
 
 # Its horizontal tracks above the devices, bottom to top, between the vdd and vss rails
 set int1_switch_tracks {p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
