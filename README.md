@@ -53,7 +53,7 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 <!-- results: begin -->
 ## Results
 
-Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit cffae14 on 2026-12-24, with an empty HOME on 8 cores (29 minutes in all).
+Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores (83 minutes in all).
 The first and second integrators and the quantizer are drawn, so every modulator bench (dc, sine, startup,
 settle, and the block runs of the model and agreement benches) simulates the project's extraction of their
 layouts (Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`), and the clock

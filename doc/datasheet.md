@@ -2,7 +2,7 @@
 
 Lowfeed is a second-order, 1-bit switched-capacitor delta-sigma modulator on SKY130, the power-telemetry ADC of a processor die. It uses the low-distortion input-feedforward loop with two delaying integrators, a small resonator path (Cg) and a passive summer ahead of a PMOS-input StrongARM comparator. In fast mode it runs from a 10 MHz clock at OSR 64 (78.1 kHz band), and in slow mode from 2.5 MHz at a quarter of the bias current (19.5 kHz band). A sinc3 decimator by 64 in SystemVerilog turns the bitstream into 20-bit words.
 
-Every figure here comes from the CI run of .ci/run on a clean clone of commit cffae14 on 2026-12-24, with an empty HOME on 8 cores, unless a line names another run.
+Every figure here comes from the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores, unless a line names another run.
 
 ## Ports
 
@@ -50,7 +50,7 @@ The 200-bit count of the DC rows starts at the first rising `clk` edge after `rs
 Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with the first and second integrators and the quantizer taken from the extractions of their layouts (Magic, capacitance only, parallel fingers merged into one device each) and the clock generator and the bias cell as schematics. The settle bench is the one exception: it holds a fixed 1 mV at the comparator, so it keeps the summer and the comparator apart as schematics around the extracted integrators. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
 
 <!-- performance: begin -->
-Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit cffae14 on 2026-12-24, with an empty HOME on 8 cores (29 minutes in all). Each figure is the worst over the corners,
+Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores (83 minutes in all). Each figure is the worst over the corners,
 modes and samples that its row covers.
 
 | Parameter | Worst | Unit | Where | Limit | Simulated on |
@@ -142,7 +142,7 @@ The model (`lowfeed/model.py`) runs the loop's difference equations with one ter
 The comparator offset is the specification's limit of 30 mV at every corner, because a run without mismatch shows only its systematic part. The sampling capacitors for kT/C are the drawn ones (2.0 and 0.5 pF a side).
 
 <!-- model: begin -->
-Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/run on a clean clone of commit cffae14 on 2026-12-24, with an empty HOME on 8 cores (29 minutes in all).
+Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores (83 minutes in all).
 
 | Parameter | Unit | ff_cold | ss_cold | ss_hot | tt |
 |---|---|---|---|---|---|

@@ -5,21 +5,57 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 ## The drawn second integrator and quantizer
 
-`.ci/run` ran twice on clean clones, with an empty HOME, under `/usr/bin/time`, on 2026-12-24,
-with int1, int2 and the quantizer extracted in every modulator bench: on commit 576e91a from 15:47
-to 16:17, and on commit cffae14 (the same code, with the documents of the first run) from 16:27 to
-16:57. Both ended SIGNOFF PASS in all four configurations, with 133 tests passed and every figure
-of the four results tables the same in both.
+`.ci/run` ran three times on clean clones, with an empty HOME, under `/usr/bin/time`, on
+2026-12-24, with int1, int2 and the quantizer extracted in every modulator bench: on commit 576e91a
+from 15:47 to 16:17, on commit cffae14 (the same code, with the documents of the first run) from
+16:27 to 16:57, and on commit d2deab0 (the review mends, which leave every merged extraction the
+same, and the sine record's time-out at 120 minutes) from 17:21 to 18:44, on another machine of the
+same kind. All three ended SIGNOFF PASS in all four configurations, with 133 tests passed, no
+antenna violation, and every figure of the four results tables the same in all three.
 
-| Quantity | 576e91a | cffae14 (final) | Budget |
-|---|---|---|---|
-| Wall time | 1803 s (30.1 minutes) | 1748 s (29.1 minutes) | 30 minutes: missed by 3 s, then met |
-| CPU time, user and system, all processes | 9891 s (164.9 CPU-minutes) | 9366 s (156.1 CPU-minutes) | 150 CPU-minutes: missed in both |
-| Longest single run, the sine record | 25.9 minutes | 24.7 minutes | 25 minutes: missed, then met |
-| `signoff run signoff/lowfeed.toml`, spec check | 1562 s | 1492 s | |
-| `signoff run signoff/lowfeed.toml`, the three planted faults | 211 s | 228 s | |
+| Quantity | 576e91a | cffae14 | d2deab0 (final) | Budget of the issue | Budget of the plan |
+|---|---|---|---|---|---|
+| Wall time | 1803 s (30.1 minutes) | 1748 s (29.1 minutes) | 4975 s (82.9 minutes) | 30 minutes: missed, met, missed | 25 minutes: missed in all three |
+| CPU time, user and system, all processes | 9891 s (164.9 CPU-minutes) | 9366 s (156.1 CPU-minutes) | 28542 s (475.7 CPU-minutes) | 150 CPU-minutes: missed in all three | the same |
+| Longest single run, the sine record | 25.9 minutes | 24.7 minutes | 75.1 minutes | 25 minutes: missed, met, missed | 22 minutes: missed in all three |
+| `signoff run signoff/lowfeed.toml`, spec check | 1562 s | 1492 s | 4519 s | | |
+| `signoff run signoff/lowfeed.toml`, the three planted faults | 211 s | 228 s | 413 s | | |
 
-Each bench of the final run:
+The machine of the final run ran every bench 3.0 to 3.4 times as long as the run of cffae14 (sine
+75.1 against 24.7 minutes, dc 141.3 against 42.1 run-minutes, agree 66.0 against 20.9, startup 45.7
+against 14.0, comparator 46.1 against 17.0, the flow, which holds no circuit, 6.3 against 3.0), the
+same spread as the second machine that the plan's section "Run time" names (3.3 times), so the
+change of machine, not the code, made the difference. The run still ended 37 minutes inside CI's
+120-minute wall, with the sine record started first and the rest beside it. There the sine record
+used 75.1 of its 120 minutes (1.6 times), the agreement bench 21.1 of 45, the dc bench 18.6 of 40,
+the flow 6.3 of 15, the model 6.0 of 20 and the startup bench 10.9 of 45, so no row came near a
+time-out, but the plan's 4.5 times holds only against the faster machine's runs. On 2 cores this
+run's per-bench sums (441 run-minutes, 476 CPU-minutes with the faults and the tests) would take
+about 240 minutes, twice CI's wall: on a 2-core machine of this speed the sign-off cannot finish
+until the total work falls by more than half.
+
+Each bench of the final run, from `tools/bench_times.py` on its build folders:
+
+| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
+|---|---|---|---|---|---|
+| lowfeed | agree | 4 | ff_cold | 21.1 | 66.0 |
+| lowfeed | clockgen | 4 | ff_cold | 0.4 | 1.3 |
+| lowfeed | comparator | 84 | ss_hot_sample_23 | 1.3 | 46.1 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 18.6 | 141.3 |
+| lowfeed | decimator | 1 | tt | 0.1 | 0.1 |
+| lowfeed | flow | 1 | tt | 6.3 | 6.3 |
+| lowfeed | model | 4 | ff_cold | 6.0 | 17.8 |
+| lowfeed | ota1 | 84 | ss_cold_sample_8 | 0.2 | 12.0 |
+| lowfeed | ota2 | 4 | ff_cold | 0.3 | 0.7 |
+| lowfeed | settle | 4 | tt | 5.6 | 20.6 |
+| lowfeed | sine | 1 | tt | 75.1 | 75.1 |
+| lowfeed | startup | 8 | ff_cold | 10.9 | 45.7 |
+| lowfeed | tgate | 4 | ff_cold | 0.0 | 0.1 |
+| int1 | settle | 4 | ss_hot | 1.4 | 3.8 |
+| int2 | int2_settle | 4 | tt | 1.0 | 2.2 |
+| quantizer | quantizer_decision | 4 | ss_cold | 0.8 | 2.3 |
+
+Each bench of the run of cffae14:
 
 | Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
 |---|---|---|---|---|---|
@@ -89,7 +125,7 @@ the int2 schematic, and 0.92 to 0.98 s against 0.67 to 0.81 s for the quantizer'
 0.1 ns step at reltol 1e-4).
 
 Each new bench's `minutes` is the default 30, against a longest run of 0.5 minutes. The modulator
-benches keep at least 4.2 times their longest run here (sine 25.9 against 110, agree 7.8 against
+benches keep at least 4.6 times their longest run in the first two runs (sine 25.9 against 120, agree 7.8 against
 45, dc 5.5 against 40, startup 3.5 against 45, model 1.8 against 20, flow 3.1 against 15). On 2
 cores, the per-bench sums of the first run come to 151 run-minutes and about 160 with the faults, so about 80 to
 90 minutes of wall time at this run's speed, inside CI's 120-minute wall only while no bench grows.
