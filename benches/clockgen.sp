@@ -5,13 +5,14 @@ Clock generator phases, DAC gates and supply current
 * SUPPLIES
 vddg vddg 0 {vdd}
 vddc vddc 0 {vdd}
+vpd pd 0 0
 
 * CLOCK AND RESET
 vclk clk 0 pulse({vdd} 0 20n 1n 1n 49n 100n)
 vrst rst 0 pulse({vdd} 0 10n 1n 1n 200n 400n)
 
 * CLOCK GENERATOR AND LINE LOADS
-xdut clk rst outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vddg 0 clockgen
+xdut clk rst pd outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vddg 0 clockgen
 cp1 p1 0 0.5p
 cp1b p1b 0 0.5p
 cp2 p2 0 0.5p
@@ -36,7 +37,7 @@ rinp inp_source inp 1k
 rinn inn_source inn 1k
 cinp inp 0 0.85p
 cinn inn 0 0.85p
-xcomparator inp inn clkc outp outn dout vddc 0 comparator
+xcomparator inp inn clkc pd outp outn dout vddc 0 comparator
 cdout dout 0 5f
 
 .ic v(xcomparator.q)=0

@@ -8,13 +8,14 @@ vddc vddc 0 {vdd}
 vddg vddg 0 {vdd}
 vddf vddf 0 {vdd}
 vdds vdds 0 {vdd}
+vpd pd 0 0
 vrefn refn_source 0 0.1
 rrefn refn_source refn 50
 
 * CLOCK AND CLOCK GENERATOR
 vclk clk 0 pulse({vdd} 0 4n 1n 1n 49n 100n)
 vrst rst 0 0
-xclockgen clk rst outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vddg 0 clockgen
+xclockgen clk rst pd outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vddg 0 clockgen
 cp1 p1 0 0.5p
 cp1b p1b 0 0.5p
 cp2 p2 0 0.5p
@@ -46,7 +47,7 @@ xresetp inp refn p2d p2db vdds 0 tgate wn=2 wp=1
 xresetn inn refn p2d p2db vdds 0 tgate wn=2 wp=1
 
 * COMPARATOR AND ITS LOAD
-xdut inp inn clkc outp outn dout vddc 0 comparator
+xdut inp inn clkc pd outp outn dout vddc 0 comparator
 xflop clk dout 0 0 vddf vddf q sky130_fd_sc_hd__dfxtp_1
 cq q 0 2f
 

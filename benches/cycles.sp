@@ -17,15 +17,17 @@ vinp inps 0 0.475
 rinp inps inp 100
 vinn inns 0 0.225
 rinn inns inn 100
-iibias vdd ibias 10u
+vhost host 0 {vdd}
+iibias host ibias 10u
 vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 50
 vrst rsts 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
 rrst rsts rst 50
 vslow slow 0 0
+vpd pd 0 0
 
 * DEVICE AND NEXT STAGE
-xdut vdd 0 inp inn refp refn ibias clk rst slow dout lowfeed
+xdut vdd 0 inp inn refp refn ibias clk rst slow pd dout lowfeed
 xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
 .option klu

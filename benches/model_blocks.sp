@@ -13,20 +13,22 @@ vrefn refns 0 0.1
 rrefn refns refn 50
 rinp inps inp 100
 rinn inns inn 100
-iibias vdd ibias 10u
+vhost host 0 {vdd}
+iibias host ibias 10u
 vslow slow 0 0
+vpd pd 0 0
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 {vdd} 1625n {vdd} 1626n 0)
 rrst rsts rst 50
 
 * BLOCKS
-xbias ibias slow vbp vbpc vbnc vbn vcmb vdd 0 bias
-xclock clk rst outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vdd 0 clockgen
+xbias ibias slow pd vbp vbpc vbnc vbn vcmb vdd 0 bias
+xclock clk rst pd outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vdd 0 clockgen
 xint1 inp inn w2p w2n w1p w1n refp refn p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
 + vbp vbpc vbnc vbn vcmb vdd 0 int1
 xint2 w1p w1n w2p w2n refp refn p1 p1b p1e p1eb p2 p2b rsti rstb vbp vbpc vbnc vbn vcmb vdd 0 int2
-xquant inp inn w1p w1n w2p w2n refp refn p1 p1b p2d p2db clkc compp compn compd vdd 0 quantizer
+xquant inp inn w1p w1n w2p w2n refp refn p1 p1b p2d p2db clkc pd compp compn compd vdd 0 quantizer
 
 * ROUTES BETWEEN BLOCKS, AS IN THE TOP LEVEL
 cwinp inp 0 20f

@@ -17,7 +17,8 @@ OTA1 loop gain in both switch states of the first integrator
 .subckt loop1 ap an bp bn refp refn vinp vinn w2 s1 s1b s1e s1eb s2 s2b dp dpb dn dnb rst rstb
 + vdd vss slow vddbias vddota
 iref vdd ibias 10u
-xbias ibias slow vbp vbpc vbnc vbn vcmb vddbias vss bias
+vpd pd 0 0
+xbias ibias slow pd vbp vbpc vbnc vbn vcmb vddbias vss bias
 xota sump sumn ap an ctl vbp vbpc vbnc vbn vddota vss ota1
 xcmfb bp bn ctl vcmb refp refn s1 s1b s2 s2b vdd vss cmfb
 xnet vinp vinn w2 w2 sump sumn bp bn refp refn s1 s1b s1e s1eb s2 s2b dp dpb dn dnb rst rstb vdd vss

@@ -15,7 +15,8 @@ OTA2 loop gain in both switch states of the second integrator
 * Gate pins: s1 sample, s1e early sample, s2 integrate, rst reset.
 .subckt loop2 ap an bp bn refp refn w1 vin s1 s1b s1e s1eb s2 s2b rst rstb vdd vss slow vddbias vddota
 iref vdd ibias 10u
-xbias ibias slow vbp vbpc vbnc vbn vcmb vddbias vss bias
+vpd pd 0 0
+xbias ibias slow pd vbp vbpc vbnc vbn vcmb vddbias vss bias
 xota sump sumn ap an ctl vbp vbpc vbnc vbn vddota vss ota2
 xcmfb bp bn ctl vcmb refp refn s1 s1b s2 s2b vdd vss cmfb
 xnet w1 w1 bp bn sump sumn refp refn s1 s1b s1e s1eb s2 s2b rst rstb vdd vss int2_network

@@ -6,6 +6,7 @@ Quantizer decision at 1 mV through the summer, with bench-made phases
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
+vpd pd 0 0
 vrefp refps 0 0.6
 rrefp refps refp 50
 vrefn refns 0 0.1
@@ -45,7 +46,7 @@ bclkc clkc 0 v = v(vdd)*v(clkcr)
 
 * DEVICE AND ITS LOADS
 * Each output drives the DAC gates and the decision detector of the clock generator.
-xdut inp inn w1p w1n w2p w2n refp refn p1 p1b p2d p2db clkc outp outn dout vdd 0 quantizer
+xdut inp inn w1p w1n w2p w2n refp refn p1 p1b p2d p2db clkc pd outp outn dout vdd 0 quantizer
 coutp outp 0 15f
 coutn outn 0 15f
 cdout dout 0 5f

@@ -16,8 +16,10 @@ vinp inps 0 0.1
 rinp inps inp 100
 vinn inns 0 0.6
 rinn inns inn 100
-iibias vdd ibias 10u
+vhost host 0 {vdd}
+iibias host ibias 10u
 vslow slow 0 0
+vpd pd 0 0
 vck ck 0 pulse(0 1 0 1n 1n 49n 100n)
 bclk clks 0 v = time < 2060n ? v(vdd)*v(ck) : 0
 rclk clks clk 50
@@ -34,14 +36,14 @@ xccp cmpp 0 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47
 xccn cmpn 0 sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47
 
 * DEVICE, WITH ITS NEXT STAGES
-xbias ibias slow vbp vbpc vbnc vbn vcmb vdd 0 bias
-xclock clk rst outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vdd 0 clockgen
+xbias ibias slow pd vbp vbpc vbnc vbn vcmb vdd 0 bias
+xclock clk rst pd outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vdd 0 clockgen
 xint1 inp inn w2p w2n w1p w1n refp refn p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
 + vbp vbpc vbnc vbn vcmb vdd 0 int1
 xint2 w1p w1n w2p w2n refp refn p1 p1b p1e p1eb p2 p2b rsti rstb vbp vbpc vbnc vbn vcmb vdd 0 int2
 xsummer inp inn w1p w1n w2p w2n sump sumn refp refn p1 p1b p2d p2db vdd 0 summer
-xcomp cmpp cmpn clkc outp outn dout vdd 0 comparator
-xload sump sumn clkc loadp loadn loadd vdd 0 comparator
+xcomp cmpp cmpn clkc pd outp outn dout vdd 0 comparator
+xload sump sumn clkc pd loadp loadn loadd vdd 0 comparator
 xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
 * ROUTES BETWEEN BLOCKS, AS IN THE TOP LEVEL

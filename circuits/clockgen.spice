@@ -1,11 +1,19 @@
 * Non-overlapping clock generator and DAC gates
-.subckt clockgen clk rst outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vdd vss
+.subckt clockgen clk rst pd outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vdd vss
 
 * CLOCK INPUT
-xclkb_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sharpens the 1 ns input edge
-xclkb_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; rise as fast as fall
-xclkd_n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sharpens the 1 ns input edge
-xclkd_p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; rise as fast as fall
+* Both first stages are NANDs with pdb, so in power-down clkb and clkd are both held high,
+* x1 and x2 both low, and p1, p2 and every DAC gate stay low whatever clk does.
+xpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives four gates
+xpdb_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; drives four gates
+xclkb_n1 clkb clk clkba vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, twice the inverter's
+xclkb_n2 clkba pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, twice the inverter's
+xclkb_p1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; rise as fast as fall
+xclkb_p2 clkb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds clkb high in power-down
+xclkd_n1 clkd clkb clkda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, twice the inverter's
+xclkd_n2 clkda pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, twice the inverter's
+xclkd_p1 clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; rise as fast as fall
+xclkd_p2 clkd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds clkd high in power-down
 
 * FEEDBACK DELAYS
 * Each phase is enabled only after the other has fallen at its loaded output, and these
@@ -120,8 +128,11 @@ xc0_n1 c0 e1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xc0_n2 c0 busy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NOR2, fanout 4
 xc0_p1 c0a busy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair
 xc0_p2 c0 e1 c0a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair
-xc1_n c1 c0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 4
-xc1_p c1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fanout 4
+* c1 is NOR(c0, pd), so power-down holds clkc high and the comparator in reset.
+xc1_n1 c1 c0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 4
+xc1_n2 c1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 4
+xc1_p1 c1a pd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; series pair
+xc1_p2 c1 c0 c1a vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; series pair
 xclkc_n clkc c1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; comparator tail and resets
 xclkc_p clkc c1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; comparator tail and resets
 
@@ -146,6 +157,9 @@ cwndda ndda vss 0.5f ; wire estimate, shared diffusion
 cwidlea idlea vss 0.5f ; wire estimate, shared diffusion
 cwidleb idleb vss 0.5f ; wire estimate, shared diffusion
 cwc0a c0a vss 0.5f ; wire estimate, shared diffusion
+cwc1a c1a vss 0.5f ; wire estimate, shared diffusion
+cwclkba clkba vss 0.5f ; wire estimate, shared diffusion
+cwclkda clkda vss 0.5f ; wire estimate, shared diffusion
 cwclkb clkb vss 2f ; wire estimate
 cwclkd clkd vss 2f ; wire estimate
 cwf1a f1a vss 2f ; wire estimate
@@ -179,6 +193,7 @@ cwc0 c0 vss 2f ; wire estimate
 cwc1 c1 vss 2f ; wire estimate
 cwr1 r1 vss 2f ; wire estimate
 cwr2 r2 vss 2f ; wire estimate
+cwpdb pdb vss 2f ; wire estimate
 cwp1 p1 vss 5f ; wire estimate to the block edge
 cwp1b p1b vss 5f ; wire estimate to the block edge
 cwp1e p1e vss 5f ; wire estimate to the block edge

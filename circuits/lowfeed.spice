@@ -1,11 +1,11 @@
 * Lowfeed modulator, top level
-.subckt lowfeed vdd vss inp inn refp refn ibias clk rst slow dout
-xbias ibias slow vbp vbpc vbnc vbn vcmb vdd vss bias
-xclock clk rst outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vdd vss clockgen
+.subckt lowfeed vdd vss inp inn refp refn ibias clk rst slow pd dout
+xbias ibias slow pd vbp vbpc vbnc vbn vcmb vdd vss bias
+xclock clk rst pd outp outn clkc p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb p2d p2db rsti rstb vdd vss clockgen
 xint1 inp inn w2p w2n w1p w1n refp refn p1 p1b p1e p1eb p2 p2b dacp dacpb dacn dacnb rsti rstb
 + vbp vbpc vbnc vbn vcmb vdd vss int1
 xint2 w1p w1n w2p w2n refp refn p1 p1b p1e p1eb p2 p2b rsti rstb vbp vbpc vbnc vbn vcmb vdd vss int2
-xquant inp inn w1p w1n w2p w2n refp refn p1 p1b p2d p2db clkc outp outn dout vdd vss quantizer
+xquant inp inn w1p w1n w2p w2n refp refn p1 p1b p2d p2db clkc pd outp outn dout vdd vss quantizer
 
 * ROUTES BETWEEN BLOCKS
 * The first integrator's own wiring comes from its extracted layout. These are the routes
