@@ -61,25 +61,4 @@ xclcm vcmb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xcln vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks off
 xclnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NMOS cascodes off
 
-* WIRE ESTIMATES
-cw_pdb pdb vss 2f ; wire estimate
-cw_fast fast vss 2f ; wire estimate
-cw_fastb fastb vss 2f ; wire estimate
-cw_fasta fasta vss 0.5f ; wire estimate, shared diffusion
-cw_rs rs vss 2f ; wire estimate
-cw_us0 us0 vss 1f ; wire estimate
-cw_us1 us1 vss 1f ; wire estimate
-cw_us2 us2 vss 1f ; wire estimate
-cw_us3 us3 vss 1f ; wire estimate
-cw_mast mast vss 2f ; wire estimate
-cw_xa xa vss 2f ; wire estimate
-cw_yb yb vss 2f ; wire estimate
-cw_zc zc vss 2f ; wire estimate
-cw_zr zr vss 2f ; wire estimate
-cw_ibias ibias vss 10f ; wire estimate, pad side
-cw_vbp vbp vss 20f ; wire estimate, gate line to both OTAs
-cw_vbn vbn vss 20f ; wire estimate, gate line to both OTAs
-cw_vbnc vbnc vss 20f ; wire estimate, gate line to both OTAs
-cw_vbpc vbpc vss 20f ; wire estimate, gate line to both OTAs
-cw_vcmb vcmb vss 20f ; wire estimate, to both CMFB blocks
 .ends bias
