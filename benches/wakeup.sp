@@ -1,7 +1,7 @@
 Lowfeed wake-up: pd falls with the clock running, reset held for a count of cycles, then 32 bits
 .include ../circuits/lowfeed.spice
 
-.param xin=0.5 slow=0 rstcycles=48
+.param xin=0.5 slow=0 rstcycles=32
 .param tclk={slow > 0.5 ? 400n : 100n}
 .param tpd={2*tclk}
 .param trst={rstcycles*tclk + tpd + 0.25*tclk}

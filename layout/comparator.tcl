@@ -102,16 +102,19 @@ proc comparator::wired {kind name w l nf x y gates nets sd gate} {
     via1 $net $middle $track
 }
 
-# A device and its mirror image across the centre line, on the mirrored nets
-proc comparator::pair {kind name w l nf x y gates nets sd gate} {
+# A device and its mirror image across the centre line, on the mirrored nets unless right gives
+# the right-hand device's own nets
+proc comparator::pair {kind name w l nf x y gates nets sd gate {right {}}} {
     variable centre
     wired $kind ${name}_l $w $l $nf $x $y $gates $nets $sd $gate
     set width [expr {$nf * ($l + 0.29) + 0.29}]
-    set mirrored {}
-    foreach net [lreverse [lrange $nets 0 end-1]] {
-        lappend mirrored [mirror_net $net]
+    set mirrored $right
+    if {[llength $mirrored] == 0} {
+        foreach net [lreverse [lrange $nets 0 end-1]] {
+            lappend mirrored [mirror_net $net]
+        }
+        lappend mirrored [mirror_net [lindex $nets end]]
     }
-    lappend mirrored [mirror_net [lindex $nets end]]
     wired $kind ${name}_r $w $l $nf [expr {2 * $centre - $x - $width}] $y $gates $mirrored $sd $gate
 }
 
@@ -161,27 +164,34 @@ proc draw_comparator {cell} {
     set nsd [comparator::levels 4.5 -1 {dout {q qb} {outn outp} {midn midp} {ndn ndp} {blkn blkp}}]
     dict set nsd vss $vss_logic
     set nrow 5.1
-    set gates [comparator::levels 7.5 1 {{on op} blkp blkn {ndn ndp} {outn outp} qb q}]
+    set gates [comparator::levels 7.5 1 {{on op} blkp blkn {ndn ndp} {outn outp} qb q pd}]
     set prow 12.2
-    set psd [comparator::levels 16.8 1 {{q1 qb1} {q qb} {outn outp} {ndn ndp} {blkn blkp} dout}]
-    set vdd_logic [expr {16.8 + 6 * 0.6 + 0.3}]
+    set psd [comparator::levels 16.8 1 {{q1 qb1} {q qb} {outn outp} {ndn ndp} {blkn blkp} dout q0}]
+    set vdd_logic [expr {16.8 + 7 * 0.6 + 0.3}]
     dict set psd vdd $vdd_logic
 
-    # Devices from the centre outwards: width, then columns left to right and the gate
+    # Devices from the centre outwards: width, then columns left to right and the gate. A fourth
+    # item gives the right-hand device's nets where they are not the mirror image, and - leaves
+    # its place empty. The power-down devices clear q alone, so their mirror place stays empty.
     set step 1.5
     set x [expr {$c - 0.365 - $step}]
     foreach {n p} {
         {xsetq_n2 0.5 {vss q qb}}       {xsetq_p2 1 {q1 q qb}}
-        {xsetq_n1 0.5 {q vss outn}}     {xsetq_p1 1 {vdd q1 outn}}
+        {xsetq_n1 0.5 {q vss outn}}     {xsetq_p1 1 {q0 q1 outn} {qb1 vdd outp}}
+        {xsetq_n3 0.5 {vss q pd} -}     {xsetq_p0 1 {vdd q0 pd} -}
         {xbufn_n 1.5 {vss outn ndn}}    {xbufn_p 4 {vdd outn ndn}}
         {xnandn_n1 1 {midn ndn on}}     {xnandn_p1 1 {ndn vdd on}}
         {xnandn_n2 1 {vss midn blkp}}   {xnandn_p2 1 {vdd ndn blkp}}
         {xblkn_n 0.5 {blkn vss on}}     {xblkn_p 1 {blkn vdd on}}
     } {
-        lassign $n name w nets
-        comparator::pair nfet $name $w 0.15 1 $x $nrow top $nets $nsd $gates
-        lassign $p name w nets
-        comparator::pair pfet $name $w 0.15 1 $x $prow bottom $nets $psd $gates
+        foreach {kind row side sd entry} [list nfet $nrow top $nsd $n pfet $prow bottom $psd $p] {
+            lassign $entry name w nets opposite
+            if {$opposite eq "-"} {
+                comparator::wired $kind $name $w 0.15 1 $x $row $side $nets $sd $gates
+            } else {
+                comparator::pair $kind $name $w 0.15 1 $x $row $side $nets $sd $gates $opposite
+            }
+        }
         set x [expr {$x - $step}]
     }
     set logic_left [expr {$x + $step - 0.6}]
@@ -295,11 +305,9 @@ proc draw_comparator {cell} {
     # have a lane each side, so every lane has the same neighbours as its mirror. The latch nodes
     # get lanes of their own close in, each side, to keep them short.
     set index 0
-    foreach net {vss blkn ndn outn q tail clkc {}} mirrored {vdd blkp ndp outp qb tail clkc dout} {
+    foreach net {vss blkn ndn outn q tail clkc pd} mirrored {vdd blkp ndp outp qb tail clkc dout} {
         set x [expr {$left + 0.4 + 1.0 * $index}]
-        if {$net ne ""} {
-            lappend comparator::lanes $net $x
-        }
+        lappend comparator::lanes $net $x
         lappend comparator::lanes $mirrored [expr {2 * $c - $x}]
         incr index
     }
@@ -357,7 +365,7 @@ proc draw_comparator {cell} {
         set ys [dict get $lane_ys $net]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-        if {$net in {clkc outp outn dout}} {
+        if {$net in {clkc pd outp outn dout}} {
             set y1 0.0
             lappend comparator::pins $net $x
             caps::rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
@@ -368,7 +376,7 @@ proc draw_comparator {cell} {
             set y2 $top
         }
         caps::rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-        if {$net ni {clkc outp outn dout}} {
+        if {$net ni {clkc pd outp outn dout}} {
             box [caps::um [expr {$x - 0.2}]]um [caps::um [expr {$y2 - 0.4}]]um [caps::um [expr {$x + 0.2}]]um \
                 [caps::um $y2]um
             label $net FreeSans 0.3 0 0 0 c metal3

@@ -30,18 +30,21 @@ PARAMETERS = [
 ]
 
 # What each bench simulates.
+MODULATOR = "transistors, every block extracted"
 SOURCES = {
-    "dc": "transistors, extracted int1, int2 and quantizer",
-    "sine": "transistors, extracted int1, int2 and quantizer",
-    "startup": "transistors, extracted int1, int2 and quantizer",
-    "settle": "transistors, extracted int1, int2 and quantizer",
-    "agree": "transistors (extracted int1, int2 and quantizer) and model",
-    "model": "model, block runs with extracted int1, int2 and quantizer",
+    "dc": MODULATOR,
+    "sine": MODULATOR,
+    "startup": MODULATOR,
+    "settle": "transistors, extracted int1, int2, bias cell and clock generator",
+    "powerdown": MODULATOR,
+    "wakeup": MODULATOR,
+    "agree": f"{MODULATOR}, and model",
+    "model": "model, block runs with every block extracted",
     "ota1": "schematic, extracted loads",
     "ota2": "schematic, extracted loads",
     "comparator": "schematic",
     "tgate": "schematic",
-    "clockgen": "schematic",
+    "clockgen": "extracted clock generator",
     "decimator": "RTL in Icarus",
     "flow": "decimator layout, OpenROAD",
     "int1": "layout",
@@ -49,7 +52,16 @@ SOURCES = {
 
 
 # Configurations in the table, the modulator's first
-CONFIGS = ["lowfeed", "int1", "int2", "quantizer"]
+CONFIGS = ["lowfeed", "int1", "int2", "quantizer", "bias", "clockgen"]
+
+# Power-down and wake-up at every corner: the rows and the column each fills.
+POWERDOWN_BEGIN = "<!-- powerdown: begin -->"
+POWERDOWN_END = "<!-- powerdown: end -->"
+POWERDOWN_COLUMNS = [
+    (("pd_current_tt", "pd_current"), "Supply current in power-down, clock running", "uA", "{:.3f}"),
+    (("wake_fast",), "From pd falling to the first counted bit, fast mode", "us", "{:.2f}"),
+    (("wake_slow",), "The same, slow mode", "us", "{:.2f}"),
+]
 
 # Rows whose limits file gives no description.
 ABOUT = {
@@ -254,6 +266,30 @@ def model_table(folder, run):
     return "\n".join(lines + [MODEL_END])
 
 
+def powerdown_table(folder, run):
+    """Power-down current and wake-up times at each corner, from the run's values."""
+    found = {}
+    with open(folder / "spec" / "values.csv") as handle:
+        for entry in csv.DictReader(handle):
+            for rows_of, *_ in POWERDOWN_COLUMNS:
+                if entry["row"] in rows_of:
+                    found[rows_of, entry["where"].split()[0]] = float(entry["value"])
+    corners = sorted({corner for _, corner in found})
+    lines = [
+        POWERDOWN_BEGIN,
+        f"Written by `tools/datasheet_table.py` from {run}.",
+        "",
+        "| Quantity | Unit | " + " | ".join(corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+    ]
+    for rows_of, about, unit, form in POWERDOWN_COLUMNS:
+        missing = [corner for corner in corners if (rows_of, corner) not in found]
+        if missing:
+            raise ValueError(f"the run has no {' or '.join(rows_of)} at " + ", ".join(missing))
+        lines.append(f"| {about} | {unit} | " + " | ".join(form.format(found[rows_of, c]) for c in corners) + " |")
+    return "\n".join(lines + [POWERDOWN_END])
+
+
 def replace(text, begin, end, block):
     if text.count(begin) != 1 or text.count(end) != 1:
         raise ValueError(f"the datasheet needs exactly one {begin} and one {end}")
@@ -273,6 +309,7 @@ def main():
         text = args.datasheet.read_text()
         text = replace(text, BEGIN, END, table(args.configs, args.folders, args.run))
         text = replace(text, MODEL_BEGIN, MODEL_END, model_table(args.folders[0], args.run))
+        text = replace(text, POWERDOWN_BEGIN, POWERDOWN_END, powerdown_table(args.folders[0], args.run))
         args.datasheet.write_text(text)
     except (OSError, ValueError, KeyError) as error:
         sys.exit(f"datasheet_table: {error}")

@@ -25,10 +25,10 @@ def table(folders, run):
         "## Results",
         "",
         f"Written by `tools/results_table.py` from the `signoff run` of each configuration in {run}.",
-        "The first and second integrators and the quantizer are drawn, so every modulator bench (dc, sine, startup,",
-        "settle, and the block runs of the model and agreement benches) simulates the project's extraction of their",
-        "layouts (Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`), and the clock",
-        "generator and the bias cell are schematics. The model, decimator and flow figures come from command benches.",
+        "Every block of the modulator is drawn, so every modulator bench (dc, sine, startup, powerdown, wakeup,",
+        "and the block runs of the model and agreement benches) simulates the project's extraction of the layouts",
+        "of int1, int2, the quantizer, the bias cell and the clock generator (Magic, capacitance only, parallel",
+        "fingers merged by `tools/merge_fingers.py`). The model, decimator and flow figures come from command benches.",
         "The OTA benches load each OTA with the schematic network plus the extracted parasitics as lumped loads. In the",
         "lowfeed table the sign-off command writes \"met on the schematic\" for every met row, also for the",
         "rows whose bench holds the extracted cells.",
@@ -44,7 +44,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run that made the figures, in words")
     parser.add_argument("--folders", nargs="+", type=Path,
-                        default=[Path(f"build/signoff/{name}") for name in ("lowfeed", "int1", "int2", "quantizer")])
+                        default=[Path(f"build/signoff/{name}") for name in ("lowfeed", "int1", "int2", "quantizer", "bias", "clockgen")])
     parser.add_argument("--readme", default="README.md", type=Path)
     args = parser.parse_args()
     text = args.readme.read_text()

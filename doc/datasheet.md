@@ -15,6 +15,7 @@ Every figure here comes from the CI run of .ci/run on a clean clone of commit d2
 | clk | in | 10 MHz (fast) or 2.5 MHz (slow) |
 | rst | in | high clears both integrators |
 | slow | in | high selects slow mode |
+| pd | in | high powers the modulator down: the bias lines are clamped off, the phases and the strobe are held, `dout` is held low |
 | dout | out | bitstream, 1 is +FS; changes after `clk` falls |
 
 The decimator (`rtl/sinc3_decimator.sv`) runs from the same `clk` and registers `dout` on the rising edge.
@@ -38,9 +39,10 @@ The figures assume these conditions, which every bench applies.
 | Clock | 50% duty, 1 ns edges, through 50 ohm |
 | Clock jitter | 10 ps rms on the input sample (in the model) |
 | Reset | at least 16 clock cycles with the clock running (1.6 us fast, 6.4 us slow) |
+| Reset after `pd` falls | at least 32 clock cycles with the clock running (3.2 us fast, 12.8 us slow) |
 | Reference | 0.60 and 0.10 V, each through 50 ohm |
 | Input | 0.35 V common mode, each side through 100 ohm |
-| Bias | 10 uA into `ibias` |
+| Bias | 10 uA into `ibias` from the host's own source, not counted in the supply current |
 | Load on dout | one sky130_fd_sc_hd__dfxtp_1 flip-flop |
 
 The 200-bit count of the DC rows starts at the first rising `clk` edge after `rst` falls.
@@ -167,6 +169,15 @@ Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/
 | temp_c | C | -20 | -20 | 100 | 27 |
 | SNDR at -6 dBFS | dB | 72.45 | 73.28 | 72.61 | 72.62 |
 <!-- model: end -->
+
+## Power-down and wake-up
+
+While `pd` is high the bias cell opens its mirror units and clamps each gate line to the rail that turns its devices off, so no OTA, replica or CMFB branch conducts. The clock generator holds both of its first stages high, which keeps p1, p2 and every DAC gate low and the comparator strobe in reset whatever `clk` does, and the SR latch is cleared, so `dout` stays low. The `ibias` pin keeps its diode, so the host's current still has a path and the pin stays near 0.7 V. The supply current is then junction and subthreshold leakage.
+
+After `pd` falls the gate lines recharge from their replicas and the SC CMFB brings the common modes back, so the host must hold `rst` for at least 32 cycles after the fall, twice the count of a normal start. The count was chosen from the wake-up bench at ss_cold in both modes. The first counted bit then comes 33 cycles after `pd` falls.
+
+<!-- powerdown: begin -->
+<!-- powerdown: end -->
 
 ## Area and power
 
