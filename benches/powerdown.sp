@@ -48,11 +48,13 @@ let tpd2 = 30*tclk
 meas tran irun avg i(vdd) from=$&trun1 to=$&trun2
 meas tran ipd avg i(vdd) from=$&tpd1 to=$&tpd2
 meas tran ibias_pd_v avg v(ibias) from=$&tpd1 to=$&tpd2
-meas tran dout_pd_max_v max v(dout) from=$&tpd1 to=$&tpd2
-meas tran p1_pd_max_v max v(xdut.p1) from=$&tpd1 to=$&tpd2
-meas tran p2_pd_max_v max v(xdut.p2) from=$&tpd1 to=$&tpd2
-meas tran dac_pd_max_v max v(xdut.dacp) from=$&tpd1 to=$&tpd2
-meas tran strobe_pd_min_v min v(xdut.clkc) from=$&tpd1 to=$&tpd2
+
+* HELD LEVELS
+* The sum of the phases, the DAC gates and dout bounds each of them.
+let held = abs(v(xdut.p1)) + abs(v(xdut.p2)) + abs(v(xdut.dacp)) + abs(v(xdut.dacn)) + abs(v(dout))
+let drop = abs(v(vdd) - v(xdut.clkc))
+meas tran held_max_v max held from=$&tpd1 to=$&tpd2
+meas tran strobe_drop_v max drop from=$&tpd1 to=$&tpd2
 meas tran vbp_pd_v avg v(xdut.vbp) from=$&tpd1 to=$&tpd2
 meas tran vbn_pd_v avg v(xdut.vbn) from=$&tpd1 to=$&tpd2
 let current_ua = -1e6*ipd

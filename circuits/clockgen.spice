@@ -145,68 +145,4 @@ xr2_n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xr2_p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fanout 4
 xrstb_n rstb r2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.2 pF line
 xrstb_p rstb r2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.2 pF line
-
-* WIRE LOADS
-cwx1a x1a vss 0.5f ; wire estimate, shared diffusion
-cwnp1a np1a vss 0.5f ; wire estimate, shared diffusion
-cwx2a x2a vss 0.5f ; wire estimate, shared diffusion
-cwndpa ndpa vss 0.5f ; wire estimate, shared diffusion
-cwndna ndna vss 0.5f ; wire estimate, shared diffusion
-cwnonea nonea vss 0.5f ; wire estimate, shared diffusion
-cwndda ndda vss 0.5f ; wire estimate, shared diffusion
-cwidlea idlea vss 0.5f ; wire estimate, shared diffusion
-cwidleb idleb vss 0.5f ; wire estimate, shared diffusion
-cwc0a c0a vss 0.5f ; wire estimate, shared diffusion
-cwc1a c1a vss 0.5f ; wire estimate, shared diffusion
-cwclkba clkba vss 0.5f ; wire estimate, shared diffusion
-cwclkda clkda vss 0.5f ; wire estimate, shared diffusion
-cwclkb clkb vss 2f ; wire estimate
-cwclkd clkd vss 2f ; wire estimate
-cwf1a f1a vss 2f ; wire estimate
-cwf1 f1 vss 2f ; wire estimate
-cwf2a f2a vss 2f ; wire estimate
-cwf2 f2 vss 2f ; wire estimate
-cwx1 x1 vss 2f ; wire estimate
-cwe1 e1 vss 2f ; wire estimate
-cwe2 e2 vss 2f ; wire estimate
-cwd1 d1 vss 2f ; wire estimate
-cwd2 d2 vss 2f ; wire estimate
-cwnp1 np1 vss 2f ; wire estimate
-cwa1 a1 vss 2f ; wire estimate
-cwb1 b1 vss 2f ; wire estimate
-cwx2 x2 vss 2f ; wire estimate
-cwe3 e3 vss 2f ; wire estimate
-cwm2 m2 vss 2f ; wire estimate
-cwa2 a2 vss 2f ; wire estimate
-cwb2 b2 vss 2f ; wire estimate
-cwndp ndp vss 2f ; wire estimate
-cwqp qp vss 2f ; wire estimate
-cwndn ndn vss 2f ; wire estimate
-cwqn qn vss 2f ; wire estimate
-cwnone none vss 2f ; wire estimate
-cwany any vss 2f ; wire estimate
-cwndd ndd vss 2f ; wire estimate
-cwqd qd vss 2f ; wire estimate
-cwidle idle vss 2f ; wire estimate
-cwbusy busy vss 2f ; wire estimate
-cwc0 c0 vss 2f ; wire estimate
-cwc1 c1 vss 2f ; wire estimate
-cwr1 r1 vss 2f ; wire estimate
-cwr2 r2 vss 2f ; wire estimate
-cwpdb pdb vss 2f ; wire estimate
-cwp1 p1 vss 5f ; wire estimate to the block edge
-cwp1b p1b vss 5f ; wire estimate to the block edge
-cwp1e p1e vss 5f ; wire estimate to the block edge
-cwp1eb p1eb vss 5f ; wire estimate to the block edge
-cwp2 p2 vss 5f ; wire estimate to the block edge
-cwp2b p2b vss 5f ; wire estimate to the block edge
-cwdacp dacp vss 5f ; wire estimate to the block edge
-cwdacpb dacpb vss 5f ; wire estimate to the block edge
-cwdacn dacn vss 5f ; wire estimate to the block edge
-cwdacnb dacnb vss 5f ; wire estimate to the block edge
-cwp2d p2d vss 5f ; wire estimate to the block edge
-cwp2db p2db vss 5f ; wire estimate to the block edge
-cwrsti rsti vss 5f ; wire estimate to the block edge
-cwrstb rstb vss 5f ; wire estimate to the block edge
-cwclkc clkc vss 5f ; wire estimate to the block edge
 .ends clockgen

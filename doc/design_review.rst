@@ -289,14 +289,18 @@ files. Findings 16 to 20 come from that review.
        needs 14 cycles, about 3.5 us in fast mode at ss_cold, against a first counted bit at 1.7 us.
      - A longer reset after ``pd`` falls, chosen from a wake-up bench, and a 5 us row on the bias
        cell's gate lines.
-     - Not built yet: the power-down pin, the wake-up bench and the drawn bias cell come with the
-       next piece of work on power-down (``pd`` in ``signoff/pending``).
+     - Bench ``wakeup`` with rows ``wake_fast`` and ``wake_ota1_ocm`` to ``wake_ota2_tail`` at every
+       corner in both modes, on the extracted blocks; the host holds ``rst`` for 32 cycles after
+       ``pd`` falls, chosen at ss_cold. Row ``bias_wake`` in ``signoff/bias.toml`` on the extracted
+       bias cell at every corner.
    * - 18
      - With the bias reference cut in power-down, the bench current into ``ibias`` has no path, or
        flows from ``vdd`` to ``vss`` at ten times the power-down budget.
      - ``ibias`` keeps its diode in power-down, the benches feed it from its own source and print
        its pin voltage.
-     - Not built yet, with the power-down pin (``pd`` in ``signoff/pending``).
+     - Bench ``powerdown`` with rows ``pd_current_tt`` (1 uA) and ``pd_current`` (10 uA at the
+       other corners); it prints ``ibias_pd_v``. The planted fault
+       ``bias_sink_line_unclamped.patch`` must fail ``pd_current_tt``.
    * - 19
      - Magic's conservative merge writes one finger's width with M = n, so each merged device
        draws one mismatch value sized for a single finger.
@@ -312,8 +316,9 @@ files. Findings 16 to 20 come from that review.
      - Every kit standard cell uses pfet_01v8_hvt, which the specification's device list does not
        include.
      - The clock generator is drawn from its own transistors.
-     - Not built yet: the drawn clock generator comes with the power-down work (``clockgen`` in
-       ``signoff/pending``). No kit standard cell stands inside the IP now (``circuits/``).
+     - LVS of the drawn clock generator against ``circuits/clockgen.spice`` and its non-overlap
+       rows extracted at every corner in ``signoff/clockgen.toml``; the modulator benches simulate
+       that extraction. No kit standard cell stands inside the IP (``circuits/``).
    * - minor
      - The run-time table leaves about 127 CPU-minutes for the modulator benches before the new
        configurations.
@@ -325,8 +330,10 @@ files. Findings 16 to 20 come from that review.
    * - minor
      - In power-down the comparator strobe, the SR latch and the first clock stage must rest in a
        known state.
-     - With the power-down pin.
-     - Not built yet (``pd`` in ``signoff/pending``).
+     - The first two clock stages are NANDs with ``pdb``, the strobe stage a NOR with ``pd``, and
+       ``pd`` is a third input of the latch's NOR.
+     - Bench ``powerdown`` prints the largest p1, p2 and DAC-gate level, the least strobe level and
+       the largest ``dout`` level over ten cycles with ``pd`` high and the clock running.
    * - minor
      - The 34 ns goal against the 1.2 mW cap leaves about 85 uA for OTA1.
      - OTA1 takes 70 uA of it, and the fast-mode power at tt reads 1.165 mW (``signoff sim`` of

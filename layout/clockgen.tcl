@@ -1,0 +1,320 @@
+# Clock generator: one NMOS row under one PMOS row, gate by gate, with metal2 tracks under the
+# NMOS, between the rows for the gates, and over the PMOS, joined by a metal3 lane for each gate
+# output and input. Run from build/ with the kit's magicrc; writes clockgen.gds there.
+
+set layout [file dirname [file normalize [info script]]]
+source [file join $layout caps.tcl]
+source [file join $layout comparator.tcl]
+
+namespace eval clockgen {
+    variable gap 0.5                  ;# diffusion gap between fingers
+    variable lane_pitch 0.8
+    variable edge 1.0                 ;# cell edge to the first and last finger
+    variable inputs {clk rst pd outp outn}
+    variable outputs {p1 p1b p2 p2b p1e p1eb dacp dacpb dacn dacnb p2d p2db clkc rsti rstb}
+    variable lines {p1 p1b p2 p2b}    ;# equal wire from driver to pin
+}
+
+# Inverter x<out>_n, x<out>_p: finger width and count of each, and the channel length
+proc clockgen::inverter {out in wn nn wp np {l 0.15}} {
+    return [list $out [list [list \
+        [list x${out}_n $wn $l $nn [list vss $out $in]] \
+        [list x${out}_p $wp $l $np [list vdd $out $in]]]]]
+}
+
+# Gates left to right: output net, then columns of an NMOS and a PMOS on one input, each as name,
+# finger width, length, fingers and nets {left right gate}. Both devices of a column take their
+# gate from one track, so an input's NMOS and PMOS always share a column.
+# Each feedback delay stands beside the gate it feeds, and the comparator clock beside e1, so
+# the long runs fall on the strong phase and DAC lines. Wire on the slow f2 and e1 nets lengthens
+# the non-overlap, which reached 2.52 ns at ss_cold with the delays beside their drivers.
+set clockgen_gates [list \
+    [clockgen::inverter pdb pd 1 1 2.5 1] \
+    {clkb {
+        {{xclkb_n1 2 0.15 1 {clkb clkba clk}} {xclkb_p1 2.5 0.15 1 {vdd clkb clk}}}
+        {{xclkb_n2 2 0.15 1 {clkba vss pdb}} {xclkb_p2 1 0.15 1 {clkb vdd pdb}}}}} \
+    {clkd {
+        {{xclkd_n1 2 0.15 1 {clkd clkda clkb}} {xclkd_p1 2.5 0.15 1 {vdd clkd clkb}}}
+        {{xclkd_n2 2 0.15 1 {clkda vss pdb}} {xclkd_p2 1 0.15 1 {clkd vdd pdb}}}}} \
+    [clockgen::inverter f2a p2 0.5 1 1.5 1 0.7] \
+    [clockgen::inverter f2 f2a 0.5 1 1.5 1 0.7] \
+    {x1 {
+        {{xx1_n1 1 0.15 1 {vss x1 clkb}} {xx1_p1 4 0.15 1 {vdd x1a clkb}}}
+        {{xx1_n2 1 0.15 1 {x1 vss f2}} {xx1_p2 4 0.15 1 {x1a x1 f2}}}}} \
+    [clockgen::inverter e1 x1 2 1 5 1] \
+    [clockgen::inverter p1e e1 2 2 5 2] \
+    [clockgen::inverter e2 e1 1 1 2.5 1] \
+    [clockgen::inverter p1eb e2 2 2 5 2] \
+    {idle {
+        {{xidle_n1 0.5 0.15 1 {vss idle dacp}} {xidle_p1 2 0.15 1 {vdd idlea dacp}}}
+        {{xidle_n2 0.5 0.15 1 {idle vss dacn}} {xidle_p2 2 0.15 1 {idlea idleb dacn}}}
+        {{xidle_n3 0.5 0.15 1 {vss idle p2d}} {xidle_p3 2 0.15 1 {idleb idle p2d}}}}} \
+    [clockgen::inverter busy idle 0.5 1 1.5 1] \
+    {c0 {
+        {{xc0_n2 1 0.15 1 {vss c0 busy}} {xc0_p1 4 0.15 1 {vdd c0a busy}}}
+        {{xc0_n1 1 0.15 1 {c0 vss e1}} {xc0_p2 4 0.15 1 {c0a c0 e1}}}}} \
+    {c1 {
+        {{xc1_n2 1 0.15 1 {vss c1 pd}} {xc1_p1 5 0.15 1 {vdd c1a pd}}}
+        {{xc1_n1 1 0.15 1 {c1 vss c0}} {xc1_p2 5 0.15 1 {c1a c1 c0}}}}} \
+    [clockgen::inverter clkc c1 3 1 4 2] \
+    [clockgen::inverter d1 e1 0.5 1 1.5 1 0.8] \
+    [clockgen::inverter d2 d1 0.5 1 1.5 1 0.8] \
+    {np1 {
+        {{xnp1_n1 3 0.15 1 {np1 np1a e1}} {xnp1_p1 3 0.15 1 {vdd np1 e1}}}
+        {{xnp1_n2 3 0.15 1 {np1a vss d2}} {xnp1_p2 3 0.15 1 {np1 vdd d2}}}}} \
+    [clockgen::inverter a1 np1 3 1 4 2] \
+    [clockgen::inverter p1 a1 3 4 5 6] \
+    [clockgen::inverter b1 a1 3 1 4 2] \
+    [clockgen::inverter p1b b1 3 4 5 6] \
+    [clockgen::inverter f1a p1 0.5 1 1.5 1 0.7] \
+    [clockgen::inverter f1 f1a 0.5 1 1.5 1 0.7] \
+    {x2 {
+        {{xx2_n1 1 0.15 1 {vss x2 clkd}} {xx2_p1 4 0.15 1 {vdd x2a clkd}}}
+        {{xx2_n2 1 0.15 1 {x2 vss f1}} {xx2_p2 4 0.15 1 {x2a x2 f1}}}}} \
+    [clockgen::inverter e3 x2 1 1 2.5 1] \
+    [clockgen::inverter m2 e3 3 1 4 1] \
+    [clockgen::inverter a2 m2 3 1 4 2] \
+    [clockgen::inverter p2 a2 3 4 5 6] \
+    [clockgen::inverter b2 a2 3 1 4 2] \
+    [clockgen::inverter p2b b2 3 4 5 6] \
+    {ndp {
+        {{xndp_n1 2 0.15 1 {ndp ndpa p2}} {xndp_p1 2 0.15 1 {vdd ndp p2}}}
+        {{xndp_n2 2 0.15 1 {ndpa vss outp}} {xndp_p2 2 0.15 1 {ndp vdd outp}}}}} \
+    [clockgen::inverter dacp ndp 3 1 4 2] \
+    [clockgen::inverter qp ndp 1 1 2.5 1] \
+    [clockgen::inverter dacpb qp 3 1 4 2] \
+    {ndn {
+        {{xndn_n1 2 0.15 1 {ndn ndna p2}} {xndn_p1 2 0.15 1 {vdd ndn p2}}}
+        {{xndn_n2 2 0.15 1 {ndna vss outn}} {xndn_p2 2 0.15 1 {ndn vdd outn}}}}} \
+    [clockgen::inverter dacn ndn 3 1 4 2] \
+    [clockgen::inverter qn ndn 1 1 2.5 1] \
+    [clockgen::inverter dacnb qn 3 1 4 2] \
+    {none {
+        {{xnone_n1 0.5 0.15 1 {vss none outp}} {xnone_p1 2 0.15 1 {vdd nonea outp}}}
+        {{xnone_n2 0.5 0.15 1 {none vss outn}} {xnone_p2 2 0.15 1 {nonea none outn}}}}} \
+    [clockgen::inverter any none 1 1 2.5 1] \
+    {ndd {
+        {{xndd_n1 3 0.15 1 {ndd ndda p2}} {xndd_p1 3 0.15 1 {vdd ndd p2}}}
+        {{xndd_n2 3 0.15 1 {ndda vss any}} {xndd_p2 3 0.15 1 {ndd vdd any}}}}} \
+    [clockgen::inverter p2d ndd 3 2 5 3] \
+    [clockgen::inverter qd ndd 1.5 1 4 1] \
+    [clockgen::inverter p2db qd 3 2 5 3] \
+    [clockgen::inverter r1 rst 1 1 2.5 1] \
+    [clockgen::inverter rsti r1 2 2 5 2] \
+    [clockgen::inverter r2 r1 1 1 2.5 1] \
+    [clockgen::inverter rstb r2 2 2 5 2] \
+]
+
+# Track levels of one band: nets on the same level keep 0.3 um apart. The nets in first are
+# placed before the rest, so that they share the level next to the devices.
+proc clockgen::pack {points lanes first} {
+    set spans {}
+    dict for {net xs} $points {
+        if {[dict exists $lanes $net]} {
+            lappend xs [dict get $lanes $net]
+        }
+        set span [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+        lappend spans [list [expr {$net ni $first}] {*}$span]
+    }
+    set taken {}
+    set levels [dict create]
+    foreach span [lsort -integer -index 0 [lsort -real -index 2 $spans]] {
+        lassign $span - net left right
+        set level 0
+        while {1} {
+            set free 1
+            foreach {used from to} $taken {
+                if {$used == $level && $left < $to + 0.3 && $right > $from - 0.3} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+            incr level
+        }
+        lappend taken $level $left $right
+        dict set levels $net [list $level $left $right]
+    }
+    return $levels
+}
+
+proc clockgen::count {levels} {
+    set most -1
+    dict for {net entry} $levels {
+        set most [expr {max($most, [lindex $entry 0])}]
+    }
+    return [expr {$most + 1}]
+}
+
+proc clockgen::draw {gates} {
+    variable gap
+    variable lane_pitch
+    variable edge
+    variable inputs
+    variable outputs
+    variable lines
+    load clockgen -silent
+
+    # PLACEMENT
+    # Fingers of a column stand side by side, NMOS under PMOS; the gate's lanes lie over it.
+    set devices {}
+    set lanes [dict create]
+    set bands [dict create n {} g {} p {}]
+    set x $edge
+    set wide_n 0.0
+    set wide_p 0.0
+    foreach gate $gates {
+        lassign $gate out columns
+        set own {}
+        foreach column $columns {
+            foreach spec $column {
+                set input [lindex $spec 4 2]
+                if {$input in $inputs && ![dict exists $lanes $input] && $input ni $own} {
+                    lappend own $input
+                }
+            }
+        }
+        lappend own $out
+        set left $x
+        foreach column $columns {
+            set width 0.0
+            foreach spec $column kind {nfet pfet} band {n p} {
+                lassign $spec name w l nf nets
+                set pitch [expr {$l + 0.58 + $gap}]
+                for {set finger 0} {$finger < $nf} {incr finger} {
+                    set fx [expr {$x + $finger * $pitch}]
+                    set instance [expr {$nf > 1 ? "${name}_$finger" : $name}]
+                    lappend devices [list $kind $instance $w $l $fx $nets]
+                    foreach net [lrange $nets 0 1] cx [list [expr {$fx + 0.145}] [expr {$fx + 0.435 + $l}]] {
+                        if {$net ni {vss vdd}} {
+                            dict update bands $band points {dict lappend points $net $cx}
+                        }
+                    }
+                    dict update bands g points {dict lappend points [lindex $nets 2] [expr {$fx + 0.29 + $l / 2.0}]}
+                }
+                set width [expr {max($width, $nf * $pitch)}]
+                if {$kind eq "nfet"} {
+                    set wide_n [expr {max($wide_n, $w)}]
+                } else {
+                    set wide_p [expr {max($wide_p, $w)}]
+                }
+            }
+            set x [expr {$x + $width}]
+        }
+        set x [expr {max($x, $left + $lane_pitch * [llength $own])}]
+        set lane_x [expr {$left + $lane_pitch / 2.0}]
+        foreach net $own {
+            dict set lanes $net $lane_x
+            set lane_x [expr {$lane_x + $lane_pitch}]
+        }
+    }
+    set right [expr {$x - $gap + $edge}]
+
+    # TRACK LEVELS
+    set levels [dict create]
+    foreach band {n g p} {
+        dict set levels $band [pack [dict get $bands $band] $lanes $lines]
+    }
+
+    # HEIGHTS
+    # NMOS aligned at their gates and PMOS at theirs, so that both gate strips run straight.
+    set vss_y 0.6
+    set first_n [expr {$vss_y + 0.9 + 0.6 * ([count [dict get $levels n]] - 1)}]
+    set ntop [expr {$first_n + 0.6 + $wide_n}]
+    set first_g [expr {$ntop + 0.9}]
+    set pbottom [expr {$first_g + 0.6 * ([count [dict get $levels g]] - 1) + 0.9}]
+    set first_p [expr {$pbottom + $wide_p + 0.6}]
+    set vdd_y [expr {$first_p + 0.6 * ([count [dict get $levels p]] - 1) + 0.9}]
+    set top [expr {$vdd_y + 0.9}]
+    set heights [dict create]
+    foreach band {n g p} start [list $first_n $first_g $first_p] step {-1 1 1} {
+        dict for {net entry} [dict get $levels $band] {
+            dict set heights $band $net [expr {$start + $step * 0.6 * [lindex $entry 0]}]
+        }
+    }
+    set nsd [dict get $heights n]
+    dict set nsd vss $vss_y
+    set psd [dict get $heights p]
+    dict set psd vdd $vdd_y
+    set gate_y [dict get $heights g]
+
+    # DEVICES
+    foreach device $devices {
+        lassign $device kind name w l fx nets
+        if {$kind eq "nfet"} {
+            comparator::wired nfet $name $w $l 1 $fx [expr {$ntop - $w}] top $nets $nsd $gate_y
+        } else {
+            comparator::wired pfet $name $w $l 1 $fx $pbottom bottom $nets $psd $gate_y
+        }
+    }
+
+    # SUPPLIES
+    caps::rect nwell 0 [expr {$pbottom - 0.9}] $right [expr {$vdd_y + 0.6}]
+    comparator::tap p 0.5 [expr {$right - 0.5}] $vss_y
+    comparator::tap n 0.5 [expr {$right - 0.5}] $vdd_y
+    foreach net {vss vdd} y [list $vss_y $vdd_y] {
+        caps::rect metal2 0.5 [expr {$y - 0.25}] [expr {$right - 0.5}] [expr {$y + 0.25}]
+        box [caps::um 0.5]um [caps::um [expr {$y - 0.25}]]um [caps::um 1.5]um [caps::um [expr {$y + 0.25}]]um
+        label $net FreeSans 0.3 0 0 0 c metal2
+    }
+
+    # TRACKS
+    foreach band {n g p} {
+        dict for {net entry} [dict get $levels $band] {
+            lassign $entry - x1 x2
+            set y [dict get $heights $band $net]
+            caps::rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        }
+    }
+
+    # LANES
+    # Inputs come up from the bottom edge and outputs leave at the top edge. Inner nets are
+    # labelled on their lanes too, so that the extraction keeps their names.
+    set lengths [dict create]
+    dict for {net x} $lanes {
+        set ys {}
+        foreach band {n g p} {
+            if {[dict exists $heights $band $net]} {
+                set y [dict get $heights $band $net]
+                lappend ys $y
+                caps::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            }
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        if {$net in $inputs} {
+            set y1 0.0
+            set mark [list $y1 1.0]
+        } elseif {$net in $outputs} {
+            set y2 $top
+            set mark [list [expr {$top - 1.0}] $top]
+        } else {
+            set middle [expr {($y1 + $y2) / 2.0}]
+            set mark [list [expr {$middle - 0.2}] [expr {$middle + 0.2}]]
+        }
+        caps::rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        lassign $mark low high
+        box [caps::um [expr {$x - 0.2}]]um [caps::um $low]um [caps::um [expr {$x + 0.2}]]um [caps::um $high]um
+        label $net FreeSans 0.3 0 0 0 c metal3
+        if {$net in $lines} {
+            set length [expr {$top - [dict get $heights n $net]}]
+            foreach band {n p} {
+                lassign [dict get $levels $band $net] - x1 x2
+                set length [expr {$length + $x2 - $x1 - 0.4}]
+            }
+            dict set lengths $net $length
+        }
+    }
+
+    dict for {net length} $lengths {
+        puts [format "clockgen %s wire from driver to pin: %.2f um" $net $length]
+    }
+    select top cell
+    set area [box size]
+    puts [format "clockgen area: %.2f x %.2f um" [expr {[lindex $area 0] / 200.0}] [expr {[lindex $area 1] / 200.0}]]
+}
+
+drc off
+clockgen::draw $clockgen_gates
+gds write clockgen
+quit -noprompt

@@ -1,6 +1,6 @@
 # Lowfeed
 
-Lowfeed is a second-order, 1-bit switched-capacitor delta-sigma modulator for SKY130. It is the power-telemetry ADC of a processor die and digitizes a differential rail or current-sense voltage. In fast mode it runs from a 10 MHz clock at an oversampling ratio of 64 (78.1 kHz band) and tracks load steps. In slow mode it runs from 2.5 MHz at a quarter of the bias current (19.5 kHz band) for idle periods. The `slow` pin selects the mode. The clock, a differential reference and a 10 uA bias current come from the bench.
+Lowfeed is a second-order, 1-bit switched-capacitor delta-sigma modulator for SKY130. It is the power-telemetry ADC of a processor die and digitizes a differential rail or current-sense voltage. In fast mode it runs from a 10 MHz clock at an oversampling ratio of 64 (78.1 kHz band) and tracks load steps. In slow mode it runs from 2.5 MHz at a quarter of the bias current (19.5 kHz band) for idle periods. The `slow` pin selects the mode. The clock, a differential reference and a 10 uA bias current come from the bench. The `pd` pin powers it down while the die idles.
 
 The loop is the low-distortion input-feedforward form. The input is fed forward to a passive capacitive summer ahead of the comparator, so the signal transfer is unity and the two integrators carry only shaped quantization noise.
 
@@ -27,10 +27,10 @@ The loop is the low-distortion input-feedforward form. The input is fed forward 
 | Second integrator | `circuits/int2.spice` | connects OTA2, its CMFB and its network; drawn in `layout/` |
 | Second network | `circuits/int2_network.spice` | C2, Ci2, reset switches |
 | Passive summer | `circuits/summer.spice` | Cx : Cw1 : Cw2 = 50 : 400 : 400 fF, split left plates |
-| Comparator | `circuits/comparator.spice` | PMOS-input StrongARM with SR latch |
+| Comparator | `circuits/comparator.spice` | PMOS-input StrongARM with SR latch, which `pd` clears |
 | Quantizer | `circuits/quantizer.spice` | joins the summer and the comparator; drawn in `layout/` |
-| Clock generator | `circuits/clockgen.spice` | non-overlapping phases, early phase, DAC gates |
-| Bias cell | `circuits/bias.spice` | cascode bias from `ibias`, quarter current when `slow` is high |
+| Clock generator | `circuits/clockgen.spice` | non-overlapping phases, early phase, DAC gates, held by `pd`; drawn in `layout/` |
+| Bias cell | `circuits/bias.spice` | cascode bias from `ibias`, quarter current when `slow` is high, lines clamped off by `pd`; drawn in `layout/` |
 | Top level | `circuits/lowfeed.spice` | instances only |
 | Decimator | `rtl/sinc3_decimator.sv` | sinc3 by 64, Hogenauer form, 20-bit output with a valid strobe |
 | Model | `lowfeed/model.py` | the loop's difference equations with each non-ideality as a term |
@@ -44,10 +44,11 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | in | analog input, 0.35 V common mode, 0.5 V differential full scale |
 | refp, refn | in | reference, 0.60 V and 0.10 V |
-| ibias | in | 10 uA from the bench, sunk by a diode-connected nfet |
+| ibias | in | 10 uA from the host's own source, sunk by a diode-connected nfet, also in power-down |
 | clk | in | 10 MHz (fast) or 2.5 MHz (slow), 50% duty |
-| rst | in | high clears both integrators; hold it for at least 16 clock cycles |
+| rst | in | high clears both integrators; hold it for at least 16 clock cycles, and 32 after `pd` falls |
 | slow | in | high selects slow mode |
+| pd | in | high powers the modulator down with the clock running; `dout` is then held low |
 | dout | out | bitstream, 1 is +FS |
 
 <!-- results: begin -->
@@ -182,13 +183,15 @@ Each is a patch that `signoff run` applies to a copy of the project, and each mu
 | The decimator's third comb delay loaded from the first comb | `decimator_comb_delay.patch` | `decimator_failures` |
 | The refn unit of the second integrator's negative C2 wired to the refp part's bottom plate (layout) | `int2_c2lbn_unit_on_c2lan.patch` | LVS of `int2` |
 | The via3 from the quantizer's negative top-plate bus to its riser left out (layout) | `quantizer_cmpn_via3_missing.patch` | LVS of `quantizer` |
+| The clamp of the vbnc line with its gate on pdb (layout) | `bias_clamp_gate_on_pdb.patch` | LVS of `bias` |
+| The clamp of the sink gate line vbn left out, alike in schematic and layout | `bias_sink_line_unclamped.patch` | `pd_current_tt` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
-| `layout/` | Magic Tcl scripts of the drawn cells: the capacitor arrays, OTA and switch-row procedures and the channel join that both integrators call with their own sizes (`int1.tcl`, `int2.tcl`), the summer arrays and the comparator that `quantizer.tcl` joins, and `extract.tcl`, the flat extraction and antenna check of a drawn cell |
+| `layout/` | Magic Tcl scripts of the drawn cells: the bias cell and the clock generator, the capacitor arrays, OTA and switch-row procedures and the channel join that both integrators call with their own sizes (`int1.tcl`, `int2.tcl`), the summer arrays and the comparator that `quantizer.tcl` joins, and `extract.tcl`, the flat extraction and antenna check of a drawn cell |
 | `extraction/` | the configuration that compares int1's netlists, run by `make extraction`, and the one that times 50 cycles, run by `make cycles` |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `rtl/` | the sinc3 decimator in SystemVerilog |
