@@ -105,3 +105,26 @@ def test_figure_of_merit_without_power_fails(run):
     values.write_text("\n".join(line for line in values.read_text().splitlines() if "power_fast" not in line) + "\n")
     with pytest.raises(ValueError):
         datasheet_table.figure_of_merit(run)
+
+
+# POWER-DOWN TABLE
+
+POWERDOWN_RUN = ROOT / "tests" / "cases" / "powerdown_run"
+
+
+def test_powerdown_table_has_every_corner_in_its_column():
+    lines = datasheet_table.powerdown_table(POWERDOWN_RUN, "a test run").splitlines()
+    assert lines[3] == "| Quantity | Unit | ff_cold | ss_cold | ss_hot | tt |"
+    assert lines[5].endswith("| uA | 0.046 | 0.013 | 0.117 | 0.037 |")
+    assert lines[6].endswith("| us | 3.30 | 3.30 | 3.30 | 3.30 |")
+    assert lines[7].endswith("| us | 13.20 | 13.20 | 13.20 | 13.20 |")
+
+
+def test_powerdown_table_fails_on_a_missing_corner(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(POWERDOWN_RUN, folder)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("wake_slow,ss_hot")))
+    with pytest.raises(ValueError, match="wake_slow at ss_hot"):
+        datasheet_table.powerdown_table(folder, "a test run")

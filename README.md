@@ -152,15 +152,17 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 ## Layout
 
-Three cells are drawn in Magic from the kit's device generators, each DRC and LVS clean with its own configuration and row. The bounding boxes below are printed by `make layout`.
+Every block of the modulator is drawn in Magic from the kit's device generators, as five cells, each DRC and LVS clean with its own configuration and row. The sizes below are printed by `make layout`, and the areas are the sign-off's figures.
 
 | Cell | Contents | Size | Area |
 |---|---|---|---|
 | `int1` | OTA1, its CMFB, C1, Ci1 and Cg in common-centroid arrays with dummy rings, and their switches | 222.8 x 268.1 um | 59,722 um2 |
 | `int2` | OTA2, its CMFB, C2 and Ci2 in one common-centroid array with a dummy ring, and their switches | 141.3 x 167.8 um | 23,713 um2 |
 | `quantizer` | the summer's units common-centroid per side with dummy rings, their switches, and the StrongARM with its SR latch | 193.0 x 71.8 um | 13,845 um2 |
+| `bias` | the reference and unit mirrors in two common-centroid rows with dummies, each replica branch under its own tail finger, the mode switches and clamps at the row ends | 52.9 x 47.5 um | 2,515 um2 |
+| `clockgen` | one NMOS and one PMOS row of the kit's transistors, gate by gate, with the phase outputs and DAC gates on the top edge and equal driver-to-pin wires on p1, p1b, p2 and p2b | 127.5 x 20.9 um | 2,665 um2 |
 
-The clock generator and the bias cell are not drawn yet, so the modulator has no drawn top and its whole area is not known. The pictures are `doc/int1_layout.png`, `doc/int2_layout.png` and `doc/quantizer_layout.png`.
+The five cells add up to 102,460 um2 before the wiring between them; the drawn top, which places and wires them, comes later. The pictures are `doc/int1_layout.png`, `doc/int2_layout.png`, `doc/quantizer_layout.png`, `doc/bias_layout.png` and `doc/clockgen_layout.png`.
 
 ## Set-up
 
@@ -169,7 +171,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
     make          # the modulator at typical, fast and slow mode (dc bench)
     make check    # the tests and the whole sign-off
 
-`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the first integrator, the second integrator and the quantizer into `build/CELL.gds` and extracts each (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, and `int1.toml`, `int2.toml` and `quantizer.toml` for the drawn cells). It prints each log when all have ended, then the antenna check of every drawn cell (`make antenna`), then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/CELL_merged.spice`, is the netlist that every bench holding that cell simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. The sign-off does not check antennas, so the extraction script also runs Magic's antenna rules, and `tools/antenna_report.py` fails `make check` on any violation or on a log where the check did not finish. `make extraction` compares int1's merged netlist with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), `make cycles` times 50 modulator cycles at tt with the drawn cells extracted and with every block a schematic, outside CI (see `doc/timing.md`), and `make doc/CELL_layout.png` draws the picture of a cell's layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
+`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the five cells into `build/CELL.gds` and extracts each (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, and `int1.toml`, `int2.toml`, `quantizer.toml`, `bias.toml` and `clockgen.toml` for the drawn cells). It prints each log when all have ended, then the antenna check of every drawn cell (`make antenna`), then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/CELL_merged.spice`, is the netlist that every bench holding that cell simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. The sign-off does not check antennas, so the extraction script also runs Magic's antenna rules, and `tools/antenna_report.py` fails `make check` on any violation or on a log where the check did not finish. `make extraction` compares int1's merged netlist with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), `make cycles` times 50 modulator cycles at tt with the drawn cells extracted and with every block a schematic, outside CI (see `doc/timing.md`), and `make doc/CELL_layout.png` draws the picture of a cell's layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
 
 ## Planted faults
 
@@ -184,6 +186,7 @@ Each is a patch that `signoff run` applies to a copy of the project, and each mu
 | The refn unit of the second integrator's negative C2 wired to the refp part's bottom plate (layout) | `int2_c2lbn_unit_on_c2lan.patch` | LVS of `int2` |
 | The via3 from the quantizer's negative top-plate bus to its riser left out (layout) | `quantizer_cmpn_via3_missing.patch` | LVS of `quantizer` |
 | The clamp of the vbnc line with its gate on pdb (layout) | `bias_clamp_gate_on_pdb.patch` | LVS of `bias` |
+| The via2 from the f2 lane to its gate track left out (layout) | `clockgen_f2_via2_missing.patch` | LVS of `clockgen` |
 | The clamp of the sink gate line vbn left out, alike in schematic and layout | `bias_sink_line_unclamped.patch` | `pd_current_tt` |
 
 ## Layout of the repository

@@ -49,7 +49,7 @@ The 200-bit count of the DC rows starts at the first rising `clk` edge after `rs
 
 ## Performance
 
-Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with the first and second integrators and the quantizer taken from the extractions of their layouts (Magic, capacitance only, parallel fingers merged into one device each) and the clock generator and the bias cell as schematics. The settle bench is the one exception: it holds a fixed 1 mV at the comparator, so it keeps the summer and the comparator apart as schematics around the extracted integrators. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
+Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with every block (the two integrators, the quantizer, the bias cell and the clock generator) taken from the extraction of its layout (Magic, capacitance only, parallel fingers merged into one device each). The settle bench is the one exception: it holds a fixed 1 mV at the comparator, so it keeps the summer and the comparator apart as schematics beside the extracted integrators, bias cell and clock generator. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
 
 <!-- performance: begin -->
 Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores (83 minutes in all). Each figure is the worst over the corners,
@@ -188,9 +188,11 @@ After `pd` falls the gate lines recharge from their replicas and the SC CMFB bri
 | First integrator (OTA1, its CMFB, switches and capacitors), drawn | 222.8 x 268.1 um, 59,722 um2 | `make layout` |
 | Second integrator (OTA2, its CMFB, switches and capacitors), drawn | 141.3 x 167.8 um, 23,713 um2 | `make layout` |
 | Quantizer (summer, StrongARM and SR latch), drawn | 193.0 x 71.8 um, 13,845 um2 | `make layout` |
+| Bias cell (mirrors, replicas, mode switches and power-down clamps), drawn | 52.9 x 47.5 um, 2,515 um2 | `make layout`, area from the sign-off |
+| Clock generator, drawn | 127.5 x 20.9 um, 2,665 um2 | `make layout` |
 | Decimator, stock flow on sky130hd | 26,450 um2 die, 10,187 um2 of cells | `flow` bench |
 
-The clock generator and the bias cell are not drawn yet, and there is no drawn top, so the modulator's whole area is not known. The three drawn cells add up to 97,280 um2 before the wiring between them.
+Every block is drawn, and the five cells add up to 102,460 um2 before the wiring between them. There is no drawn top yet, so the modulator's whole area is not known.
 
 ## Plots
 
@@ -228,10 +230,17 @@ The drawn second integrator (`make doc/int2_layout.png`): OTA2 on the left of th
 
 The drawn quantizer (`make doc/quantizer_layout.png`): the comparator in the middle, each side's summer array and switch row mirrored about it.
 
+![Layout of the bias cell](bias_layout.png)
+
+The drawn bias cell (`make doc/bias_layout.png`): the two mirror rows below, the replica, switch and clamp rows above, every port on the top edge.
+
+![Layout of the clock generator](clockgen_layout.png)
+
+The drawn clock generator (`make doc/clockgen_layout.png`): the PMOS row over the NMOS row, the outputs on the top edge and the inputs on the bottom edge.
+
 ## Open items
 
 - OTA1's offset reaches the input nearly one for one: over 40 mismatch samples its sigma is 0.79 mV at ss_hot in the OTA1 bench (0.16% of full scale, about 6% more with the right-plate parasitics of the layout), and the worst sample reads 1.87 mV. The modulator has no trim and no chopping, so a user who needs better DC accuracy must calibrate the offset out. The DC accuracy note gives the derivation.
-- The clock generator and the bias cell are not drawn, and are simulated from their schematics with estimated wire loads.
 - The extracted quantizer decides a 1 mV input in 2.69 ns at ss_cold against 3 ns (1.37 ns on the schematic in the comparator bench), because in the extraction each latch node carries about 29 fF and the pair's tail about 42 fF. Its decision bench also prints a systematic threshold of 3.1 to 5.3 mV over the corners, against 0.1 mV on the schematic, from small asymmetries of the drawn latch. Both are inside their rows, the first with a margin of 10%.
 - The transistor benches are noiseless, and the model's noise is an estimate from `.noise`.
 - The decimator's port delays in the flow (20% of the period) are budgets, not the modulator's own timing, and both flow corners use the flow's one nominal parasitic extraction.

@@ -73,3 +73,7 @@ Each entry is a failure met while building the first cut, with its cause and its
 - **Positive and negative plate nets shorted in the channel.** The trunk list kept the net names of the side drawn last. The trunks are stored without their side and named per side.
 - **Negative switch row's tracks left open.** A stub pushed past the supply column makes a row's bounding box 0.3 um wider than its tracks, so the bridge over the comparator stopped short. Each bridge now reaches 0.5 um into its rows.
 - **Tail tap unconnected.** Once no device column landed on it, the tap of the input pair's well had no via, and LVS failed. Every tap has its own vias at both ends.
+
+## Clock generator layout
+
+- **Non-overlap at 2.52 ns at ss_cold on the first extraction.** The first placement put the feedback delay stages beside the phase drivers and the comparator clock at the far end of the row, so the delay nets (f1a, f1, f2a, f2, d1, d2) ran the length of the cell on full-height metal3 lanes and carried 6 to 7 fF each against the 2 fF estimated in the schematic. Each delay stage now sits next to the gate it feeds and the comparator clock next to e1, for 2.13 ns against the 2.5 ns row.
