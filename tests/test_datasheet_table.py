@@ -118,6 +118,7 @@ def test_powerdown_table_has_every_corner_in_its_column():
     assert lines[5].endswith("| uA | 0.046 | 0.013 | 0.117 | 0.037 |")
     assert lines[6].endswith("| us | 3.30 | 3.30 | 3.30 | 3.30 |")
     assert lines[7].endswith("| us | 13.20 | 13.20 | 13.20 | 13.20 |")
+    assert lines[8].endswith("| V | 0.695 | 0.729 | 0.678 | 0.690 |")
 
 
 def test_powerdown_table_fails_on_a_missing_corner(tmp_path):

@@ -287,6 +287,16 @@ def powerdown_table(folder, run):
         if missing:
             raise ValueError(f"the run has no {' or '.join(rows_of)} at " + ", ".join(missing))
         lines.append(f"| {about} | {unit} | " + " | ".join(form.format(found[rows_of, c]) for c in corners) + " |")
+    pins = []
+    for corner in corners:
+        log = folder / "spec" / "powerdown" / corner / "run.log"
+        if not log.exists():
+            raise ValueError(f"no powerdown run at {corner}")
+        figures = run_figures(log)
+        if "ibias_pd_v" not in figures:
+            raise ValueError(f"the powerdown run at {corner} printed no ibias_pd_v")
+        pins.append(f"{figures['ibias_pd_v']:.3f}")
+    lines.append("| `ibias` pin in power-down, 10 uA from the host | V | " + " | ".join(pins) + " |")
     return "\n".join(lines + [POWERDOWN_END])
 
 
