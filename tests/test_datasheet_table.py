@@ -129,3 +129,11 @@ def test_powerdown_table_fails_on_a_missing_corner(tmp_path):
                               if not line.startswith("wake_slow,ss_hot")))
     with pytest.raises(ValueError, match="wake_slow at ss_hot"):
         datasheet_table.powerdown_table(folder, "a test run")
+
+
+def test_powerdown_table_fails_on_a_log_without_the_pin_level(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(POWERDOWN_RUN, folder)
+    (folder / "spec" / "powerdown" / "tt" / "run.log").write_text("current_ua = 3.5e-02\n")
+    with pytest.raises(ValueError, match="no measure ibias_pd_v"):
+        datasheet_table.powerdown_table(folder, "a test run")

@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import statistics
 import sys
 import tomllib
@@ -241,6 +242,17 @@ def table(configs, folders, run):
     return "\n".join(lines + [""] + dc_table(folders[0], corners, count) + [END])
 
 
+def corner_table_head(marker, source, first, corners):
+    """Opening lines of a table with a column a corner."""
+    return [
+        marker,
+        f"Written by `tools/datasheet_table.py` from {source}.",
+        "",
+        f"| {first} | Unit | " + " | ".join(corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+    ]
+
+
 def model_table(folder, run):
     """Every corner's model parameters and SNDR, from the params.json the model bench wrote."""
     corners = sorted(p.name for p in (folder / "spec" / "model").iterdir() if (p / "params.json").exists())
@@ -252,18 +264,20 @@ def model_table(folder, run):
         for entry in csv.DictReader(handle):
             if entry["row"] == "model_sndr":
                 sndr[entry["where"]] = float(entry["value"])
-    lines = [
-        MODEL_BEGIN,
-        f"Written by `tools/datasheet_table.py` from the model bench of {run}.",
-        "",
-        "| Parameter | Unit | " + " | ".join(corners) + " |",
-        "|---|---|" + "---|" * len(corners),
-    ]
+    lines = corner_table_head(MODEL_BEGIN, f"the model bench of {run}", "Parameter", corners)
     for name, scale, unit, form in PARAMETERS:
         cells = [form.format(params[c][name] * scale) for c in corners]
         lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
     lines.append("| SNDR at -6 dBFS | dB | " + " | ".join(f"{sndr[c]:.2f}" for c in corners) + " |")
     return "\n".join(lines + [MODEL_END])
+
+
+def measured(log, name):
+    """The last value of an ngspice measure in a run's log; an average prints its window after it."""
+    found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)(?:\s+from=.*)?$", log.read_text(errors="replace"), re.M)
+    if not found:
+        raise ValueError(f"{log} has no measure {name}")
+    return float(found[-1])
 
 
 def powerdown_table(folder, run):
@@ -275,13 +289,7 @@ def powerdown_table(folder, run):
                 if entry["row"] in rows_of:
                     found[rows_of, entry["where"].split()[0]] = float(entry["value"])
     corners = sorted({corner for _, corner in found})
-    lines = [
-        POWERDOWN_BEGIN,
-        f"Written by `tools/datasheet_table.py` from {run}.",
-        "",
-        "| Quantity | Unit | " + " | ".join(corners) + " |",
-        "|---|---|" + "---|" * len(corners),
-    ]
+    lines = corner_table_head(POWERDOWN_BEGIN, run, "Quantity", corners)
     for rows_of, about, unit, form in POWERDOWN_COLUMNS:
         missing = [corner for corner in corners if (rows_of, corner) not in found]
         if missing:
@@ -292,10 +300,7 @@ def powerdown_table(folder, run):
         log = folder / "spec" / "powerdown" / corner / "run.log"
         if not log.exists():
             raise ValueError(f"no powerdown run at {corner}")
-        figures = run_figures(log)
-        if "ibias_pd_v" not in figures:
-            raise ValueError(f"the powerdown run at {corner} printed no ibias_pd_v")
-        pins.append(f"{figures['ibias_pd_v']:.3f}")
+        pins.append(f"{measured(log, 'ibias_pd_v'):.3f}")
     lines.append("| `ibias` pin in power-down, 10 uA from the host | V | " + " | ".join(pins) + " |")
     return "\n".join(lines + [POWERDOWN_END])
 

@@ -54,11 +54,11 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 <!-- results: begin -->
 ## Results
 
-Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores (83 minutes in all).
-The first and second integrators and the quantizer are drawn, so every modulator bench (dc, sine, startup,
-settle, and the block runs of the model and agreement benches) simulates the project's extraction of their
-layouts (Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`), and the clock
-generator and the bias cell are schematics. The model, decimator and flow figures come from command benches.
+Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores (119 minutes in all).
+Every block of the modulator is drawn, so every modulator bench (dc, sine, startup, powerdown, wakeup,
+and the block runs of the model and agreement benches) simulates the project's extraction of the layouts
+of int1, int2, the quantizer, the bias cell and the clock generator (Magic, capacitance only, parallel
+fingers merged by `tools/merge_fingers.py`). The model, decimator and flow figures come from command benches.
 The OTA benches load each OTA with the schematic network plus the extracted parasitics as lumped loads. In the
 lowfeed table the sign-off command writes "met on the schematic" for every met row, also for the
 rows whose bench holds the extracted cells.
@@ -70,24 +70,24 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | at least 60 | 77.921 | dB | tt | 77.921 | 77.921 | met on the schematic |
-| First integrator peak differential swing at -6 dBFS | at most 0.25 | 0.20888 | V | tt | 0.20888 | 0.20888 | met on the schematic (stretch) |
+| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | at least 60 | 74.145 | dB | tt | 74.145 | 74.145 | met on the schematic |
+| First integrator peak differential swing at -6 dBFS | at most 0.25 | 0.20483 | V | tt | 0.20483 | 0.20483 | met on the schematic (stretch) |
 | Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt xin=0.5 | 0 | 0 | met on the schematic |
 | Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt slow=1 xin=0.5 | 0 | 0 | met on the schematic |
-| Supply power, fast mode, clock running | at most 3 | 1.1832 | mW | tt xin=0.5 | 1.1832 | 1.1832 | met on the schematic |
-| Supply power, slow mode, clock running | at most 0.8 | 0.31176 | mW | tt slow=1 xin=0.5 | 0.31176 | 0.31176 | met on the schematic |
-| OTA1 DC gain at the integrator feedback factor and load | at least 55 | 62.119 | dB | ss_hot | 62.119 | 69.575 | met on the schematic |
-| OTA1 differential loop phase margin at the integrator feedback factor and load | at least 60 | 72.166 | deg | ff_cold | 72.166 | 78.82 | met on the schematic |
-| OTA1 common-mode feedback loop phase margin | at least 45 | 95.152 | deg | tt | 95.152 | 96.031 | met on the schematic |
-| OTA2 differential loop phase margin at its feedback factor and load | at least 60 | 73.401 | deg | ff_cold | 73.401 | 79.093 | met on the schematic |
-| OTA2 common-mode feedback loop phase margin | at least 45 | 90.982 | deg | tt | 90.982 | 92.165 | met on the schematic |
-| From the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.29 | us | tt | 0.09 | 0.29 | met on the schematic |
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 34.05 | ns | ss_hot | 20.178 | 34.05 | met on the schematic |
-| OTA1 DC gain, every one of 40 mismatch samples | at least 55 | 59.139 | dB | ss_hot sample 34 | 59.139 | 66.966 | met on the schematic |
-| Comparator input offset, untrimmed, every one of 40 mismatch samples | at most 30 | 12.164 | mV | ss_hot sample 10 | 0.095774 | 12.164 | met on the schematic |
-| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 | 72.45 | dB | ff_cold | 72.45 | 73.28 | met on the schematic |
-| Model SNDR, stretch | at least 72 | 72.45 | dB | ff_cold | 72.45 | 73.28 | met on the schematic (stretch) |
-| Bitstream mean, model against transistors | at most 0.01 | 0.000137 | FS | ff_cold | 6.5e-05 | 0.000137 | met on the schematic |
+| Supply power, fast mode, clock running | at most 3 | 1.1788 | mW | tt xin=0.5 | 1.1788 | 1.1788 | met on the schematic |
+| Supply power, slow mode, clock running | at most 0.8 | 0.29705 | mW | tt slow=1 xin=0.5 | 0.29705 | 0.29705 | met on the schematic |
+| OTA1 DC gain at the integrator feedback factor and load | at least 55 | 62.115 | dB | ss_hot | 62.115 | 69.576 | met on the schematic |
+| OTA1 differential loop phase margin at the integrator feedback factor and load | at least 60 | 72.174 | deg | ff_cold | 72.174 | 78.82 | met on the schematic |
+| OTA1 common-mode feedback loop phase margin | at least 45 | 95.14 | deg | tt | 95.14 | 96.04 | met on the schematic |
+| OTA2 differential loop phase margin at its feedback factor and load | at least 60 | 73.408 | deg | ff_cold | 73.408 | 79.093 | met on the schematic |
+| OTA2 common-mode feedback loop phase margin | at least 45 | 90.958 | deg | ff_cold | 90.958 | 92.138 | met on the schematic |
+| From the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.29 | us | tt | 0 | 0.29 | met on the schematic |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 34.118 | ns | ss_hot | 20.189 | 34.118 | met on the schematic |
+| OTA1 DC gain, every one of 40 mismatch samples | at least 55 | 59.541 | dB | ss_hot sample 13 | 59.541 | 66.591 | met on the schematic |
+| Comparator input offset, untrimmed, every one of 40 mismatch samples | at most 30 | 13.887 | mV | ss_hot sample 38 | 0.095853 | 13.887 | met on the schematic |
+| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 | 71.86 | dB | tt | 71.86 | 72.58 | met on the schematic |
+| Model SNDR, stretch | at least 72 | 71.86 | dB | tt | 71.86 | 72.58 | missed on the schematic (stretch) |
+| Bitstream mean, model against transistors | at most 0.01 | 0.000297 | FS | ss_hot | 4.6e-05 | 0.000297 | met on the schematic |
 | First integrator layout area | no limit | 59722 | um2 | the bounding box of int1 | 59722 | 59722 | measured (stretch) |
 | Self-checking bench: output words that differ from the reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench: output words compared | at least 1000 | 1280 |  | tt | 1280 | 1280 | met |
@@ -103,23 +103,35 @@ Its last line was SIGNOFF PASS, so it is signed off.
 | CMFB switch (1/0.15 um each side) at 0.8 V | at most 5000 | 1446.1 | ohm | ff_cold | 1446.1 | 1446.1 | met on the schematic |
 | Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 4.36 | us | ss_cold slow=1 | 1.96 | 4.36 | met on the schematic |
 | Comparator offset search run twice in one run: difference | at most 0 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| Comparator decision at 1 mV, slower sign | at most 3 | 1.3674 | ns | ss_cold | 0.40485 | 1.3674 | met on the schematic |
-| Non-overlap of p1 and p2, shortest gap | at least 0.5 | 0.73453 | ns | ff_cold | 0.73453 | 1.445 | met on the schematic |
-| Non-overlap of p1 and p2, longest gap | at most 2.5 | 1.5383 | ns | ss_cold | 0.78357 | 1.5383 | met on the schematic |
-| p1e falls ahead of p1 | at least 0.3 | 0.58554 | ns | ff_cold | 0.58554 | 1.2612 | met on the schematic |
-| Slowest 10-90% edge of p1, p2 and dacp | at most 0.5 | 0.34419 | ns | ss_cold | 0.19675 | 0.34419 | met on the schematic |
-| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.49182 | V | ss_cold xin=0.5 | 0.49182 | 0.5078 | met on the schematic |
-| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48836 | V | ss_cold xin=-0.5 | 0.48836 | 0.50524 | met on the schematic |
-| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10237 | V | ff_cold xin=-0.5 | 0.099725 | 0.10237 | met on the schematic |
-| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.096001 | V | ff_cold xin=-0.5 | 0.096001 | 0.10139 | met on the schematic |
-| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.30654 | V | ss_cold xin=-0.5 | 0.30654 | 0.61555 | met on the schematic |
-| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.27765 | V | ss_cold xin=-0.5 | 0.27765 | 0.59739 | met on the schematic |
-| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50774 | V | ff_cold slow=1 xin=0.5 | 0.50091 | 0.50774 | met on the schematic |
-| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50741 | V | ff_cold slow=1 xin=0.5 | 0.50052 | 0.50741 | met on the schematic |
-| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10171 | V | tt slow=1 xin=0.5 | 0.10058 | 0.10171 | met on the schematic |
-| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.093836 | V | ff_cold slow=1 xin=0.5 | 0.093836 | 0.098941 | met on the schematic |
-| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.36694 | V | ss_cold slow=1 xin=0.5 | 0.36694 | 0.67624 | met on the schematic |
-| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.34976 | V | ss_cold slow=1 xin=0.5 | 0.34976 | 0.66709 | met on the schematic |
+| Comparator decision at 1 mV, slower sign | at most 3 | 1.3976 | ns | ss_cold | 0.39126 | 1.3976 | met on the schematic |
+| Non-overlap of p1 and p2, shortest gap | at least 0.5 | 0.98048 | ns | ff_cold | 0.98048 | 2.0206 | met on the schematic |
+| Non-overlap of p1 and p2, longest gap | at most 2.5 | 2.1282 | ns | ss_cold | 1.0491 | 2.1282 | met on the schematic |
+| p1e falls ahead of p1 | at least 0.3 | 0.83924 | ns | ff_cold | 0.83924 | 1.8052 | met on the schematic |
+| Slowest 10-90% edge of p1, p2 and dacp | at most 0.5 | 0.39919 | ns | ss_cold | 0.23009 | 0.39919 | met on the schematic |
+| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.49298 | V | ss_cold xin=0.5 | 0.49298 | 0.50576 | met on the schematic |
+| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48944 | V | ss_cold xin=-0.5 | 0.48944 | 0.50362 | met on the schematic |
+| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10255 | V | ff_cold xin=-0.5 | 0.099583 | 0.10255 | met on the schematic |
+| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.097553 | V | tt xin=-0.5 | 0.097553 | 0.10068 | met on the schematic |
+| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.30777 | V | ss_cold xin=-0.5 | 0.30777 | 0.61467 | met on the schematic |
+| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.28161 | V | ss_cold xin=-0.5 | 0.28161 | 0.59945 | met on the schematic |
+| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50645 | V | ff_cold slow=1 xin=0.5 | 0.50041 | 0.50645 | met on the schematic |
+| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50638 | V | ff_cold slow=1 xin=0.5 | 0.50008 | 0.50638 | met on the schematic |
+| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10154 | V | ff_cold slow=1 xin=0.5 | 0.10068 | 0.10154 | met on the schematic |
+| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.095162 | V | ff_cold slow=1 xin=0.5 | 0.095162 | 0.098926 | met on the schematic |
+| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.36813 | V | ss_cold slow=1 xin=0.5 | 0.36813 | 0.67562 | met on the schematic |
+| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.35003 | V | ss_cold slow=1 xin=0.5 | 0.35003 | 0.66564 | met on the schematic |
+| Power-down: vdd current with pd high and the clock running, typical | at most 1 | 0.035294 | uA | tt | 0.035294 | 0.035294 | met |
+| Power-down: vdd current with pd high and the clock running | at most 10 | 0.1245 | uA | ss_hot | 0.01401 | 0.1245 | met |
+| Power-down: p1, p2, both DAC gates and dout, sum of their levels, clock running | at most 0.05 | 1.4968e-05 | V | ss_hot | 4.1834e-06 | 1.4968e-05 | met |
+| Power-down: comparator strobe below vdd, held in reset, clock running | at most 0.05 | 4.4022e-07 | V | ss_hot | 2.7541e-07 | 4.4022e-07 | met |
+| Fast mode: from pd falling to the first counted bit | at most 10 | 3.3005 | us | tt slow=0 | 3.3005 | 3.3005 | met |
+| Slow mode: from pd falling to the first counted bit | no limit | 13.2 | us | tt slow=1 | 13.2 | 13.2 | measured (stretch) |
+| After wake-up: OTA1 output common mode at the first counted edge, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.49001 | V | ss_cold slow=0 | 0.49001 | 0.50654 | met |
+| After wake-up: OTA2 output common mode at the first counted edge, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48795 | V | ss_cold slow=0 | 0.48795 | 0.5065 | met |
+| After wake-up: OTA1 input common mode at the first counted edge, refn within 30 mV | at least 0.07, at most 0.13 | 0.10267 | V | ff_cold slow=0 | 0.10055 | 0.10267 | met |
+| After wake-up: OTA2 input common mode at the first counted edge, refn within 30 mV | at least 0.07, at most 0.13 | 0.095054 | V | ff_cold slow=1 | 0.095054 | 0.10188 | met |
+| After wake-up: OTA1 tail source-drain voltage, least over the first 32 counted bits | at least 0.25 | 0.30967 | V | ss_cold slow=0 | 0.30967 | 0.67633 | met |
+| After wake-up: OTA2 tail source-drain voltage, least over the first 32 counted bits | at least 0.25 | 0.28195 | V | ss_cold slow=0 | 0.28195 | 0.66573 | met |
 
 ### int1
 
@@ -145,8 +157,27 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quantizer: a decision at 1 mV through the summer, slower sign, extracted | at most 3 | 2.6945 | ns | ss_cold | 0.82377 | 2.6945 | met |
+| Quantizer: a decision at 1 mV through the summer, slower sign, extracted | at most 3 | 2.7324 | ns | ss_cold | 0.82259 | 2.7324 | met |
 | Quantizer layout area | no limit | 13845 | um2 | the bounding box of quantizer | 13845 | 13845 | measured (stretch) |
+
+### bias
+
+Its last line was SIGNOFF PASS, so it is signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bias cell: every gate line within 1% of its final gate drive 5 us after pd falls, fast mode, extracted | at most 1 | 0.00077423 | % | ff_cold | 0.00012576 | 0.00077423 | met |
+| Bias cell layout area | no limit | 2514.9 | um2 | the bounding box of bias | 2514.9 | 2514.9 | measured (stretch) |
+
+### clockgen
+
+Its last line was SIGNOFF PASS, so it is signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Clock generator: shortest gap between p1 and p2, extracted | at least 0.5 | 0.98048 | ns | ff_cold | 0.98048 | 2.0206 | met |
+| Clock generator: longest gap between p1 and p2, extracted | at most 2.5 | 2.1282 | ns | ss_cold | 1.0491 | 2.1282 | met |
+| Clock generator layout area | no limit | 2665 | um2 | the bounding box of clockgen | 2665 | 2665 | measured (stretch) |
 
 <!-- results: end -->
 

@@ -2,7 +2,7 @@
 
 Lowfeed is a second-order, 1-bit switched-capacitor delta-sigma modulator on SKY130, the power-telemetry ADC of a processor die. It uses the low-distortion input-feedforward loop with two delaying integrators, a small resonator path (Cg) and a passive summer ahead of a PMOS-input StrongARM comparator. In fast mode it runs from a 10 MHz clock at OSR 64 (78.1 kHz band), and in slow mode from 2.5 MHz at a quarter of the bias current (19.5 kHz band). A sinc3 decimator by 64 in SystemVerilog turns the bitstream into 20-bit words.
 
-Every figure here comes from the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores, unless a line names another run.
+Every figure here comes from the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores, unless a line names another run.
 
 ## Ports
 
@@ -52,29 +52,29 @@ The 200-bit count of the DC rows starts at the first rising `clk` edge after `rs
 Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with every block (the two integrators, the quantizer, the bias cell and the clock generator) taken from the extraction of its layout (Magic, capacitance only, parallel fingers merged into one device each). The settle bench is the one exception: it holds a fixed 1 mV at the comparator, so it keeps the summer and the comparator apart as schematics beside the extracted integrators, bias cell and clock generator. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
 
 <!-- performance: begin -->
-Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores (83 minutes in all). Each figure is the worst over the corners,
+Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores (119 minutes in all). Each figure is the worst over the corners,
 modes and samples that its row covers.
 
 | Parameter | Worst | Unit | Where | Limit | Simulated on |
 |---|---|---|---|---|---|
-| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | 77.92 | dB | tt | at least 60 | transistors, extracted int1, int2 and quantizer |
-| First integrator peak differential swing at -6 dBFS (stretch) | 0.2089 | V | tt | at most 0.25 | transistors, extracted int1, int2 and quantizer |
-| Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt xin=0.5 | at most 0.02 | transistors, extracted int1, int2 and quantizer |
-| Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt slow=1 xin=0.5 | at most 0.02 | transistors, extracted int1, int2 and quantizer |
-| Supply power, fast mode, clock running | 1.183 | mW | tt xin=0.5 | at most 3 | transistors, extracted int1, int2 and quantizer |
-| Supply power, slow mode, clock running | 0.3118 | mW | tt slow=1 xin=0.5 | at most 0.8 | transistors, extracted int1, int2 and quantizer |
+| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | 74.14 | dB | tt | at least 60 | transistors, every block extracted |
+| First integrator peak differential swing at -6 dBFS (stretch) | 0.2048 | V | tt | at most 0.25 | transistors, every block extracted |
+| Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt xin=0.5 | at most 0.02 | transistors, every block extracted |
+| Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt slow=1 xin=0.5 | at most 0.02 | transistors, every block extracted |
+| Supply power, fast mode, clock running | 1.179 | mW | tt xin=0.5 | at most 3 | transistors, every block extracted |
+| Supply power, slow mode, clock running | 0.297 | mW | tt slow=1 xin=0.5 | at most 0.8 | transistors, every block extracted |
 | OTA1 DC gain at the integrator feedback factor and load | 62.12 | dB | ss_hot | at least 55 | schematic, extracted loads |
 | OTA1 differential loop phase margin at the integrator feedback factor and load | 72.17 | deg | ff_cold | at least 60 | schematic, extracted loads |
-| OTA1 common-mode feedback loop phase margin | 95.15 | deg | tt | at least 45 | schematic, extracted loads |
-| OTA2 differential loop phase margin at its feedback factor and load | 73.4 | deg | ff_cold | at least 60 | schematic, extracted loads |
-| OTA2 common-mode feedback loop phase margin | 90.98 | deg | tt | at least 45 | schematic, extracted loads |
-| From the end of a supply ramp, bias currents and OTA output common modes settled | 0.29 | us | tt | at most 10 | transistors, extracted int1, int2 and quantizer |
-| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 34.05 | ns | ss_hot | at most 40 | transistors, extracted int1, int2 and quantizer |
-| OTA1 DC gain, every one of 40 mismatch samples | 59.14 | dB | ss_hot sample 34 | at least 55 | schematic, extracted loads |
-| Comparator input offset, untrimmed, every one of 40 mismatch samples | 12.16 | mV | ss_hot sample 10 | at most 30 | schematic |
-| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | 72.45 | dB | ff_cold | at least 68 | model, block runs with extracted int1, int2 and quantizer |
-| Model SNDR, stretch | 72.45 | dB | ff_cold | at least 72 | model, block runs with extracted int1, int2 and quantizer |
-| Bitstream mean, model against transistors | 0.000137 | FS | ff_cold | at most 0.01 | transistors (extracted int1, int2 and quantizer) and model |
+| OTA1 common-mode feedback loop phase margin | 95.14 | deg | tt | at least 45 | schematic, extracted loads |
+| OTA2 differential loop phase margin at its feedback factor and load | 73.41 | deg | ff_cold | at least 60 | schematic, extracted loads |
+| OTA2 common-mode feedback loop phase margin | 90.96 | deg | ff_cold | at least 45 | schematic, extracted loads |
+| From the end of a supply ramp, bias currents and OTA output common modes settled | 0.29 | us | tt | at most 10 | transistors, every block extracted |
+| First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 34.12 | ns | ss_hot | at most 40 | transistors, extracted int1, int2, bias cell and clock generator |
+| OTA1 DC gain, every one of 40 mismatch samples | 59.54 | dB | ss_hot sample 13 | at least 55 | schematic, extracted loads |
+| Comparator input offset, untrimmed, every one of 40 mismatch samples | 13.89 | mV | ss_hot sample 38 | at most 30 | schematic |
+| Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | 71.86 | dB | tt | at least 68 | model, block runs with every block extracted |
+| Model SNDR, stretch | 71.86 | dB | tt | at least 72 | model, block runs with every block extracted |
+| Bitstream mean, model against transistors | 0.000297 | FS | ss_hot | at most 0.01 | transistors, every block extracted, and model |
 | First integrator layout area (stretch) | 59722 | um2 | the bounding box of int1 | printed | layout |
 | Self-checking bench: output words that differ from the reference model | 0 |  | logic, no corner | at most 0 | RTL in Icarus |
 | Self-checking bench: output words compared | 1280 |  | logic, no corner | at least 1000 | RTL in Icarus |
@@ -88,32 +88,49 @@ modes and samples that its row covers.
 | Input switch resistance from 0.1 to 0.6 V | 428.6 | ohm | ss_hot | at most 1000 | schematic |
 | Phase-2 series path of the first integrator: reference, DAC switch, right-plate switch | 336.9 | ohm | ss_hot | at most 1200 | schematic |
 | CMFB switch (1/0.15 um each side) at 0.8 V | 1446 | ohm | ff_cold | at most 5000 | schematic |
-| Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | 4.36 | us | ss_cold slow=1 | at most 10 | transistors, extracted int1, int2 and quantizer |
+| Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | 4.36 | us | ss_cold slow=1 | at most 10 | transistors, every block extracted |
 | Comparator offset search run twice in one run: difference | 0 | mV | tt | at most 0 | schematic |
-| Comparator decision at 1 mV, slower sign | 1.367 | ns | ss_cold | at most 3 | schematic |
-| Non-overlap of p1 and p2, shortest gap | 0.7345 | ns | ff_cold | at least 0.5 | schematic |
-| Non-overlap of p1 and p2, longest gap | 1.538 | ns | ss_cold | at most 2.5 | schematic |
-| p1e falls ahead of p1 | 0.5855 | ns | ff_cold | at least 0.3 | schematic |
-| Slowest 10-90% edge of p1, p2 and dacp | 0.3442 | ns | ss_cold | at most 0.5 | schematic |
-| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.4918 | V | ss_cold xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1, int2 and quantizer |
-| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.4884 | V | ss_cold xin=-0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1, int2 and quantizer |
-| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.09972 | V | ss_cold xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1, int2 and quantizer |
-| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.096 | V | ff_cold xin=-0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1, int2 and quantizer |
-| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3065 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, extracted int1, int2 and quantizer |
-| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | 0.2777 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, extracted int1, int2 and quantizer |
-| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5009 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1, int2 and quantizer |
-| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5005 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, extracted int1, int2 and quantizer |
-| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.1006 | V | ss_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1, int2 and quantizer |
-| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09384 | V | ff_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, extracted int1, int2 and quantizer |
-| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3669 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, extracted int1, int2 and quantizer |
-| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | 0.3498 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, extracted int1, int2 and quantizer |
+| Comparator decision at 1 mV, slower sign | 1.398 | ns | ss_cold | at most 3 | schematic |
+| Non-overlap of p1 and p2, shortest gap | 0.9805 | ns | ff_cold | at least 0.5 | extracted clock generator |
+| Non-overlap of p1 and p2, longest gap | 2.128 | ns | ss_cold | at most 2.5 | extracted clock generator |
+| p1e falls ahead of p1 | 0.8392 | ns | ff_cold | at least 0.3 | extracted clock generator |
+| Slowest 10-90% edge of p1, p2 and dacp | 0.3992 | ns | ss_cold | at most 0.5 | extracted clock generator |
+| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.493 | V | ss_cold xin=0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.4894 | V | ss_cold xin=-0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.09958 | V | ss_cold xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09755 | V | tt xin=-0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3078 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, every block extracted |
+| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | 0.2816 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, every block extracted |
+| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5004 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5001 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.1007 | V | ss_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09516 | V | ff_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3681 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, every block extracted |
+| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | 0.35 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, every block extracted |
+| Power-down: vdd current with pd high and the clock running, typical | 0.03529 | uA | tt | at most 1 | transistors, every block extracted |
+| Power-down: vdd current with pd high and the clock running | 0.1245 | uA | ss_hot | at most 10 | transistors, every block extracted |
+| Power-down: p1, p2, both DAC gates and dout, sum of their levels, clock running | 1.497e-05 | V | ss_hot | at most 0.05 | transistors, every block extracted |
+| Power-down: comparator strobe below vdd, held in reset, clock running | 4.402e-07 | V | ss_hot | at most 0.05 | transistors, every block extracted |
+| Fast mode: from pd falling to the first counted bit | 3.301 | us | tt slow=0 | at most 10 | transistors, every block extracted |
+| Slow mode: from pd falling to the first counted bit (stretch) | 13.2 | us | tt slow=1 | printed | transistors, every block extracted |
+| After wake-up: OTA1 output common mode at the first counted edge, 0.50 V within 30 mV | 0.49 | V | ss_cold slow=0 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| After wake-up: OTA2 output common mode at the first counted edge, 0.50 V within 30 mV | 0.488 | V | ss_cold slow=0 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| After wake-up: OTA1 input common mode at the first counted edge, refn within 30 mV | 0.1005 | V | ss_cold slow=1 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| After wake-up: OTA2 input common mode at the first counted edge, refn within 30 mV | 0.09505 | V | ff_cold slow=1 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| After wake-up: OTA1 tail source-drain voltage, least over the first 32 counted bits | 0.3097 | V | ss_cold slow=0 | at least 0.25 | transistors, every block extracted |
+| After wake-up: OTA2 tail source-drain voltage, least over the first 32 counted bits | 0.2819 | V | ss_cold slow=0 | at least 0.25 | transistors, every block extracted |
 | First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 33.02 | ns | ss_hot | at most 40 | extracted int1 alone |
 | First integrator layout area (stretch) | 59722 | um2 | the bounding box of int1 | printed | layout |
 | Second integrator: a full step at its input settles to 0.1% within phase 2, extracted | 29.89 | ns | ss_hot | at most 45 | extracted int2 alone |
 | Second integrator layout area (stretch) | 23713 | um2 | the bounding box of int2 | printed | layout |
-| Quantizer: a decision at 1 mV through the summer, slower sign, extracted | 2.694 | ns | ss_cold | at most 3 | extracted quantizer alone |
+| Quantizer: a decision at 1 mV through the summer, slower sign, extracted | 2.732 | ns | ss_cold | at most 3 | extracted quantizer alone |
 | Quantizer layout area (stretch) | 13845 | um2 | the bounding box of quantizer | printed | layout |
-| Schreier figure of merit, SNDR + 10 log10(BW/P), from 72.45 dB and 1.183 mW | 150.6 | dB | model ff_cold, power at tt | printed | model, block runs with extracted int1, int2 and quantizer; transistors, extracted int1, int2 and quantizer |
+| Bias cell: every gate line within 1% of its final gate drive 5 us after pd falls, fast mode, extracted | 0.0007742 | % | ff_cold | at most 1 | extracted bias alone |
+| Bias cell layout area (stretch) | 2515 | um2 | the bounding box of bias | printed | layout |
+| Clock generator: shortest gap between p1 and p2, extracted | 0.9805 | ns | ff_cold | at least 0.5 | layout |
+| Clock generator: longest gap between p1 and p2, extracted | 2.128 | ns | ss_cold | at most 2.5 | layout |
+| Clock generator layout area (stretch) | 2665 | um2 | the bounding box of clockgen | printed | layout |
+| Schreier figure of merit, SNDR + 10 log10(BW/P), from 71.86 dB and 1.179 mW | 150.1 | dB | model tt, power at tt | printed | model, block runs with every block extracted; transistors, every block extracted |
 
 DC accuracy over the 40 mismatch samples of the OTA1 loop bench at each corner (schematic, extracted
 loads), and the model's gain error with each corner's measured coefficients. The offset is OTA1's,
@@ -123,14 +140,14 @@ the loop as planned, and the other contributions are in the DC accuracy note.
 
 | Quantity | Corner | Mean | Sigma | Worst | Unit | Simulated on |
 |---|---|---|---|---|---|---|
-| Input-referred offset from OTA1 | ss_hot | +0.065 | 0.788 | -1.869 | mV | schematic, extracted loads |
-| Input-referred offset from OTA1 | ss_cold | +0.066 | 0.752 | -1.804 | mV | schematic, extracted loads |
-| OTA1 input offset, phase-2 copy | ss_hot | -0.064 | 0.783 | +1.857 | mV | schematic, extracted loads |
-| OTA1 input offset, phase-2 copy | ss_cold | -0.066 | 0.747 | +1.792 | mV | schematic, extracted loads |
-| Gain error of the loop as planned at this OTA1 gain, slope over +-0.6 FS | ss_hot | -646.5 | 0.02 | -646.5 | ppm | schematic, extracted loads |
-| Gain error of the loop as planned at this OTA1 gain, slope over +-0.6 FS | ss_cold | -646.4 | 0.01 | -646.5 | ppm | schematic, extracted loads |
-| Gain error, model with this corner's coefficients, slope over +-0.6 FS | ss_hot | -1063.9 | one run | -1063.9 | ppm | model, block runs with extracted int1, int2 and quantizer |
-| Gain error, model with this corner's coefficients, slope over +-0.6 FS | ss_cold | -1147.2 | one run | -1147.2 | ppm | model, block runs with extracted int1, int2 and quantizer |
+| Input-referred offset from OTA1 | ss_hot | +0.069 | 0.761 | +2.225 | mV | schematic, extracted loads |
+| Input-referred offset from OTA1 | ss_cold | +0.070 | 0.722 | +2.165 | mV | schematic, extracted loads |
+| OTA1 input offset, phase-2 copy | ss_hot | -0.069 | 0.757 | -2.211 | mV | schematic, extracted loads |
+| OTA1 input offset, phase-2 copy | ss_cold | -0.070 | 0.717 | -2.151 | mV | schematic, extracted loads |
+| Gain error of the loop as planned at this OTA1 gain, slope over +-0.6 FS | ss_hot | -646.5 | 0.01 | -646.5 | ppm | schematic, extracted loads |
+| Gain error of the loop as planned at this OTA1 gain, slope over +-0.6 FS | ss_cold | -646.4 | 0.01 | -646.4 | ppm | schematic, extracted loads |
+| Gain error, model with this corner's coefficients, slope over +-0.6 FS | ss_hot | -530.8 | one run | -530.8 | ppm | model, block runs with every block extracted |
+| Gain error, model with this corner's coefficients, slope over +-0.6 FS | ss_cold | -911.3 | one run | -911.3 | ppm | model, block runs with every block extracted |
 <!-- performance: end -->
 
 ## Model
@@ -144,30 +161,30 @@ The model (`lowfeed/model.py`) runs the loop's difference equations with one ter
 The comparator offset is the specification's limit of 30 mV at every corner, because a run without mismatch shows only its systematic part. The sampling capacitors for kT/C are the drawn ones (2.0 and 0.5 pF a side).
 
 <!-- model: begin -->
-Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/run on a clean clone of commit d2deab0 on 2026-12-24, with an empty HOME on 8 cores (83 minutes in all).
+Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores (119 minutes in all).
 
 | Parameter | Unit | ff_cold | ss_cold | ss_hot | tt |
 |---|---|---|---|---|---|
-| a1 |  | 0.2500 | 0.2499 | 0.2498 | 0.2499 |
-| a1_dac |  | 0.2501 | 0.2500 | 0.2499 | 0.2500 |
-| g1 | 1e-3 | +1.580 | +1.747 | +1.716 | +1.658 |
-| a2 |  | 0.5001 | 0.4995 | 0.4978 | 0.4995 |
-| c1 |  | 8.052 | 7.734 | 7.731 | 7.890 |
-| c2 |  | 8.041 | 7.726 | 7.723 | 7.881 |
-| summer_gain |  | 0.0553 | 0.0582 | 0.0582 | 0.0568 |
-| offset_v | uV | 65 | 59 | 74 | 33 |
-| gain1 | V/V | 3011 | 1936 | 1276 | 2381 |
-| gain2 | V/V | 2667 | 1714 | 1161 | 2149 |
-| tau1_ns | ns | 1.93 | 2.39 | 3.14 | 2.43 |
+| a1 |  | 0.2500 | 0.2499 | 0.2499 | 0.2499 |
+| a1_dac |  | 0.2506 | 0.2500 | 0.2498 | 0.2502 |
+| g1 | 1e-3 | +1.509 | +1.746 | +1.781 | +1.659 |
+| a2 |  | 0.5005 | 0.4996 | 0.4977 | 0.4997 |
+| c1 |  | 8.053 | 7.730 | 7.725 | 7.889 |
+| c2 |  | 8.041 | 7.723 | 7.714 | 7.881 |
+| summer_gain |  | 0.0553 | 0.0582 | 0.0583 | 0.0568 |
+| offset_v | uV | 11 | 78 | 83 | 83 |
+| gain1 | V/V | 3012 | 1935 | 1276 | 2381 |
+| gain2 | V/V | 2667 | 1713 | 1161 | 2149 |
+| tau1_ns | ns | 1.93 | 2.39 | 3.13 | 2.43 |
 | tau2_ns | ns | 2.22 | 2.79 | 3.59 | 2.78 |
 | slew1_v_per_us | V/us | 72 | 57 | 53 | 63 |
-| slew2_v_per_us | V/us | 27 | 27 | 24 | 27 |
+| slew2_v_per_us | V/us | 28 | 27 | 24 | 28 |
 | kick1 | steps | 1.53 | 1.55 | 1.47 | 1.54 |
-| kick2 | steps | 1.56 | 1.61 | 1.69 | 1.62 |
-| phase2_ns | ns | 49.0 | 47.5 | 47.6 | 48.3 |
-| ota1_noise_total_v2 | 1e-9 V2 | 9.6 | 8.6 | 14.0 | 11.3 |
+| kick2 | steps | 1.62 | 1.61 | 1.66 | 1.65 |
+| phase2_ns | ns | 48.3 | 46.5 | 46.6 | 47.7 |
+| ota1_noise_total_v2 | 1e-9 V2 | 9.6 | 8.6 | 14.0 | 11.2 |
 | temp_c | C | -20 | -20 | 100 | 27 |
-| SNDR at -6 dBFS | dB | 72.45 | 73.28 | 72.61 | 72.62 |
+| SNDR at -6 dBFS | dB | 72.34 | 72.58 | 72.27 | 71.86 |
 <!-- model: end -->
 
 ## Power-down and wake-up
@@ -177,14 +194,22 @@ While `pd` is high the bias cell opens its mirror units and clamps each gate lin
 After `pd` falls the gate lines recharge from their replicas and the SC CMFB brings the common modes back, so the host must hold `rst` for at least 32 cycles after the fall, twice the count of a normal start. The count was chosen from the wake-up bench at ss_cold in both modes. The first counted bit then comes 33 cycles after `pd` falls.
 
 <!-- powerdown: begin -->
+Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores (119 minutes in all).
+
+| Quantity | Unit | ff_cold | ss_cold | ss_hot | tt |
+|---|---|---|---|---|---|
+| Supply current in power-down, clock running | uA | 0.040 | 0.014 | 0.125 | 0.035 |
+| From pd falling to the first counted bit, fast mode | us | 3.30 | 3.30 | 3.30 | 3.30 |
+| The same, slow mode | us | 13.20 | 13.20 | 13.20 | 13.20 |
+| `ibias` pin in power-down, 10 uA from the host | V | 0.695 | 0.729 | 0.678 | 0.690 |
 <!-- powerdown: end -->
 
 ## Area and power
 
 | Quantity | Value | Source |
 |---|---|---|
-| Supply power, fast mode | 1.183 mW | transistors at tt, DC input of +0.5 FS, clock running |
-| Supply power, slow mode | 0.312 mW | transistors at tt, DC input of +0.5 FS, clock running |
+| Supply power, fast mode | 1.179 mW | transistors at tt, DC input of +0.5 FS, clock running, `ibias` fed from its own source |
+| Supply power, slow mode | 0.297 mW | transistors at tt, DC input of +0.5 FS, clock running, `ibias` fed from its own source |
 | First integrator (OTA1, its CMFB, switches and capacitors), drawn | 222.8 x 268.1 um, 59,722 um2 | `make layout` |
 | Second integrator (OTA2, its CMFB, switches and capacitors), drawn | 141.3 x 167.8 um, 23,713 um2 | `make layout` |
 | Quantizer (summer, StrongARM and SR latch), drawn | 193.0 x 71.8 um, 13,845 um2 | `make layout` |
@@ -208,7 +233,7 @@ SNDR against input level from the model at tt and at the worst corner, 2^16 samp
 
 ![Transistor spectrum](plots/sine_spectrum.png)
 
-The transistor record at tt: 2048 bits of a -6 dBFS sine in bin 5 after 64 settling cycles, Hann window. The band ends at bin 16, the signal takes bins 3 to 7, and bins 0 to 2 are left out, so the in-band noise is read from nine bins (8 to 16). The record is noiseless, so its SNDR (77.9 dB) is a quantization and distortion figure with a coarse noise floor, not a noise figure.
+The transistor record at tt: 2048 bits of a -6 dBFS sine in bin 5 after 64 settling cycles, Hann window. The band ends at bin 16, the signal takes bins 3 to 7, and bins 0 to 2 are left out, so the in-band noise is read from nine bins (8 to 16). The record is noiseless, so its SNDR (74.1 dB) is a quantization and distortion figure with a coarse noise floor, not a noise figure. The CI run of commit d2deab0, before the bias cell and the clock generator were drawn, read 77.9 dB from the same record. Nine bins make a coarse floor that moves by several dB with any change of the loop's idle patterns, and we have not isolated which change moved it. The row asks for 60 dB.
 
 ![OTA1 loop gain](plots/ota1_loop.png)
 
@@ -241,6 +266,9 @@ The drawn clock generator (`make doc/clockgen_layout.png`): the PMOS row over th
 ## Open items
 
 - OTA1's offset reaches the input nearly one for one: over 40 mismatch samples its sigma is 0.79 mV at ss_hot in the OTA1 bench (0.16% of full scale, about 6% more with the right-plate parasitics of the layout), and the worst sample reads 1.87 mV. The modulator has no trim and no chopping, so a user who needs better DC accuracy must calibrate the offset out. The DC accuracy note gives the derivation.
-- The extracted quantizer decides a 1 mV input in 2.69 ns at ss_cold against 3 ns (1.37 ns on the schematic in the comparator bench), because in the extraction each latch node carries about 29 fF and the pair's tail about 42 fF. Its decision bench also prints a systematic threshold of 3.1 to 5.3 mV over the corners, against 0.1 mV on the schematic, from small asymmetries of the drawn latch. Both are inside their rows, the first with a margin of 10%.
+- The extracted quantizer decides a 1 mV input in 2.73 ns at ss_cold against 3 ns (1.40 ns on the schematic in the comparator bench), because in the extraction each latch node carries about 30 fF and the pair's tail about 42 fF. Its decision bench also prints a systematic threshold of 1.8 to 3.2 mV over the corners, against 0.1 mV on the schematic, from small asymmetries of the drawn latch. Both are inside their rows, the first with a margin of 9%.
 - The transistor benches are noiseless, and the model's noise is an estimate from `.noise`.
+- The model's SNDR at tt reads 71.86 dB against the 72 dB stretch target (the 68 dB row is met at every corner). It is one record with one noise seed, and its spread is large: with the same block parameters seeds 2 to 4 give 72.2 to 72.5 dB, and moving a1 by 0.004% moves seed 1 from 71.86 to 73.26 dB (a Python rerun of the model on the parameters of a `signoff sim` model run at tt of commit f30c106). With the clock generator as a schematic the same seed read 72.54 dB.
+- The run time of CI on the machine of the run above (119 minutes of wall time, 638 CPU-minutes) leaves 1.5 minutes inside CI's 120-minute wall. The run-time notes, section "Power-down, the drawn bias cell and clock generator", have the figures.
+- The clock generator's own configuration loads clkc with the comparator's schematic, read by the bench's own include, because the sign-off judges a row on the schematic when a cell without layout is listed.
 - The decimator's port delays in the flow (20% of the period) are budgets, not the modulator's own timing, and both flow corners use the flow's one nominal parasitic extraction.

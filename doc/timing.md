@@ -3,6 +3,72 @@
 Every run below is ngspice 45 on one thread. The machine has 8 cores, and most runs had other
 simulations beside them, so the figures are those of a loaded machine, as in CI.
 
+## Power-down, the drawn bias cell and clock generator
+
+`.ci/run` ran once on a clean clone of commit f30c106, with an empty HOME and CI=true, under
+`/usr/bin/time`, on 2026-12-24 from 21:57 to 23:56, on the machine kind of the d2deab0 run below
+(the one that ran every bench 3.0 to 3.4 times as long as the run of cffae14). Every modulator bench
+simulated all five drawn cells extracted. It ended SIGNOFF PASS in all six configurations (lowfeed
+58 of 58 spec items and 4 planted faults, int1, int2, quantizer, bias, clockgen), with 135 tests
+passed and no antenna violation, exit 0.
+
+| Quantity | f30c106 | d2deab0, same machine kind | Budget of the issue | Budget of the plan |
+|---|---|---|---|---|
+| Wall time | 7111 s (118.5 minutes) | 4975 s (82.9 minutes) | 30 minutes: missed | 25 minutes: missed |
+| CPU time, user and system, all processes | 38274 s (637.9 CPU-minutes) | 28542 s (475.7 CPU-minutes) | 150 CPU-minutes: missed | the same |
+| Longest single run, the sine record | 103.2 minutes | 75.1 minutes | 25 minutes: missed | 22 minutes: missed |
+| `signoff run signoff/lowfeed.toml`, spec check | 6206 s | 4519 s | | |
+| `signoff run signoff/lowfeed.toml`, the planted faults | 846 s (four) | 413 s (three) | | |
+
+The run ended 1.5 minutes inside CI's 120-minute wall, and the sine record used 103.2 of its 120
+minutes. Both margins are too thin for a machine a few per cent slower, so the run time must come
+down before any more benches or cells are added. The faults ran after the sine record, and the
+uncrossed-Cg fault ran its four model corners one after another (about 3.5 minutes each), which
+put 14 minutes of faults after the 103 minutes of the spec check.
+
+Each bench of this run, from `tools/bench_times.py` on its build folders, against the d2deab0 run:
+
+| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min | d2deab0 sum, min |
+|---|---|---|---|---|---|---|
+| lowfeed | agree | 4 | ff_cold | 19.9 | 75.3 | 66.0 |
+| lowfeed | clockgen | 4 | tt | 0.7 | 2.2 | 1.3 |
+| lowfeed | comparator | 84 | ss_hot_sample_8 | 2.5 | 89.2 | 46.1 |
+| lowfeed | dc | 12 | ff_cold_slow_1_xin_0.5 | 16.8 | 168.0 | 141.3 |
+| lowfeed | decimator | 1 | tt | 0.1 | 0.1 | 0.1 |
+| lowfeed | flow | 1 | tt | 6.0 | 6.0 | 6.3 |
+| lowfeed | model | 4 | ss_cold | 4.8 | 18.6 | 17.8 |
+| lowfeed | ota1 | 84 | ss_cold_sample_9 | 0.3 | 15.6 | 12.0 |
+| lowfeed | ota2 | 4 | ff_cold | 0.4 | 0.9 | 0.7 |
+| lowfeed | powerdown (new) | 4 | ff_cold | 1.0 | 3.7 | |
+| lowfeed | settle | 4 | ff_cold | 7.8 | 29.3 | 20.6 |
+| lowfeed | sine | 1 | tt | 103.2 | 103.2 | 75.1 |
+| lowfeed | startup | 8 | ff_cold | 10.2 | 51.9 | 45.7 |
+| lowfeed | tgate | 4 | tt | 0.0 | 0.0 | 0.1 |
+| lowfeed | wakeup (new) | 8 | ff_cold_slow_0 | 3.9 | 30.1 | |
+| int1 | settle | 4 | tt | 2.6 | 6.5 | 3.8 |
+| int2 | int2_settle | 4 | ss_hot | 1.2 | 3.7 | 2.2 |
+| quantizer | quantizer_decision | 4 | ff_cold | 1.3 | 3.2 | 2.3 |
+| bias | bias_wake (new) | 4 | tt | 0.3 | 0.7 | |
+| clockgen | clockgen (new) | 4 | ss_hot | 1.4 | 4.3 | |
+
+The flow, which holds no circuit, ran as long as in the d2deab0 run (6.0 against 6.3 minutes), so
+the machines were of one speed and the rise is the work. The benches that hold the modulator ran
+1.14 to 1.42 times as long (sine 1.37, settle 1.42, dc 1.19, agree and startup 1.14), and the
+comparator bench, which holds the clock generator and a comparator alone, 1.93 times. The new
+benches add 38 run-minutes. The sums come to 612 run-minutes, so on 2 cores this work would take
+about 5 hours.
+
+Before the CI run, 50 modulator cycles at tt (`make cycles`, on the working tree of commit
+c9075a8) took 139.6 s with every block extracted and 100.2 s with every block a schematic, the two
+side by side. Two more runs, each in a copy of the project with one layout key removed, took 112.9 s
+with the clock generator as a schematic and 130.3 s with the bias cell as one. Repeated with
+ngspice's `rusage`, the extracted clock generator took 6047 accepted time points and 35,923
+iterations in 113.1 s, against 5318 and 33,421 in 100.9 s with its schematic and wire estimates:
+its coupling capacitances add about 14% more time points, while the cost of an iteration moves by
+4%. Dropping its 281 coupling capacitors under 0.1 fF (4.9 of its 611 fF) gave 133.2 s, within the
+spread of these runs, so they are not the cause. The same configuration took 113 to 140 s between
+runs on this machine, so these comparisons are good to about 20%.
+
 ## The drawn second integrator and quantizer
 
 `.ci/run` ran three times on clean clones, with an empty HOME, under `/usr/bin/time`, on
