@@ -226,22 +226,12 @@ proc bias::draw {} {
             dict set span $band $net [list $x1 $x2]
             lappend spans [list $net $x1 $x2]
         }
-        set ends {}
-        foreach item [lsort -real -index 1 $spans] {
-            lassign $item net x1 x2
-            set index 0
-            foreach end $ends {
-                if {$end + 0.5 <= $x1} break
-                incr index
-            }
-            if {$index == [llength $ends]} {
-                lappend ends $x2
-            } else {
-                lset ends $index $x2
-            }
+        set count 0
+        dict for {net index} [comparator::track_levels $spans 0.5] {
             dict set level $band $net $index
+            set count [expr {max($count, $index + 1)}]
         }
-        dict set levels $band [llength $ends]
+        dict set levels $band $count
     }
 
     # HEIGHTS

@@ -106,34 +106,21 @@ set clockgen_gates [list \
 ]
 
 # Track levels of one band: nets on the same level keep 0.3 um apart. The nets in first are
-# placed before the rest, so that they share the level next to the devices.
+# placed before the rest, so that they share the level next to the devices. Each net's entry is
+# its level and its span.
 proc clockgen::pack {points lanes first} {
     set spans {}
     dict for {net xs} $points {
         if {[dict exists $lanes $net]} {
             lappend xs [dict get $lanes $net]
         }
-        set span [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
-        lappend spans [list [expr {$net ni $first}] {*}$span]
+        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
     }
-    set taken {}
+    set found [comparator::track_levels $spans 0.3 $first]
     set levels [dict create]
-    foreach span [lsort -integer -index 0 [lsort -real -index 2 $spans]] {
-        lassign $span - net left right
-        set level 0
-        while {1} {
-            set free 1
-            foreach {used from to} $taken {
-                if {$used == $level && $left < $to + 0.3 && $right > $from - 0.3} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} break
-            incr level
-        }
-        lappend taken $level $left $right
-        dict set levels $net [list $level $left $right]
+    foreach span $spans {
+        lassign $span net left right
+        dict set levels $net [list [dict get $found $net] $left $right]
     }
     return $levels
 }

@@ -133,6 +133,36 @@ proc comparator::levels {start step groups} {
     return $heights
 }
 
+# Track levels of a band: each span {net x1 x2} takes the lowest level on which it keeps space
+# from every span already there, in order of x1, the nets in first before the rest. Returns each
+# net's level.
+proc comparator::track_levels {spans space {first {}}} {
+    set keyed {}
+    foreach span $spans {
+        lappend keyed [list [expr {[lindex $span 0] ni $first}] {*}$span]
+    }
+    set taken {}
+    set levels [dict create]
+    foreach item [lsort -integer -index 0 [lsort -real -index 2 $keyed]] {
+        lassign $item - net left right
+        set level 0
+        while {1} {
+            set free 1
+            foreach {used from to} $taken {
+                if {$used == $level && $left < $to + $space && $right > $from - $space} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+            incr level
+        }
+        lappend taken $level $left $right
+        dict set levels $net $level
+    }
+    return $levels
+}
+
 # Substrate or well tap strip under a supply track, with a via at each end
 proc comparator::tap {kind x1 x2 y} {
     set diffusion [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
