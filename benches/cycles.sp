@@ -25,9 +25,10 @@ vrst rsts 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
 rrst rsts rst 50
 vslow slow 0 0
 vpd pd 0 0
+vchop chop 0 0
 
 * DEVICE AND NEXT STAGE
-xdut vdd 0 inp inn refp refn ibias clk rst slow pd dout lowfeed
+xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
 xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
 .option klu

@@ -26,13 +26,14 @@ rrst rsts rst 50
 vslow slows 0 {slow*vdd}
 rslow slows slow 50
 vpd pd 0 0
+vchop chop 0 0
 vxin xin 0 {xin}
 rxin xin 0 1meg
 vtclk tclkv 0 {tclk}
 rtclk tclkv 0 1meg
 
 * DEVICE AND NEXT STAGE
-xdut vdd 0 inp inn refp refn ibias clk rst slow pd dout lowfeed
+xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
 xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
 * On the dc record KLU gave the same bits as the default solver, 17% sooner.

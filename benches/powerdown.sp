@@ -25,10 +25,11 @@ vslow slow 0 0
 * pd rises mid-phase, with the loop running and the latch holding a decision
 vpd pds 0 pwl(0 0 {tpd+0.3*tclk} 0 {tpd+0.3*tclk+1n} {vdd})
 rpd pds pd 50
+vchop chop 0 0
 vtclk tclkv 0 {tclk}
 rtclk tclkv 0 1meg
 
-xdut vdd 0 inp inn refp refn ibias clk rst slow pd dout lowfeed
+xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
 
 .option klu
 .tran 2n {tstop}

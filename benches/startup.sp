@@ -22,6 +22,7 @@ rinn inns inn 100
 bibias host ibias i = 10u*min(v(vdd)/1.62, 1)
 vhost host 0 {vdd}
 vpd pd 0 0
+vchop chop 0 0
 vck ck 0 pulse(0 1 0 1n 1n {tclk/2-1n} {tclk})
 bclk clks 0 v = v(vdd)*v(ck)
 rclk clks clk 50
@@ -34,7 +35,7 @@ bslow slows 0 v = {slow}*v(vdd)
 rslow slows slow 50
 
 * DEVICE AND NEXT STAGE
-xdut vdd 0 inp inn refp refn ibias clk rst slow pd dout lowfeed
+xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
 xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
 * On the dc record KLU gave the same bits as the default solver, 17% sooner.

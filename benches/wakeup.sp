@@ -28,12 +28,13 @@ rslow slows slow 50
 * The operating point is taken in power-down, and pd falls on a clock edge.
 vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 rpd pds pd 50
+vchop chop 0 0
 vmark tpdv 0 {tpd}
 rmark tpdv 0 1meg
 vtclk tclkv 0 {tclk}
 rtclk tclkv 0 1meg
 
-xdut vdd 0 inp inn refp refn ibias clk rst slow pd dout lowfeed
+xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
 
 .option klu
 .tran 5n {tstop}
