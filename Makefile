@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical layout antenna venv test signoff pending check clean results datasheet crossings extraction cycles
+.PHONY: all typical layout antenna venv test signoff pending check clean results datasheet crossings extraction cycles corners
 
 all: typical
 
@@ -136,3 +136,16 @@ cycles: layout
 	wait $$one || status=1; wait $$two || status=1; \
 	grep -h "dout_mean" build/cycles/*.txt; \
 	$(PYTHON_BASE) tools/bench_times.py --seconds build/cycles/extracted build/cycles/schematic || status=1; exit $$status
+
+# The new modes' benches at the corners that CI leaves out, without mismatch, and the sine record at
+# ss_hot and ff_cold, outside CI; figures in build/corners/
+corners: layout
+	mkdir -p build/corners
+	@status=0; \
+	signoff sim extraction/corners.toml chop --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4 \
+		--out build/corners/chop > build/corners/chop.txt || status=1; \
+	signoff sim extraction/corners.toml modechange --corner tt,ss_hot,ff_cold -j 6 \
+		--out build/corners/modechange > build/corners/modechange.txt || status=1; \
+	signoff sim extraction/corners.toml sine --corner ss_hot,ff_cold -j 2 \
+		--out build/corners/sine > build/corners/sine.txt || status=1; \
+	cat build/corners/chop.txt build/corners/modechange.txt build/corners/sine.txt; exit $$status

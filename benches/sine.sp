@@ -1,15 +1,14 @@
-Lowfeed -6 dBFS sine, 2048 bits after 64 settling cycles
+Lowfeed -6 dBFS sine, 2048 bits after 16 settling cycles
 .include ../circuits/lowfeed.spice
 
 * Five cycles of the input in 2048 clock periods, so the record is coherent.
 .param tclk=100n
 .param fin={5/(2048*tclk)}
 .param trst={16.25*tclk}
-.param tstop={2129*tclk}
+.param tstop={2081*tclk}
 
 * SUPPLIES AND BENCH SOURCES
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
 vrefp refps 0 0.6
 rrefp refps refp 50
 vrefn refns 0 0.1
@@ -29,8 +28,10 @@ vpd pd 0 0
 vchop chop 0 0
 
 * DEVICE AND NEXT STAGE
+* The next stage's flip-flop is its D-pin load here, because its transistors cost the longest record
+* 6.5% of its time.
 xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
-xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
+cflop dout 0 1.7f
 
 * On the dc record KLU gave the same bits as the default solver, 17% sooner. Looser time-step control
 * saved too little for what it cost in accuracy, so the tolerances stay at their defaults.

@@ -14,7 +14,7 @@ from lowfeed.measure import (  # noqa: E402
     sndr_db,
 )
 
-SKIP = 64
+SKIP = 16
 BITS = 2048
 SIGNAL_BIN = 5
 OSR = 64

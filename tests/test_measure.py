@@ -163,7 +163,7 @@ def dc_case():
 
 @pytest.fixture(scope="module")
 def sine_case():
-    size, skip = 2048, 64
+    size, skip = 2048, 16
     steps = np.arange(skip + size)
     loop_bits, loop_states = delta_sigma(0.5 * np.sin(2 * np.pi * 5 * steps / size))
     states = 0.25 * loop_states
