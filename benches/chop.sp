@@ -44,7 +44,7 @@ xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 .tran 10n {tstop}
 
 .control
-save v(vdd) v(clk) v(dout) v(rst) xdut.w1p xdut.w1n xdut.w2p xdut.w2n xdut.xint1.sp xdut.xint1.sn
+save v(vdd) v(clk) v(dout) v(rst) v(tclkv) v(swapv) xdut.w1p xdut.w1n xdut.w2p xdut.w2n xdut.xint1.sp xdut.xint1.sn
 + xdut.xint2.sp xdut.xint2.sn xdut.xint1.xota_tail xdut.xint2.xota_tail
 run
 set wr_singlescale
