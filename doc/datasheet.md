@@ -16,6 +16,7 @@ Every figure here comes from the CI run of .ci/run on a clean clone of commit f3
 | rst | in | high clears both integrators |
 | slow | in | high selects slow mode |
 | pd | in | high powers the modulator down: the bias lines are clamped off, the phases and the strobe are held, `dout` is held low |
+| chop | in | high swaps `inp` and `inn` ahead of every sampling path; taken by the chopper while phase 2 is high, so a change lands between samples |
 | dout | out | bitstream, 1 is +FS; changes after `clk` falls |
 
 The decimator (`rtl/sinc3_decimator.sv`) runs from the same `clk` and registers `dout` on the rising edge.
