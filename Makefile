@@ -15,7 +15,7 @@ typical: layout
 	signoff sim signoff/lowfeed.toml dc --corner tt
 
 # Drawn cells; each area is printed from its run's log
-DRAWN := int1 int2 quantizer bias clockgen
+DRAWN := int1 int2 quantizer bias clockgen inchop
 
 layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%_merged.spice)
 

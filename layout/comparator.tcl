@@ -163,6 +163,128 @@ proc comparator::track_levels {spans space {first {}}} {
     return $levels
 }
 
+# Track levels of a band from each net's points and its lane, if it has one: nets on a level keep
+# 0.3 um apart, and the nets in first take the levels next to the devices. Each net's entry is its
+# level and its span.
+proc comparator::band_levels {points lanes {first {}}} {
+    set spans {}
+    dict for {net xs} $points {
+        if {[dict exists $lanes $net]} {
+            lappend xs [dict get $lanes $net]
+        }
+        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+    }
+    set found [track_levels $spans 0.3 $first]
+    set levels [dict create]
+    foreach span $spans {
+        lassign $span net left right
+        dict set levels $net [list [dict get $found $net] $left $right]
+    }
+    return $levels
+}
+
+proc comparator::level_count {levels} {
+    set most -1
+    dict for {net entry} $levels {
+        set most [expr {max($most, [lindex $entry 0])}]
+    }
+    return [expr {$most + 1}]
+}
+
+# Logic rows of placed devices {kind name w l x nets}: NMOS row with its gates up, PMOS row with its
+# gates down, metal2 tracks of each band's points under the NMOS, between the rows and over the
+# PMOS, and a metal3 lane for each net in lanes. Returns the levels and heights of the tracks and
+# the heights of the supply tracks and the top edge.
+proc comparator::logic_rows {devices bands lanes right wide_n wide_p inputs outputs {first {}}} {
+    # TRACK LEVELS
+    set levels [dict create]
+    foreach band {n g p} {
+        dict set levels $band [band_levels [dict get $bands $band] $lanes $first]
+    }
+
+    # HEIGHTS
+    # NMOS aligned at their gates and PMOS at theirs, so that both gate strips run straight.
+    set vss_y 0.6
+    set first_n [expr {$vss_y + 0.9 + 0.6 * ([level_count [dict get $levels n]] - 1)}]
+    set ntop [expr {$first_n + 0.6 + $wide_n}]
+    set first_g [expr {$ntop + 0.9}]
+    set pbottom [expr {$first_g + 0.6 * ([level_count [dict get $levels g]] - 1) + 0.9}]
+    set first_p [expr {$pbottom + $wide_p + 0.6}]
+    set vdd_y [expr {$first_p + 0.6 * ([level_count [dict get $levels p]] - 1) + 0.9}]
+    set top [expr {$vdd_y + 0.9}]
+    set heights [dict create]
+    foreach band {n g p} start [list $first_n $first_g $first_p] step {-1 1 1} {
+        dict for {net entry} [dict get $levels $band] {
+            dict set heights $band $net [expr {$start + $step * 0.6 * [lindex $entry 0]}]
+        }
+    }
+    set nsd [dict get $heights n]
+    dict set nsd vss $vss_y
+    set psd [dict get $heights p]
+    dict set psd vdd $vdd_y
+    set gate_y [dict get $heights g]
+
+    # DEVICES
+    foreach device $devices {
+        lassign $device kind name w l fx nets
+        if {$kind eq "nfet"} {
+            wired nfet $name $w $l 1 $fx [expr {$ntop - $w}] top $nets $nsd $gate_y
+        } else {
+            wired pfet $name $w $l 1 $fx $pbottom bottom $nets $psd $gate_y
+        }
+    }
+
+    # SUPPLIES
+    caps::rect nwell 0 [expr {$pbottom - 0.9}] $right [expr {$vdd_y + 0.6}]
+    tap p 0.5 [expr {$right - 0.5}] $vss_y
+    tap n 0.5 [expr {$right - 0.5}] $vdd_y
+    foreach net {vss vdd} y [list $vss_y $vdd_y] {
+        caps::rect metal2 0.5 [expr {$y - 0.25}] [expr {$right - 0.5}] [expr {$y + 0.25}]
+        box [caps::um 0.5]um [caps::um [expr {$y - 0.25}]]um [caps::um 1.5]um [caps::um [expr {$y + 0.25}]]um
+        label $net FreeSans 0.3 0 0 0 c metal2
+    }
+
+    # TRACKS
+    foreach band {n g p} {
+        dict for {net entry} [dict get $levels $band] {
+            lassign $entry - x1 x2
+            set y [dict get $heights $band $net]
+            caps::rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        }
+    }
+
+    # LANES
+    # Inputs come up from the bottom edge and outputs leave at the top edge. Inner nets are
+    # labelled on their lanes too, so that the extraction keeps their names.
+    dict for {net x} $lanes {
+        set ys {}
+        foreach band {n g p} {
+            if {[dict exists $heights $band $net]} {
+                set y [dict get $heights $band $net]
+                lappend ys $y
+                caps::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            }
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        if {$net in $inputs} {
+            set y1 0.0
+            set mark [list $y1 1.0]
+        } elseif {$net in $outputs} {
+            set y2 $top
+            set mark [list [expr {$top - 1.0}] $top]
+        } else {
+            set middle [expr {($y1 + $y2) / 2.0}]
+            set mark [list [expr {$middle - 0.2}] [expr {$middle + 0.2}]]
+        }
+        caps::rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        lassign $mark low high
+        box [caps::um [expr {$x - 0.2}]]um [caps::um $low]um [caps::um [expr {$x + 0.2}]]um [caps::um $high]um
+        label $net FreeSans 0.3 0 0 0 c metal3
+    }
+    return [dict create levels $levels heights $heights top $top vss $vss_y vdd $vdd_y]
+}
+
 # Substrate or well tap strip under a supply track, with a via at each end
 proc comparator::tap {kind x1 x2 y} {
     set diffusion [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
