@@ -67,14 +67,11 @@ meas tran ota1_ocm_v find ocm1 at=$&tfirst
 meas tran ota2_icm_v find icm2 at=$&tfirst
 meas tran ota2_ocm_v find ocm2 at=$&tfirst
 
-* LEAST TAIL VSD AND HIGHEST OUTPUTS OVER THE SECOND HALF
+* LEAST TAIL VSD OVER THE SECOND HALF
 let vsd1 = v(vdd) - v(xdut.xint1.xota_tail)
 let vsd2 = v(vdd) - v(xdut.xint2.xota_tail)
 meas tran ota1_tail_vsd_v min vsd1 from=$&tfirst
 meas tran ota2_tail_vsd_v min vsd2 from=$&tfirst
-meas tran w1p_top_v max v(xdut.w1p) from=$&tfirst
-meas tran w1n_top_v max v(xdut.w1n) from=$&tfirst
-meas tran w2p_top_v max v(xdut.w2p) from=$&tfirst
-meas tran w2n_top_v max v(xdut.w2n) from=$&tfirst
+print ota1_tail_vsd_v ota2_tail_vsd_v
 .endc
 .end

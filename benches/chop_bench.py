@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from lowfeed import agree, blocks, chop, model  # noqa: E402
-from lowfeed.measure import column, read_wrdata  # noqa: E402
+from lowfeed.measure import column, edges, logic_threshold, read_wrdata, sample_at, sampled_swing  # noqa: E402
 
 BITS = 100
 
@@ -40,6 +40,21 @@ def halves(data):
     swap = next(i for i in range(released, high.size) if high[i])
     first = {name: values[:swap] for name, values in data.items()}
     return first, data
+
+
+def peaks(data, start):
+    """Each integrator's differential peak and its highest single-ended output after `start`, read
+    at the strobes, where the phase-2 spike is gone."""
+    time, clk = data["time"], column(data, "clk")
+    strobes = edges(time, clk, logic_threshold(data), rising=False)
+    strobes = strobes[strobes > start]
+    found = {}
+    for name in ("w1", "w2"):
+        plus, minus = column(data, name + "p"), column(data, name + "n")
+        peak = sampled_swing(time, plus, minus, clk, start, time[-1])
+        top = max(sample_at(time, plus, strobes).max(), sample_at(time, minus, strobes).max())
+        found[name] = (peak, top)
+    return found
 
 
 def main():
@@ -72,8 +87,9 @@ def main():
     print(f"model_resolution_uv = {floor * volts:.3f}")
     for name in ("ota1_ocm_v", "ota1_icm_v", "ota2_ocm_v", "ota2_icm_v", "ota1_tail_vsd_v", "ota2_tail_vsd_v"):
         print(f"{name} = {figures[name]:.6f}")
-    for name in ("w1", "w2"):
-        print(f"{name}_top_v = {max(figures[name + 'p_top_v'], figures[name + 'n_top_v']):.6f}")
+    for name, (peak, top) in peaks(crossed, straight["time"][-1]).items():
+        print(f"{name}_peak_v = {peak:.6f}")
+        print(f"{name}_top_v = {top:.6f}")
 
 
 if __name__ == "__main__":
