@@ -339,3 +339,58 @@ files. Findings 16 to 20 come from that review.
      - OTA1 takes 70 uA of it, and the fast-mode power at tt reads 1.165 mW (``signoff sim`` of
        the dc bench at tt on commit 79046d7).
      - ``power_fast`` at tt and the goal on it in ``signoff/lowfeed.toml``.
+
+Review of the plan for the modes
+--------------------------------
+
+The plan for power-down, the chopped mode, the mode change and the decimator's modes was worked
+through with transistor runs of a live mode change and behavioural runs of the loop equations.
+Findings 21 to 23 and 25 are covered below; finding 24, the overload flag, comes with the
+decimator's modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - A live change between fast and slow mode moved OTA1's output common mode from 0.47 to
+       0.80 V at ss_cold and left a tail with 0.17 V, because the CMFB control follows the new
+       load-gate replica only through its capacitors.
+     - A mode change is made under ``rst``: the host raises it, changes ``slow`` and the clock
+       together and holds it for MODE_COUNT cycles of the new clock, chosen at ss_cold in both
+       directions and stated in the datasheet.
+     - Bench ``modechange`` (fast to slow and slow to fast, +0.5 FS) with the rows ``mode_*`` at
+       ss_cold in ``signoff/lowfeed.toml``: the dc bench's common-mode windows at the first
+       counted bit, its least tail Vsd and its 200-bit mean. The other corners run from
+       ``make corners``, recorded in the datasheet.
+   * - 22
+     - (A - B)/2 keeps the gain error, which at +0.5 FS alone exceeds the 50 uV budget, and a
+       200-bit plain mean or one sinc3 word cannot resolve 1e-4 FS.
+     - The chopped offset is read at zero input, each half by the agreement bench's corrected
+       mean, on 4 fixed mismatch seeds at ss_hot.
+     - Bench ``chop`` with the row ``chop_offset`` (at most 50 uV in every seed, ss_hot,
+       ``samples = 4``) and the unchopped offset printed beside it; the estimator's resolution on
+       the model's noiseless bitstream of the same length is printed by the same bench
+       (``model_resolution_uv``) and tested in ``tests/test_chop.py``.
+   * - 23
+     - A swap is a step of twice the input, and from a running state it drives w2 past its range
+       near full scale.
+     - Each swap raises ``rst`` for two cycles, so each half starts from the zero state. The
+       chopper takes ``chop`` only while phase 2 is high and opens both pairs then, so a swap
+       lands between samples and never joins the host's inputs.
+     - The chop bench's record at 0.8 FS at ss_cold, recorded in the chopped-mode note: the
+       common-mode windows at the first bit after the clear, and w1 and w2 at the strobes. The
+       chopper's own bench (``signoff/inchop.toml``) judges the current through the open pair, and
+       the planted fault ``inchop_crossed_on_straight_drive.patch`` must fail it. The decimator's
+       drop-and-pair check comes with the decimator's modes.
+   * - 25
+     - The CI budget does not close with every new row at every corner.
+     - Each new row runs in CI at its bounding corner (chop at ss_hot with mismatch, mode change
+       at ss_cold), the other corners from ``make corners``; the sine record drops 48 settling
+       cycles and its flip-flop load becomes a pin capacitance; every bench's time-out is at
+       least 4.5 times its longest run.
+     - The run-time notes of the clean-clone run, with a line for each new bench.

@@ -30,6 +30,7 @@ The loop is the low-distortion input-feedforward form. The input is fed forward 
 | Comparator | `circuits/comparator.spice` | PMOS-input StrongARM with SR latch, which `pd` clears |
 | Quantizer | `circuits/quantizer.spice` | joins the summer and the comparator; drawn in `layout/` |
 | Clock generator | `circuits/clockgen.spice` | non-overlapping phases, early phase, DAC gates, held by `pd`; drawn in `layout/` |
+| Input chopper | `circuits/inchop.spice` | straight and crossed transmission gates ahead of C1 and Cx, `chop` latched in phase 2; drawn in `layout/` |
 | Bias cell | `circuits/bias.spice` | cascode bias from `ibias`, quarter current when `slow` is high, lines clamped off by `pd`; drawn in `layout/` |
 | Top level | `circuits/lowfeed.spice` | instances only |
 | Decimator | `rtl/sinc3_decimator.sv` | sinc3 by 64, Hogenauer form, 20-bit output with a valid strobe |
@@ -49,6 +50,7 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 | rst | in | high clears both integrators; hold it for at least 16 clock cycles, and 32 after `pd` falls |
 | slow | in | high selects slow mode |
 | pd | in | high powers the modulator down with the clock running; `dout` is then held low |
+| chop | in | high swaps `inp` and `inn` ahead of every sampling path; taken while phase 2 is high, with `rst` raised for two cycles at each swap |
 | dout | out | bitstream, 1 is +FS |
 
 <!-- results: begin -->
@@ -183,7 +185,7 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 ## Layout
 
-Every block of the modulator is drawn in Magic from the kit's device generators, as five cells, each DRC and LVS clean with its own configuration and row. The sizes below are printed by `make layout`, and the areas are the sign-off's figures.
+Every block of the modulator is drawn in Magic from the kit's device generators, as six cells, each DRC and LVS clean with its own configuration and row. The sizes below are printed by `make layout`, and the areas are the sign-off's figures.
 
 | Cell | Contents | Size | Area |
 |---|---|---|---|
@@ -192,8 +194,9 @@ Every block of the modulator is drawn in Magic from the kit's device generators,
 | `quantizer` | the summer's units common-centroid per side with dummy rings, their switches, and the StrongARM with its SR latch | 193.0 x 71.8 um | 13,845 um2 |
 | `bias` | the reference and unit mirrors in two common-centroid rows with dummies, each replica branch under its own tail finger, the mode switches and clamps at the row ends | 52.9 x 47.5 um | 2,515 um2 |
 | `clockgen` | one NMOS and one PMOS row of the kit's transistors, gate by gate, with the phase outputs and DAC gates on the top edge and equal driver-to-pin wires on p1, p1b, p2 and p2b | 127.5 x 20.9 um | 2,665 um2 |
+| `inchop` | the four switches in one row with the switch-row procedure of the integrators, each output with one straight and one crossed gate, and the latch and drivers in the clock generator's logic rows | 42.7 x 23.9 um | 1,020 um2 |
 
-The five cells add up to 102,460 um2 before the wiring between them; the drawn top, which places and wires them, comes later. The pictures are `doc/int1_layout.png`, `doc/int2_layout.png`, `doc/quantizer_layout.png`, `doc/bias_layout.png` and `doc/clockgen_layout.png`.
+The six cells add up to 103,480 um2 before the wiring between them; the drawn top, which places and wires them, comes later. The pictures are `doc/int1_layout.png`, `doc/int2_layout.png`, `doc/quantizer_layout.png`, `doc/bias_layout.png`, `doc/clockgen_layout.png` and `doc/inchop_layout.png`.
 
 ## Set-up
 
@@ -202,7 +205,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
     make          # the modulator at typical, fast and slow mode (dc bench)
     make check    # the tests and the whole sign-off
 
-`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the five cells into `build/CELL.gds` and extracts each (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, and `int1.toml`, `int2.toml`, `quantizer.toml`, `bias.toml` and `clockgen.toml` for the drawn cells). It prints each log when all have ended, then the antenna check of every drawn cell (`make antenna`), then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/CELL_merged.spice`, is the netlist that every bench holding that cell simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. The sign-off does not check antennas, so the extraction script also runs Magic's antenna rules, and `tools/antenna_report.py` fails `make check` on any violation or on a log where the check did not finish. `make extraction` compares int1's merged netlist with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), `make cycles` times 50 modulator cycles at tt with the drawn cells extracted and with every block a schematic, outside CI (see `doc/timing.md`), and `make doc/CELL_layout.png` draws the picture of a cell's layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
+`make check` makes a virtual environment in `.venv` with the pinned packages of `requirements.txt` (numpy, pytest, and matplotlib with its dependencies) and runs the tests. Beside them it draws the six cells into `build/CELL.gds` and extracts each (`make layout`), then runs `signoff run` on every configuration in `signoff/` side by side (`lowfeed.toml` for the modulator, and `int1.toml`, `int2.toml`, `quantizer.toml`, `bias.toml`, `clockgen.toml` and `inchop.toml` for the drawn cells). It prints each log when all have ended, then the antenna check of every drawn cell (`make antenna`), then `signoff/pending`. The extraction is Magic's, flat and capacitance only, and `tools/merge_fingers.py` merges the parallel fingers of each transistor into one device with its whole width and finger count, as the schematics write them, so that the kit draws the right mismatch for it. The result, `build/CELL_merged.spice`, is the netlist that every bench holding that cell simulates, and the sign-off checks that it matches the schematic and holds Magic's capacitance. The sign-off does not check antennas, so the extraction script also runs Magic's antenna rules, and `tools/antenna_report.py` fails `make check` on any violation or on a log where the check did not finish. `make extraction` compares int1's merged netlist with Magic's flat netlist and the schematic, outside CI (see `doc/timing.md`). `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (see `doc/crossings.md`), `make cycles` times 50 modulator cycles at tt with the drawn cells extracted and with every block a schematic, outside CI (see `doc/timing.md`), `make corners` runs the chop and mode-change benches at the corners that CI leaves out and the sine record at ss_hot and ff_cold, outside CI (see `doc/chopped_mode.md` and the datasheet), and `make doc/CELL_layout.png` draws the picture of a cell's layout. `.ci/run` installs the Debian packages that these need and runs `make check`. The post scripts and the model, agreement, decimator and flow benches run under the system Python with Debian's numpy. `make datasheet RUN="..."` redraws the datasheet's plots and performance table from the last whole run in `build/signoff/`. Scipy is not installed, because nothing in the project imports it: the model and the measurements need numpy alone, and the plots matplotlib.
 
 ## Planted faults
 
@@ -219,14 +222,16 @@ Each is a patch that `signoff run` applies to a copy of the project, and each mu
 | The clamp of the vbnc line with its gate on pdb (layout) | `bias_clamp_gate_on_pdb.patch` | LVS of `bias` |
 | The via2 from the f2 lane to its gate track left out (layout) | `clockgen_f2_via2_missing.patch` | LVS of `clockgen` |
 | The clamp of the sink gate line vbn left out, alike in schematic and layout | `bias_sink_line_unclamped.patch` | `pd_current_tt` |
+| The chopper's crossed pair driven from the straight pair's gate lines, alike in schematic and layout | `inchop_crossed_on_straight_drive.patch` | `inchop_offpair_straight` |
+| The via2 from the chopper's x lane to its switch-row track left out (layout) | `inchop_x_via2_missing.patch` | LVS of `inchop` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
-| `layout/` | Magic Tcl scripts of the drawn cells: the bias cell and the clock generator, the capacitor arrays, OTA and switch-row procedures and the channel join that both integrators call with their own sizes (`int1.tcl`, `int2.tcl`), the summer arrays and the comparator that `quantizer.tcl` joins, and `extract.tcl`, the flat extraction and antenna check of a drawn cell |
-| `extraction/` | the configuration that compares int1's netlists, run by `make extraction`, and the one that times 50 cycles, run by `make cycles` |
+| `layout/` | Magic Tcl scripts of the drawn cells: the bias cell, the clock generator and the input chopper, which share the logic-row procedures of `comparator.tcl`, the capacitor arrays, OTA and switch-row procedures and the channel join that both integrators call with their own sizes (`int1.tcl`, `int2.tcl`), the summer arrays and the comparator that `quantizer.tcl` joins, and `extract.tcl`, the flat extraction and antenna check of a drawn cell |
+| `extraction/` | the configuration that compares int1's netlists, run by `make extraction`, the one that times 50 cycles, run by `make cycles`, and the one of the new modes' corners outside CI, run by `make corners` |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `rtl/` | the sinc3 decimator in SystemVerilog |
 | `flow/` | the decimator's configuration and script for the stock OpenROAD flow |

@@ -205,6 +205,27 @@ Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clon
 | `ibias` pin in power-down, 10 uA from the host | V | 0.695 | 0.729 | 0.678 | 0.690 |
 <!-- powerdown: end -->
 
+## Chopped mode
+
+With `chop` high the chopper swaps `inp` and `inn` ahead of C1 and Cx. It takes `chop` while phase 2 is high and opens both of its pairs then, so a swap lands between two samples. The host raises `rst` for two cycles at every swap, so that each half starts from the zero state (a swap is a step of twice the input, which from a running state drives the second integrator past its range near full scale). With A the reading of a half with `chop` low and B of a half with `chop` high, (A - B)/2 is the input without the offset and (A + B)/2 is the offset. The gain error stays in (A - B)/2. The decimator does not drive this sequence yet, so the host or its own logic must.
+
+Each half is read by the corrected mean of the agreement bench in the chop bench, 100 bits a half at zero input, whose resolution on the model's noiseless bitstream of the same length is 0.9 to 1.9 uV over the corners. The chopped-mode note has the design and the record of a swap at 0.8 FS.
+
+| Quantity | Unit | ff_cold | ss_cold | ss_hot | tt |
+|---|---|---|---|---|---|
+| Offset with `chop` low, (A + B)/2, no mismatch | uV | 96.6 | 87.5 | 85.1 | 95.4 |
+| Chopped offset, (A - B)/2, no mismatch | uV | 22.1 | 1.5 | 0.7 | 6.1 |
+
+These come from the chop line of `make corners` on commit 37c6675 (`signoff sim extraction/corners.toml chop --samples 0` at the four corners). The first line is the modulator's systematic offset, mostly the switches' charge injection.
+
+<!-- chop mismatch -->
+
+## Mode change
+
+A change between fast and slow mode is made under reset: the host raises `rst`, changes `slow` and the clock together, and holds `rst` for at least MODE_COUNT cycles of the new clock. The count was chosen from the mode-change bench at ss_cold in both directions, and a chopped pair starts again after a change.
+
+<!-- mode change table -->
+
 ## Area and power
 
 | Quantity | Value | Source |

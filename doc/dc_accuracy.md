@@ -51,7 +51,7 @@ Vc is the comparator offset at its own input and k the summer gain from x to it.
 | OTA1 offset Vos | -(1 + (Cg + Cr)/C1) Vos | sigma 1.00 mV times 1.06 to 1.07, below |
 | Comparator offset Vc | Vc g1 / (a1 c2 k) = Vc/62 at ss_hot | 0.18 mV for the 11.0 mV worst comparator sample of the CI run of commit d96c1f7 |
 | OTA2 offset | about 0.007 of it | not simulated, OTA2 has no mismatch bench |
-| Systematic charge injection | the model bench's fitted offset | 36 to 56 uV over the corners in the CI run of commit d96c1f7 |
+| Systematic charge injection | the chop bench's unchopped half, (A + B)/2 at zero input, no mismatch | 85 to 97 uV over the corners (the chop line of `make corners` on commit 37c6675); the model bench's fitted offset read 36 to 56 uV in the CI run of commit d96c1f7, because a fit of a 40-cycle block transient is not a whole-modulator reading |
 | Mismatch of the switches' charge injection | not derived | not simulated |
 
 The gain error as planned follows from r alone. Model runs with `python3 -m lowfeed.model --gain-error --samples 131072` (25 DC levels from -0.6 to +0.6 FS, seeds 1 and 2) on a parameter file of the planned loop (`model.ideal()` with kT/C noise of C1 and C2 at 27 C, and both OTA gains set) give r = 0.101 (printed as `w2_slope`) and eps = -644 ppm, and the levels stay within 7e-5 FS of the fitted line. The resonator's term g1/a1 r is the whole of it at any OTA gain the design reaches.
