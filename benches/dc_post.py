@@ -19,9 +19,12 @@ from lowfeed.measure import (  # noqa: E402
 
 BITS = 200
 
+# the mode-change bench writes the same record under its own name
+RECORD = sys.argv[1] if len(sys.argv) > 1 else "dc.txt"
+
 
 def measure(folder):
-    data = read_wrdata(os.path.join(folder, "dc.txt"))
+    data = read_wrdata(os.path.join(folder, RECORD))
 
     # bitstream against the input
     bits = bits_after_reset(data, BITS)

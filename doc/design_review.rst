@@ -361,7 +361,7 @@ decimator's modes.
        0.80 V at ss_cold and left a tail with 0.17 V, because the CMFB control follows the new
        load-gate replica only through its capacitors.
      - A mode change is made under ``rst``: the host raises it, changes ``slow`` and the clock
-       together and holds it for MODE_COUNT cycles of the new clock, chosen at ss_cold in both
+       together and holds it for 16 cycles of the new clock, chosen at ss_cold in both
        directions and stated in the datasheet.
      - Bench ``modechange`` (fast to slow and slow to fast, +0.5 FS) with the rows ``mode_*`` at
        ss_cold in ``signoff/lowfeed.toml``: the dc bench's common-mode windows at the first

@@ -175,11 +175,11 @@ def sine_case():
     return make_record(bits, states=states), loop_bits[skip:], states[RESET_CYCLES + skip:]
 
 
-def run_post(script, folder):
+def run_post(script, folder, *arguments):
     """Run a post script from the project root with SIGNOFF_DIR set to folder."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / script)],
+        [sys.executable, str(ROOT / "benches" / script), *arguments],
         cwd=ROOT,
         env=environment,
         capture_output=True,
@@ -523,6 +523,22 @@ def test_dc_post_figures(tmp_path, dc_case):
     assert figures["error_fs"] == pytest.approx(abs(np.mean(loop_bits) - 0.5), abs=1e-6)
     expected_power = (DRAWN + PULSE_CHARGE / PERIOD) * VDD * 1e3
     assert figures["power_mw"] == pytest.approx(expected_power, abs=1e-5)
+
+
+def test_dc_post_counts_a_mode_change_record_from_the_last_release(tmp_path, dc_case):
+    record, _ = dc_case
+    write_wrdata(tmp_path / "dc.txt", record)
+    _, expected = run_post("dc_post.py", tmp_path)
+
+    # an earlier release, as before a mode change, must not move the count
+    early = (record["time"] > PERIOD) & (record["time"] < 2 * PERIOD)
+    changed = dict(record, **{"v(rst)": np.where(early, 0.0, record["v(rst)"])})
+    folder = tmp_path / "modechange"
+    folder.mkdir()
+    write_wrdata(folder / "modechange.txt", changed)
+    result, figures = run_post("dc_post.py", folder, "modechange.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures == expected
 
 
 @pytest.mark.parametrize("fault", FAULTS)

@@ -1,0 +1,86 @@
+Lowfeed mode change under reset: 32 bits in one mode, rst held for nreset cycles of the other, then 200 bits
+.include ../circuits/lowfeed.spice
+
+.param xin=0.5 to_slow=1 nreset=16
+.param tclka={to_slow > 0.5 ? 100n : 400n}
+.param tclkb={to_slow > 0.5 ? 400n : 100n}
+.param trst={16.25*tclka}
+.param tchange={48*tclka}
+.param trelease={nreset*tclkb + tchange + 0.25*tclkb}
+.param tstop={nreset*tclkb + tchange + 201.5*tclkb}
+
+* SUPPLIES AND BENCH SOURCES
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vrefp refps 0 0.6
+rrefp refps refp 50
+vrefn refns 0 0.1
+rrefn refns refn 50
+vinp inps 0 {0.35 + 0.25*xin}
+rinp inps inp 100
+vinn inns 0 {0.35 - 0.25*xin}
+rinn inns inn 100
+vhost host 0 {vdd}
+iibias host ibias 10u
+
+* The old clock stops after exactly 48 pulses, low from its last falling edge, and the new one
+* rises at tchange, so the period changes on a rising edge with no runt pulse.
+vclka clks clkb pulse(0 {vdd} 0 1n 1n {tclka/2-1n} {tclka} 48)
+vclkb clkb 0 pulse(0 {vdd} {tchange} 1n 1n {tclkb/2-1n} {tclkb})
+rclk clks clk 50
+
+* The host raises rst and changes slow on the edge where the new clock starts.
+vrst rsts 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0 {tchange} 0 {tchange+1n} {vdd} {trelease} {vdd} {trelease+1n} 0)
+rrst rsts rst 50
+vslow slows 0 pwl(0 {(1-to_slow)*vdd} {tchange} {(1-to_slow)*vdd} {tchange+1n} {to_slow*vdd})
+rslow slows slow 50
+vpd pd 0 0
+vchop chop 0 0
+vxin xin 0 {xin}
+rxin xin 0 1meg
+vtclk tclkv 0 {tclkb}
+rtclk tclkv 0 1meg
+
+* DEVICE AND NEXT STAGE
+xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
+xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
+
+.option klu
+.tran 5n {tstop}
+
+.control
+save v(vdd) v(clk) v(dout) v(rst) v(xin) i(vdd) v(tclkv) xdut.xint1.xota_tail xdut.xint2.xota_tail xdut.xint1.sp xdut.xint1.sn
++ xdut.w1p xdut.w1n xdut.xint2.sp xdut.xint2.sn xdut.w2p xdut.w2n
+run
+set wr_singlescale
+set wr_vecnames
+let w1p = v(xdut.w1p)
+let w1n = v(xdut.w1n)
+let w2p = v(xdut.w2p)
+let w2n = v(xdut.w2n)
+wrdata modechange.txt v(clk) v(dout) v(rst) v(xin) i(vdd) w1p w1n w2p w2n
+
+* COMMON MODES AT THE FIRST COUNTED EDGE
+* As in the dc record, the first clock edge after the last fall of rst counts the first bit.
+let tclk = vecmax(v(tclkv))
+let vhalf = vecmax(v(vdd))/2
+meas tran trst_fall when v(rst)=$&vhalf fall=2
+meas tran tfirst when v(clk)=$&vhalf rise=1 from=$&trst_fall
+
+let icm1 = (v(xdut.xint1.sp) + v(xdut.xint1.sn))/2
+let ocm1 = (v(xdut.w1p) + v(xdut.w1n))/2
+let icm2 = (v(xdut.xint2.sp) + v(xdut.xint2.sn))/2
+let ocm2 = (v(xdut.w2p) + v(xdut.w2n))/2
+meas tran ota1_icm_v find icm1 at=$&tfirst
+meas tran ota1_ocm_v find ocm1 at=$&tfirst
+meas tran ota2_icm_v find icm2 at=$&tfirst
+meas tran ota2_ocm_v find ocm2 at=$&tfirst
+
+* LEAST TAIL VSD OVER THE COUNTED BITS
+let tlast = tfirst + 200*tclk
+let vsd1 = v(vdd) - v(xdut.xint1.xota_tail)
+let vsd2 = v(vdd) - v(xdut.xint2.xota_tail)
+meas tran ota1_tail_vsd_v min vsd1 from=$&tfirst to=$&tlast
+meas tran ota2_tail_vsd_v min vsd2 from=$&tfirst to=$&tlast
+.endc
+.end

@@ -41,6 +41,8 @@ The figures assume these conditions, which every bench applies.
 | Clock jitter | 10 ps rms on the input sample (in the model) |
 | Reset | at least 16 clock cycles with the clock running (1.6 us fast, 6.4 us slow) |
 | Reset after `pd` falls | at least 32 clock cycles with the clock running (3.2 us fast, 12.8 us slow) |
+| Reset after a mode change | at least 16 cycles of the new clock, `rst` raised before `slow` and the clock change |
+| Reset at a swap of `chop` | two clock cycles, `rst` raised with the change of `chop` |
 | Reference | 0.60 and 0.10 V, each through 50 ohm |
 | Input | 0.35 V common mode, each side through 100 ohm |
 | Bias | 10 uA into `ibias` from the host's own source, not counted in the supply current |
@@ -218,13 +220,33 @@ Each half is read by the corrected mean of the agreement bench in the chop bench
 
 These come from the chop line of `make corners` on commit 37c6675 (`signoff sim extraction/corners.toml chop --samples 0` at the four corners). The first line is the modulator's systematic offset, mostly the switches' charge injection.
 
-<!-- chop mismatch -->
+With mismatch, the CI row `chop_offset` at ss_hot, 4 fixed seeds, every block extracted (`signoff sim signoff/lowfeed.toml chop --corner ss_hot` on commit 37c6675):
+
+| Seed | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| Offset with `chop` low, uV | -1736.5 | +1241.8 | +434.7 | -1782.1 |
+| Chopped offset, uV (at most 50) | 0.73 | 0.38 | 0.61 | 0.05 |
 
 ## Mode change
 
-A change between fast and slow mode is made under reset: the host raises `rst`, changes `slow` and the clock together, and holds `rst` for at least MODE_COUNT cycles of the new clock. The count was chosen from the mode-change bench at ss_cold in both directions, and a chopped pair starts again after a change.
+A change between fast and slow mode is made under reset: the host raises `rst`, changes `slow` and the clock together, and holds `rst` for at least 16 cycles of the new clock. The count was chosen from the mode-change bench at ss_cold in both directions, and a chopped pair starts again after a change.
 
-<!-- mode change table -->
+Figures of the mode-change bench at +0.5 FS with a 16-cycle reset (`signoff sim` of the bench at each corner on commit 406010e with the bench added, the chopper then a schematic). The 200-bit mean read exactly 0.5 FS in every run. CI judges the dc bench's limits at ss_cold in both directions.
+
+| Quantity | Direction | Unit | ff_cold | ss_cold | ss_hot | tt |
+|---|---|---|---|---|---|---|
+| OTA1 output common mode at the first bit | slow to fast | V | 0.503 | 0.489 | 0.491 | 0.499 |
+| OTA2 output common mode at the first bit | slow to fast | V | 0.503 | 0.487 | 0.490 | 0.498 |
+| OTA1 input common mode at the first bit | slow to fast | V | 0.103 | 0.102 | 0.104 | 0.104 |
+| OTA2 input common mode at the first bit | slow to fast | V | 0.099 | 0.103 | 0.105 | 0.101 |
+| Least OTA1 tail Vsd over the 200 bits | slow to fast | V | 0.615 | 0.309 | 0.475 | 0.526 |
+| Least OTA2 tail Vsd over the 200 bits | slow to fast | V | 0.598 | 0.281 | 0.436 | 0.499 |
+| OTA1 output common mode at the first bit | fast to slow | V | 0.507 | 0.501 | 0.502 | 0.504 |
+| OTA2 output common mode at the first bit | fast to slow | V | 0.507 | 0.501 | 0.501 | 0.504 |
+| OTA1 input common mode at the first bit | fast to slow | V | 0.101 | 0.100 | 0.101 | 0.101 |
+| OTA2 input common mode at the first bit | fast to slow | V | 0.095 | 0.097 | 0.099 | 0.097 |
+| Least OTA1 tail Vsd over the 200 bits | fast to slow | V | 0.676 | 0.368 | 0.555 | 0.596 |
+| Least OTA2 tail Vsd over the 200 bits | fast to slow | V | 0.666 | 0.350 | 0.526 | 0.577 |
 
 ## Area and power
 
