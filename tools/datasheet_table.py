@@ -39,6 +39,8 @@ SOURCES = {
     "settle": "transistors, extracted int1, int2, bias cell and clock generator",
     "powerdown": MODULATOR,
     "wakeup": MODULATOR,
+    "chop": f"{MODULATOR}, and block runs",
+    "modechange": MODULATOR,
     "agree": f"{MODULATOR}, and model",
     "model": "model, block runs with every block extracted",
     "ota1": "schematic, extracted loads",
@@ -53,7 +55,7 @@ SOURCES = {
 
 
 # Configurations in the table, the modulator's first
-CONFIGS = ["lowfeed", "int1", "int2", "quantizer", "bias", "clockgen"]
+CONFIGS = ["lowfeed", "int1", "int2", "quantizer", "bias", "clockgen", "inchop"]
 
 # Power-down and wake-up at every corner: the rows and the column each fills.
 POWERDOWN_BEGIN = "<!-- powerdown: begin -->"

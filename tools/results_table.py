@@ -44,7 +44,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run that made the figures, in words")
     parser.add_argument("--folders", nargs="+", type=Path,
-                        default=[Path(f"build/signoff/{name}") for name in ("lowfeed", "int1", "int2", "quantizer", "bias", "clockgen")])
+                        default=[Path(f"build/signoff/{name}") for name in ("lowfeed", "int1", "int2", "quantizer", "bias", "clockgen", "inchop")])
     parser.add_argument("--readme", default="README.md", type=Path)
     args = parser.parse_args()
     text = args.readme.read_text()
