@@ -160,12 +160,7 @@ proc clockgen::draw {gates} {
             }
             set x [expr {$x + $width}]
         }
-        set x [expr {max($x, $left + $lane_pitch * [llength $own])}]
-        set lane_x [expr {$left + $lane_pitch / 2.0}]
-        foreach net $own {
-            dict set lanes $net $lane_x
-            set lane_x [expr {$lane_x + $lane_pitch}]
-        }
+        lassign [comparator::group_lanes $lanes $own $left $x $lane_pitch] lanes x
     }
     set right [expr {$x - $gap + $edge}]
 

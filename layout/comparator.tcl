@@ -191,6 +191,17 @@ proc comparator::level_count {levels} {
     return [expr {$most + 1}]
 }
 
+# Lanes of a group of logic columns, from its left edge at the given pitch; the group takes at
+# least their width. Returns the lanes and the group's right end.
+proc comparator::group_lanes {lanes own left x pitch} {
+    set lane_x [expr {$left + $pitch / 2.0}]
+    foreach net $own {
+        dict set lanes $net $lane_x
+        set lane_x [expr {$lane_x + $pitch}]
+    }
+    return [list $lanes [expr {max($x, $left + $pitch * [llength $own])}]]
+}
+
 # Logic rows of placed devices {kind name w l x nets}: NMOS row with its gates up, PMOS row with its
 # gates down, metal2 tracks of each band's points under the NMOS, between the rows and over the
 # PMOS, and a metal3 lane for each net in lanes. Returns the levels and heights of the tracks and
