@@ -277,7 +277,7 @@ SNDR against input level from the model at tt and at the worst corner, 2^16 samp
 
 ![Transistor spectrum](plots/sine_spectrum.png)
 
-The transistor record at tt: 2048 bits of a -6 dBFS sine in bin 5 after 64 settling cycles, Hann window. The band ends at bin 16, the signal takes bins 3 to 7, and bins 0 to 2 are left out, so the in-band noise is read from nine bins (8 to 16). The record is noiseless, so its SNDR (74.1 dB) is a quantization and distortion figure with a coarse noise floor, not a noise figure. The CI run of commit d2deab0, before the bias cell and the clock generator were drawn, read 77.9 dB from the same record. Nine bins make a coarse floor that moves by several dB with any change of the loop's idle patterns, and we have not isolated which change moved it. The row asks for 60 dB.
+The transistor record at tt: 2048 bits of a -6 dBFS sine in bin 5 after 16 settling cycles, Hann window. The band ends at bin 16, the signal takes bins 3 to 7, and bins 0 to 2 are left out, so the in-band noise is read from nine bins (8 to 16). The record is noiseless, so its SNDR (74.1 dB) is a quantization and distortion figure with a coarse noise floor, not a noise figure. The CI run of commit d2deab0, before the bias cell and the clock generator were drawn, read 77.9 dB from the same record. Nine bins make a coarse floor that moves by several dB with any change of the loop's idle patterns, and we have not isolated which change moved it. The row asks for 60 dB. Outside CI, the same record read 71.53 dB at ss_hot (`signoff sim` on commit 03a878f, the chopper then a schematic) and 69.52 dB at ff_cold (on commit 406010e, with 64 settling cycles). At ff_cold the error of each cycle's integration is the simulator's time step across clock edges that fall between the bench clock's breakpoints, and it falls from 70 to 5 uV rms on w1 at reltol 1e-4 in shorter records, so these figures are records at the default tolerances rather than the circuit's limit. In 20 behavioural runs of the ideal loop with a white input error of 21 to 52 uV rms, a single 2048-bit figure fell anywhere from 70 to 81 dB.
 
 ![OTA1 loop gain](plots/ota1_loop.png)
 
@@ -309,7 +309,7 @@ The drawn clock generator (`make doc/clockgen_layout.png`): the PMOS row over th
 
 ## Open items
 
-- OTA1's offset reaches the input nearly one for one: over 40 mismatch samples its sigma is 0.79 mV at ss_hot in the OTA1 bench (0.16% of full scale, about 6% more with the right-plate parasitics of the layout), and the worst sample reads 1.87 mV. The modulator has no trim and no chopping, so a user who needs better DC accuracy must calibrate the offset out. The DC accuracy note gives the derivation.
+- OTA1's offset reaches the input nearly one for one: over 40 mismatch samples its sigma is 0.79 mV at ss_hot in the OTA1 bench (0.16% of full scale, about 6% more with the right-plate parasitics of the layout), and the worst sample reads 1.87 mV. The chopped mode removes it (the chopped-mode section), but the decimator does not drive the swap sequence yet, so a user who runs the modulator plain must calibrate the offset out. The DC accuracy note gives the derivation.
 - The extracted quantizer decides a 1 mV input in 2.73 ns at ss_cold against 3 ns (1.40 ns on the schematic in the comparator bench), because in the extraction each latch node carries about 30 fF and the pair's tail about 42 fF. Its decision bench also prints a systematic threshold of 1.8 to 3.2 mV over the corners, against 0.1 mV on the schematic, from small asymmetries of the drawn latch. Both are inside their rows, the first with a margin of 9%.
 - The transistor benches are noiseless, and the model's noise is an estimate from `.noise`.
 - The model's SNDR at tt reads 71.86 dB against the 72 dB stretch target (the 68 dB row is met at every corner). It is one record with one noise seed, and its spread is large: with the same block parameters seeds 2 to 4 give 72.2 to 72.5 dB, and moving a1 by 0.004% moves seed 1 from 71.86 to 73.26 dB (a Python rerun of the model on the parameters of a `signoff sim` model run at tt of commit f30c106). With the clock generator as a schematic the same seed read 72.54 dB.
