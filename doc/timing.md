@@ -347,8 +347,15 @@ zero input, alternating DAC, the offset read from eight cycles of drift):
 
 The merged netlist shows the schematic's spread (6% apart, inside the scatter of two 40-sample
 sigmas). A merged device written with M = n would have shown it about four times wider. Magic's
-unmerged netlist reads 1.4 times wider than the schematic; we have not traced why, since the kit's
-formula gives the same sigma for n fingers as for one device of n times the width.
+unmerged netlist reads 1.4 times wider than the schematic (about 3.5 standard errors of a
+40-sample sigma apart). We have not traced why. Reading the kit's pfet model card on this machine
+shows one mismatch slope for every bin and a draw of slope/sqrt(l w mult) for each instance, so n
+fingers of width w and one device of width n w with nf = n should spread alike, and the gap lies in
+Magic's netlist or the bench rather than in the kit. Tracing it would take a device-by-device
+comparison of the 408-transistor netlist with the schematic over 40 samples, which this work did not
+make. The merged view stands because it is the netlist every bench simulates, the sign-off matches
+it to the schematic, and its spread agrees with the schematic's within the scatter of two 40-sample
+sigmas, while the unmerged view is simulated nowhere.
 
 The cost of a modulator cycle, from a fast-mode dc record at tt (217.5 cycles) with the three
 netlists run at once on the same machine (commit 8df76b4):
