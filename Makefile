@@ -137,8 +137,8 @@ cycles: layout
 	grep -h "dout_mean" build/cycles/*.txt; \
 	$(PYTHON_BASE) tools/bench_times.py --seconds build/cycles/extracted build/cycles/schematic || status=1; exit $$status
 
-# The new modes' benches at the corners that CI leaves out, without mismatch, and the sine record at
-# ss_hot and ff_cold, outside CI; figures in build/corners/
+# The chop, mode-change and wake-up benches at the corners that CI leaves out, without mismatch, and
+# the sine record at ss_hot and ff_cold, outside CI; figures in build/corners/
 corners: layout
 	mkdir -p build/corners
 	@status=0; \
@@ -146,6 +146,8 @@ corners: layout
 		--out build/corners/chop > build/corners/chop.txt || status=1; \
 	signoff sim extraction/corners.toml modechange --corner tt,ss_hot,ff_cold -j 6 \
 		--out build/corners/modechange > build/corners/modechange.txt || status=1; \
+	signoff sim extraction/corners.toml wakeup --corner tt,ss_hot,ff_cold -j 6 \
+		--out build/corners/wakeup > build/corners/wakeup.txt || status=1; \
 	signoff sim extraction/corners.toml sine --corner ss_hot,ff_cold -j 2 \
 		--out build/corners/sine > build/corners/sine.txt || status=1; \
-	cat build/corners/chop.txt build/corners/modechange.txt build/corners/sine.txt; exit $$status
+	cat build/corners/chop.txt build/corners/modechange.txt build/corners/wakeup.txt build/corners/sine.txt; exit $$status

@@ -10,7 +10,6 @@ Lowfeed chopped record: a half with chop low, a swap under a two-cycle reset, a 
 
 * SUPPLIES AND BENCH SOURCES
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
 vrefp refps 0 0.6
 rrefp refps refp 50
 vrefn refns 0 0.1
@@ -38,7 +37,7 @@ rtclk tclkv 0 1meg
 
 * DEVICE AND NEXT STAGE
 xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
-xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
+cflop dout 0 1.7f                 $ D pin of the next stage's sky130_fd_sc_hd__dfxtp_1
 
 .option klu
 .tran 10n {tstop}

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 from lowfeed import agree, blocks, chop, model  # noqa: E402
 from lowfeed.measure import column, edges, logic_threshold, read_wrdata, sample_at, sampled_swing  # noqa: E402
 
-BITS = 100
+BITS = 64
 
 
 def record(header, netlist, folder):

@@ -11,7 +11,6 @@ Lowfeed mode change under reset: 32 bits in one mode, rst held for nreset cycles
 
 * SUPPLIES AND BENCH SOURCES
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
 vrefp refps 0 0.6
 rrefp refps refp 50
 vrefn refns 0 0.1
@@ -43,7 +42,7 @@ rtclk tclkv 0 1meg
 
 * DEVICE AND NEXT STAGE
 xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
-xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
+cflop dout 0 1.7f                 $ D pin of the next stage's sky130_fd_sc_hd__dfxtp_1
 
 .option klu
 .tran 5n {tstop}

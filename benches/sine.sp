@@ -28,7 +28,7 @@ vpd pd 0 0
 vchop chop 0 0
 
 * DEVICE AND NEXT STAGE
-* The next stage's flip-flop is its D-pin load here, because its transistors cost the longest record
+* The next stage's flip-flop is its D-pin load, because its transistors cost a record
 * 6.5% of its time.
 xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
 cflop dout 0 1.7f

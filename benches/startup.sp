@@ -10,7 +10,6 @@ Lowfeed start-up from 0 V with a 10 us supply ramp
 * SUPPLIES AND BENCH SOURCES
 * The clock, reference, input and bias current follow the supply, as a bench's own would.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vddl vddl 0 pwl(0 0 {tramp} {vdd})
 brefp refps 0 v = 0.6*min(v(vdd)/1.62, 1)
 rrefp refps refp 50
 brefn refns 0 v = 0.1*min(v(vdd)/1.62, 1)
@@ -36,7 +35,7 @@ rslow slows slow 50
 
 * DEVICE AND NEXT STAGE
 xdut vdd 0 inp inn refp refn ibias clk rst slow pd chop dout lowfeed
-xflop clk dout 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
+cflop dout 0 1.7f                 $ D pin of the next stage's sky130_fd_sc_hd__dfxtp_1
 
 * On the dc record KLU gave the same bits as the default solver, 17% sooner.
 .option klu

@@ -13,18 +13,19 @@ xfb_n q p2b m vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xfb_p q p2 m vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds while p2 is low
 
 * GATE DRIVE
-* Both pairs open while p2 is high and the latched pair closes at p2's fall, so a swap breaks
-* before it makes and the host's inputs are never joined. The pair opens half a period before
-* the other one closes, so the devices on p2b are small.
-xsb_n1 sb p2b sba vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; light load on p2b
+* Each pair's NAND waits for the other pair's NAND output, so a pair closes only after the other
+* has opened, and the host's inputs are never joined. The latch changes only while p2 is high,
+* so a swap lands between samples, and between swaps the latched pair stays closed, which keeps
+* the sampling paths driven from the pins.
+xsb_n1 sb xb sba vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; waits for the crossed pair
 xsb_n2 sba mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair
-xsb_p1 sb p2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; light load on p2b
+xsb_p1 sb xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; opens at once
 xsb_p2 sb mb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two 2 um gates and the inverter
 xs_n s sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two 8 um gates
 xs_p s sb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; two 8 um gates
-xxb_n1 xb p2b xba vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; light load on p2b
+xxb_n1 xb sb xba vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; waits for the straight pair
 xxb_n2 xba q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair
-xxb_p1 xb p2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; light load on p2b
+xxb_p1 xb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; opens at once
 xxb_p2 xb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two 2 um gates and the inverter
 xx_n x xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two 8 um gates
 xx_p x xb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; two 8 um gates

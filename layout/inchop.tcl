@@ -42,12 +42,12 @@ set inchop_logic_groups {
         {{xq_n 0.5 {q vss mb}} {xq_p 1 {q vdd mb}}}}}
     {{sb} {
         {{xsb_n2 1 {vss sba mb}} {xsb_p2 1 {vdd sb mb}}}
-        {{xsb_n1 0.5 {sba sb p2b}} {xsb_p1 0.5 {sb vdd p2b}}}}}
+        {{xsb_n1 0.5 {sba sb xb}} {xsb_p1 0.5 {sb vdd xb}}}}}
     {{s} {
         {{xs_n 1 {s vss sb}} {xs_p 2.5 {s vdd sb}}}}}
     {{xb} {
         {{xxb_n2 1 {vss xba q}} {xxb_p2 1 {vdd xb q}}}
-        {{xxb_n1 0.5 {xba xb p2b}} {xxb_p1 0.5 {xb vdd p2b}}}}}
+        {{xxb_n1 0.5 {xba xb sb}} {xxb_p1 0.5 {xb vdd sb}}}}}
     {{x} {
         {{xx_n 1 {x vss xb}} {xx_p 2.5 {x vdd xb}}}}}
 }

@@ -126,9 +126,20 @@ def test_powerdown_table_fails_on_a_missing_corner(tmp_path):
     shutil.copytree(POWERDOWN_RUN, folder)
     values = folder / "spec" / "values.csv"
     values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
-                              if not line.startswith("wake_slow,ss_hot")))
-    with pytest.raises(ValueError, match="wake_slow at ss_hot"):
+                              if not line.startswith("pd_current,ss_cold")))
+    with pytest.raises(ValueError, match="pd_current_tt or pd_current at ss_cold"):
         datasheet_table.powerdown_table(folder, "a test run")
+
+
+def test_powerdown_table_marks_wake_up_corners_left_to_the_make_target(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(POWERDOWN_RUN, folder)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("wake_slow,ss_hot")))
+    table = datasheet_table.powerdown_table(folder, "a test run")
+    row = next(line for line in table.splitlines() if line.startswith("| The same, slow mode"))
+    assert row.count("outside CI") == 1
 
 
 def test_powerdown_table_fails_on_a_log_without_the_pin_level(tmp_path):

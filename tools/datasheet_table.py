@@ -66,6 +66,9 @@ POWERDOWN_COLUMNS = [
     (("wake_slow",), "The same, slow mode", "us", "{:.2f}"),
 ]
 
+# Rows that CI judges at their bounding corner alone; `make corners` runs the rest.
+OUTSIDE_CI = {("wake_fast",), ("wake_slow",)}
+
 # Rows whose limits file gives no description.
 ABOUT = {
     "flow_setup_slow": "Decimator flow: worst setup slack, slow corner",
@@ -294,9 +297,10 @@ def powerdown_table(folder, run):
     lines = corner_table_head(POWERDOWN_BEGIN, run, "Quantity", corners)
     for rows_of, about, unit, form in POWERDOWN_COLUMNS:
         missing = [corner for corner in corners if (rows_of, corner) not in found]
-        if missing:
+        if missing and rows_of not in OUTSIDE_CI:
             raise ValueError(f"the run has no {' or '.join(rows_of)} at " + ", ".join(missing))
-        lines.append(f"| {about} | {unit} | " + " | ".join(form.format(found[rows_of, c]) for c in corners) + " |")
+        cells = [form.format(found[rows_of, c]) if (rows_of, c) in found else "outside CI" for c in corners]
+        lines.append(f"| {about} | {unit} | " + " | ".join(cells) + " |")
     pins = []
     for corner in corners:
         log = folder / "spec" / "powerdown" / corner / "run.log"

@@ -4,17 +4,17 @@ OTA1's offset reaches the modulator's input nearly one for one, and the loop has
 
 ## The chopper
 
-The input chopper (`circuits/inchop.spice`, drawn in `layout/inchop.tcl`) sits between the pins and C1 of the first integrator and Cx of the summer. It has two pairs of transmission gates, straight and crossed, and a latch that takes `chop` while p2 is high, when neither C1 nor Cx takes charge from the input. Both pairs open while p2 is high and the latched pair closes at p2's fall, so a swap breaks before it makes and lands between two samples, and the host's two inputs are never joined. The pairs close 0.37 to 0.53 ns after p2 falls, inside the non-overlap gap.
+The input chopper (`circuits/inchop.spice`, drawn in `layout/inchop.tcl`) sits between the pins and C1 of the first integrator and Cx of the summer. It has two pairs of transmission gates, straight and crossed, and a latch that takes `chop` while p2 is high, when neither C1 nor Cx takes charge from the input. Each pair's NAND driver waits for the other pair's NAND output, so a pair closes only after the other has opened, and the host's two inputs are never joined. Between swaps the latched pair stays closed, so the sampling paths are always driven from the pins.
 
 Each gate is `tgate wn=8 wp=2`. Only the NMOS conducts near 0.6 V at 1.62 V, and wider gates bring more junction and gate charge onto the input for little: 12 um gave 712 ohm for the whole path at ss_hot on the schematic. Each output has one straight and one crossed gate of the same size in the row, so both outputs get the same charge at every edge.
 
-| Figure (extracted chopper, `signoff run signoff/inchop.toml` on commit 08281a2) | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Figure (extracted chopper, `signoff run signoff/inchop.toml` on the work tree of the commit after cd653cf, with the cross-coupled drivers) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Path from `inp` to C1's left plate (chopper and int1's input switch), 0.1 to 0.6 V, either state | 388 ohm | 886 ohm | 859 ohm | 185 ohm | 1 kohm |
 | Current through the open pair, 0.6 V against 0.1 V | 4.6 pA | 21.4 pA | 3.0 pA | 9.6 pA | 1 nA |
-| Load on p2 / p2b | 5.7 / 14.8 fF | | | | |
+| Load on p2 / p2b | 5.60 / 5.42 fF | 5.57 / 5.38 fF | 5.54 / 5.35 fF | 5.64 / 5.46 fF | |
 
-The cell is 42.66 x 23.90 um (1,020 um2). Its 0.5 pF clock lines see 6 and 15 fF more, and a run of the clock generator's bench with those loads added moved the longest non-overlap at ss_cold from 2.128 to 2.130 ns and the shortest at ff_cold from 0.980 to 0.981 ns.
+The cell is 42.66 x 23.90 um (1,020 um2). Its 0.5 pF clock lines see about 6 and 5 fF more. With the first chopper's larger loads (6 and 15 fF) added to the clock generator's bench, the longest non-overlap at ss_cold moved from 2.128 to 2.130 ns and the shortest at ff_cold from 0.980 to 0.981 ns. The order of a swap (one pair opening before the other closes) follows from the drivers' logic and was measured in a transient only on the first chopper.
 
 ## Reading an offset of tens of microvolts
 

@@ -209,7 +209,7 @@ Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clon
 
 ## Chopped mode
 
-With `chop` high the chopper swaps `inp` and `inn` ahead of C1 and Cx. It takes `chop` while phase 2 is high and opens both of its pairs then, so a swap lands between two samples. The host raises `rst` for two cycles at every swap, so that each half starts from the zero state (a swap is a step of twice the input, which from a running state drives the second integrator past its range near full scale). With A the reading of a half with `chop` low and B of a half with `chop` high, (A - B)/2 is the input without the offset and (A + B)/2 is the offset. The gain error stays in (A - B)/2. The decimator does not drive this sequence yet, so the host or its own logic must.
+With `chop` high the chopper swaps `inp` and `inn` ahead of C1 and Cx. It takes `chop` while phase 2 is high, so a swap lands between two samples, and each pair closes only after the other has opened. The host raises `rst` for two cycles at every swap, so that each half starts from the zero state (a swap is a step of twice the input, which from a running state drives the second integrator past its range near full scale). With A the reading of a half with `chop` low and B of a half with `chop` high, (A - B)/2 is the input without the offset and (A + B)/2 is the offset. The gain error stays in (A - B)/2. The decimator does not drive this sequence yet, so the host or its own logic must.
 
 Each half is read by the corrected mean of the agreement bench in the chop bench, 100 bits a half at zero input, whose resolution on the model's noiseless bitstream of the same length is 0.9 to 1.9 uV over the corners. The chopped-mode note has the design and the record of a swap at 0.8 FS.
 
