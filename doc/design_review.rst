@@ -390,7 +390,8 @@ decimator's modes.
    * - 25
      - The CI budget does not close with every new row at every corner.
      - Each new row runs in CI at its bounding corner (chop at ss_hot with mismatch, mode change
-       at ss_cold), the other corners from ``make corners``; the sine record drops 48 settling
-       cycles and its flip-flop load becomes a pin capacitance; every bench's time-out is at
-       least 4.5 times its longest run.
+       and wake-up at ss_cold), the other corners from ``make corners``; the sine record drops 48
+       settling cycles, every modulator bench takes the next stage's flip-flop as its pin
+       capacitance, the chop halves are 64 bits; every bench's time-out is at least 4.5 times its
+       longest run.
      - The run-time notes of the clean-clone run, with a line for each new bench.

@@ -18,9 +18,9 @@ The cell is 42.66 x 23.90 um (1,020 um2). Its 0.5 pF clock lines see about 6 and
 
 ## Reading an offset of tens of microvolts
 
-A plain 200-bit mean moves in steps of 0.01 FS and one sinc3 word carries about 1e-4 FS of quantization, so the chop bench reads each half with the agreement bench's corrected mean, mean(v) + (w1[N] - w1[0] + g1 sum(w2)) / (a1_dac FS N), with a1_dac and g1 from the block runs of the same corner. A record holds 16 cycles of reset, 100 bits with `chop` low, two cycles of reset while `chop` rises, and 100 bits with `chop` high, all at zero input, where the gain error adds nothing.
+A plain 200-bit mean moves in steps of 0.01 FS and one sinc3 word carries about 1e-4 FS of quantization, so the chop bench reads each half with the agreement bench's corrected mean, mean(v) + (w1[N] - w1[0] + g1 sum(w2)) / (a1_dac FS N), with a1_dac and g1 from the block runs of the same corner. A record holds 16 cycles of reset, 64 bits with `chop` low, two cycles of reset while `chop` rises, and 64 bits with `chop` high, all at zero input, where the gain error adds nothing. The runs below up to commit 37c6675 used 100-bit halves, and the halves were cut to 64 bits for CI's run time.
 
-The estimator's resolution was taken on the model's own noiseless bitstream of the same length: with each corner's measured coefficients and an input offset stepped from -2 to +2 mV, one 100-bit half reads the level it was given within 1.2 uV at tt, 1.9 uV at ss_hot, 1.3 uV at ss_cold and 0.9 uV at ff_cold (the bench prints it as `model_resolution_uv`). On the noiseless model, whose offset sits ahead of the loop, (A - B)/2 at zero input is exactly zero.
+The estimator's resolution was taken on the model's own noiseless bitstream of the same length: with each corner's measured coefficients (the model bench of the CI run of commit f30c106) and an input offset stepped from -2 to +2 mV in 21 steps, one half reads the level it was given within 1.2, 1.9, 1.3 and 0.9 uV at tt, ss_hot, ss_cold and ff_cold with 100 bits, and within 1.7, 3.2, 2.1 and 1.3 uV with 64 bits (the bench prints it as `model_resolution_uv`). On the noiseless model, whose offset sits ahead of the loop, (A - B)/2 at zero input is exactly zero.
 
 ## Results
 
@@ -33,7 +33,7 @@ Without mismatch, the chop line of `make corners` (`signoff sim extraction/corne
 | ss_cold | 87.5 uV | 1.5 uV |
 | ff_cold | 96.6 uV | 22.1 uV |
 
-The unchopped figure is the systematic offset of the whole modulator, the charge injection of the switches in the main, and the datasheet now takes it from here. The block fit of the model bench read 36 to 56 uV and 11 to 83 uV in earlier runs, because a fit of a 40-cycle block transient does not see the whole loop.
+These runs had the first chopper, whose pairs both opened in every phase 2, and 100-bit halves. With the cross-coupled drivers and 64-bit halves (commit 2c8d6ba) the bench at tt read 96.4 uV unchopped and 2.0 uV chopped; the other corners were not run again. The unchopped figure is the systematic offset of the whole modulator, the charge injection of the switches in the main, and the datasheet now takes it from here. The block fit of the model bench read 36 to 56 uV and 11 to 83 uV in earlier runs, because a fit of a 40-cycle block transient does not see the whole loop.
 
 With mismatch, the CI row `chop_offset` judges the chopped offset at ss_hot in 4 fixed seeds against 50 uV, with the unchopped offset printed beside it. The datasheet gives the figures of the CI run.
 

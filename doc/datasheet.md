@@ -46,7 +46,7 @@ The figures assume these conditions, which every bench applies.
 | Reference | 0.60 and 0.10 V, each through 50 ohm |
 | Input | 0.35 V common mode, each side through 100 ohm |
 | Bias | 10 uA into `ibias` from the host's own source, not counted in the supply current |
-| Load on dout | one sky130_fd_sc_hd__dfxtp_1 flip-flop |
+| Load on dout | the D pin of one sky130_fd_sc_hd__dfxtp_1 flip-flop (1.7 fF) |
 
 The 200-bit count of the DC rows starts at the first rising `clk` edge after `rst` falls.
 
@@ -211,16 +211,16 @@ Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clon
 
 With `chop` high the chopper swaps `inp` and `inn` ahead of C1 and Cx. It takes `chop` while phase 2 is high, so a swap lands between two samples, and each pair closes only after the other has opened. The host raises `rst` for two cycles at every swap, so that each half starts from the zero state (a swap is a step of twice the input, which from a running state drives the second integrator past its range near full scale). With A the reading of a half with `chop` low and B of a half with `chop` high, (A - B)/2 is the input without the offset and (A + B)/2 is the offset. The gain error stays in (A - B)/2. The decimator does not drive this sequence yet, so the host or its own logic must.
 
-Each half is read by the corrected mean of the agreement bench in the chop bench, 100 bits a half at zero input, whose resolution on the model's noiseless bitstream of the same length is 0.9 to 1.9 uV over the corners. The chopped-mode note has the design and the record of a swap at 0.8 FS.
+Each half is read by the corrected mean of the agreement bench in the chop bench, 64 bits a half at zero input (100 bits in the runs below), whose resolution on the model's noiseless bitstream of the same length is 1.3 to 3.2 uV over the corners (0.9 to 1.9 uV with 100 bits). The chopped-mode note has the design and the record of a swap at 0.8 FS.
 
 | Quantity | Unit | ff_cold | ss_cold | ss_hot | tt |
 |---|---|---|---|---|---|
 | Offset with `chop` low, (A + B)/2, no mismatch | uV | 96.6 | 87.5 | 85.1 | 95.4 |
 | Chopped offset, (A - B)/2, no mismatch | uV | 22.1 | 1.5 | 0.7 | 6.1 |
 
-These come from the chop line of `make corners` on commit 37c6675 (`signoff sim extraction/corners.toml chop --samples 0` at the four corners). The first line is the modulator's systematic offset, mostly the switches' charge injection.
+These come from the chop line of `make corners` on commit 37c6675 (`signoff sim extraction/corners.toml chop --samples 0` at the four corners). The first line is the modulator's systematic offset, mostly the switches' charge injection. They were taken with the first chopper, which opened both pairs in every phase 2, and 100-bit halves. With the cross-coupled drivers of commit 2c8d6ba and 64-bit halves, the same bench at tt read 96.4 uV unchopped and 2.0 uV chopped; the other corners were not run again.
 
-With mismatch, the CI row `chop_offset` at ss_hot, 4 fixed seeds, every block extracted (`signoff sim signoff/lowfeed.toml chop --corner ss_hot` on commit 37c6675):
+With mismatch, the CI row `chop_offset` at ss_hot, 4 fixed seeds, every block extracted, first chopper and 100-bit halves (`signoff sim signoff/lowfeed.toml chop --corner ss_hot` on commit 37c6675, and the same figures in the clean-clone CI run of commit cd653cf):
 
 | Seed | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|

@@ -3,6 +3,74 @@
 Every run below is ngspice 45 on one thread. The machine has 8 cores, and most runs had other
 simulations beside them, so the figures are those of a loaded machine, as in CI.
 
+## The chopped mode and the mode change
+
+`.ci/run` ran once on a clean clone of commit cd653cf, with an empty HOME and CI=true, under
+`/usr/bin/time`, on 2026-12-25 from 03:43, on the same machine kind as the f30c106 run below. Every
+modulator bench simulated six drawn cells extracted, the chopper among them. CI_VERDICT
+
+| Quantity | cd653cf | f30c106 | Budget of the plan |
+|---|---|---|---|
+| Wall time | CI_WALL | 7111 s (118.5 minutes) | 25 minutes: missed |
+| CPU time, user and system, all processes | CI_CPU | 38274 s (637.9 CPU-minutes) | 150 CPU-minutes: missed |
+| Longest single run, the sine record | 96.7 minutes | 103.2 minutes | 22 minutes: missed |
+
+The sine record lost 48 of its 64 settling cycles and takes the next stage's flip-flop as its
+1.7 fF D-pin load, which 50-cycle runs at tt put at 6.5% of a cycle's time (142.7 s against
+152.7 s, three runs side by side), and it ran 96.7 minutes against 103.2. Everything but the startup
+bench had ended by 122 minutes into the run, 23 minutes after the sine record. The startup bench's
+fast-mode runs ended after 3 s with a cut log, and its slow-mode runs ran over 35 CPU-minutes each
+(3.2 before) until their time-out: the first chopper left its outputs floating in every phase 2,
+which made the supply ramp crawl (the design failure notes have the runs). Commit 2c8d6ba mends
+the chopper; on it, a `signoff sim` of the startup bench at tt took 8.8 minutes in fast mode and
+3.2 in slow mode, as before the chopper, and met both rows (0.29 and 2.76 us).
+
+Each bench of this run, from `tools/bench_times.py` on its build folders:
+
+| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
+|---|---|---|---|---|---|
+| lowfeed | agree | 4 | ff_cold | 21.6 | 77.4 |
+| lowfeed | chop | 4 | ss_hot_sample_2 | 15.0 | 54.6 |
+| lowfeed | clockgen | 4 | ss_hot | 0.5 | 1.3 |
+| lowfeed | comparator | 84 | ss_hot_sample_19 | 1.8 | 63.6 |
+| lowfeed | dc | 12 | tt_slow_1_xin_0.5 | 15.2 | 153.9 |
+| lowfeed | decimator | 1 | tt | 0.0 | 0.0 |
+| lowfeed | flow | 1 | tt | 4.9 | 4.9 |
+| lowfeed | modechange | 2 | ss_cold_to_slow_1 | 17.4 | 33.6 |
+| lowfeed | model | 4 | ss_cold | 3.4 | 12.9 |
+| lowfeed | ota1 | 84 | ff_cold | 0.3 | 12.5 |
+| lowfeed | ota2 | 4 | ss_cold | 0.2 | 0.7 |
+| lowfeed | powerdown | 4 | ff_cold | 0.9 | 3.4 |
+| lowfeed | settle | 4 | ss_hot | 6.4 | 25.0 |
+| lowfeed | sine | 1 | tt | 96.7 | 96.7 |
+| lowfeed | startup | 8 | slow-mode runs | 50 (time-out) | about 200; the fast-mode runs ended after 3 s with a cut log |
+| lowfeed | tgate | 4 | ff_cold | 0.0 | 0.0 |
+| lowfeed | wakeup | 8 | ss_hot_slow_1 | 4.4 | 28.6 |
+| int1 | settle | 4 | ss_hot | 2.4 | 5.3 |
+| int2 | int2_settle | 4 | ss_hot | 0.9 | 3.1 |
+| quantizer | quantizer_decision | 4 | ss_hot | 0.8 | 2.3 |
+| bias | bias_wake | 4 | ff_cold | 0.2 | 0.5 |
+| clockgen | clockgen | 4 | ss_hot | 1.4 | 3.9 |
+| inchop | inchop | 4 | ff_cold | 0.1 | 0.2 |
+
+The new benches: chop (4 runs at ss_hot, each a 218-cycle record with 100-bit halves beside the
+block runs on a second thread, 15.0 minutes at the longest), modechange (2 runs at ss_cold, 17.4
+minutes at the longest) and the chopper's own bench (0.2 minutes in all). The chop records ran
+alongside the agreement bench, and both use two threads a run, so up to twelve processes shared the
+eight cores while they ran.
+
+After this run, commit 2c8d6ba cuts more, measured by single-bench runs and not by a whole CI run:
+every modulator bench takes the flip-flop as its pin load (6.5% of a cycle), the chop halves are 64
+bits (the record is 146 cycles against 218; 9.5 minutes at tt against 15.0 at ss_hot before), and
+the wake-up rows run in CI at ss_cold alone, with the other corners in `make corners` (about 22
+run-minutes fewer). With the startup bench back at its old cost, an estimate from this run's sums
+puts the work at about 580 run-minutes, the sine record's 97 included, against 612 in the f30c106
+run, so the work beside the sine record fits seven cores inside it (about 69 minutes), and the wall
+time should fall back to the sine record plus the planted faults and the set-up, about 113 minutes
+on this machine kind. That is an estimate, not a run: it leaves about 7 minutes inside CI's
+120-minute wall, and the budget of the plan (25 minutes, 150 CPU-minutes) stays missed by a factor
+of four.
+
 ## Power-down, the drawn bias cell and clock generator
 
 `.ci/run` ran once on a clean clone of commit f30c106, with an empty HOME and CI=true, under
