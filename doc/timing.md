@@ -7,12 +7,12 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 `.ci/run` ran once on a clean clone of commit cd653cf, with an empty HOME and CI=true, under
 `/usr/bin/time`, on 2026-12-25 from 03:43, on the same machine kind as the f30c106 run below. Every
-modulator bench simulated six drawn cells extracted, the chopper among them. CI_VERDICT
+modulator bench simulated six drawn cells extracted, the chopper among them. It ended SIGNOFF FAIL for lowfeed, whose spec check passed 64 of 66 items: the startup bench's eight runs (rows `startup` and `startup_slow`) had not finished after their 50-minute time-outs. The four planted faults were caught, the other six configurations (int1, int2, quantizer, bias, clockgen, inchop) ended SIGNOFF PASS, and `.ci/run` exited 2. Other simulations of ours ran beside the run's last 40 minutes.
 
 | Quantity | cd653cf | f30c106 | Budget of the plan |
 |---|---|---|---|
-| Wall time | CI_WALL | 7111 s (118.5 minutes) | 25 minutes: missed |
-| CPU time, user and system, all processes | CI_CPU | 38274 s (637.9 CPU-minutes) | 150 CPU-minutes: missed |
+| Wall time | 10126 s (168.8 minutes), of which about 50 were the startup runs' time-outs | 7111 s (118.5 minutes) | 25 minutes: missed |
+| CPU time, user and system, all processes | 60471 s (1007.9 CPU-minutes), of which about 400 were the startup runs | 38274 s (637.9 CPU-minutes) | 150 CPU-minutes: missed |
 | Longest single run, the sine record | 96.7 minutes | 103.2 minutes | 22 minutes: missed |
 
 The sine record lost 48 of its 64 settling cycles and takes the next stage's flip-flop as its
