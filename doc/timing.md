@@ -61,7 +61,8 @@ eight cores while they ran.
 
 After this run, commit 2c8d6ba cuts more, measured by single-bench runs and not by a whole CI run:
 every modulator bench takes the flip-flop as its pin load (6.5% of a cycle), the chop halves are 64
-bits (the record is 146 cycles against 218; 9.5 minutes at tt against 15.0 at ss_hot before), and
+bits (the record is 146 cycles against 218; a `signoff sim` of the four ss_hot seeds on commit
+2178701 took 6.3 minutes at the longest and 25.0 in all, against 15.0 and 54.6 in this run), and
 the wake-up rows run in CI at ss_cold alone, with the other corners in `make corners` (about 22
 run-minutes fewer). With the startup bench back at its old cost, an estimate from this run's sums
 puts the work at about 580 run-minutes, the sine record's 97 included, against 612 in the f30c106
