@@ -121,22 +121,24 @@ def test_powerdown_table_has_every_corner_in_its_column():
     assert lines[8].endswith("| V | 0.695 | 0.729 | 0.678 | 0.690 |")
 
 
-def test_powerdown_table_fails_on_a_missing_corner(tmp_path):
+def powerdown_run_without(tmp_path, prefix):
+    """A copy of the power-down run with the values of one row and corner left out."""
     folder = tmp_path / "run"
     shutil.copytree(POWERDOWN_RUN, folder)
     values = folder / "spec" / "values.csv"
     values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
-                              if not line.startswith("pd_current,ss_cold")))
+                              if not line.startswith(prefix)))
+    return folder
+
+
+def test_powerdown_table_fails_on_a_missing_corner(tmp_path):
+    folder = powerdown_run_without(tmp_path, "pd_current,ss_cold")
     with pytest.raises(ValueError, match="pd_current_tt or pd_current at ss_cold"):
         datasheet_table.powerdown_table(folder, "a test run")
 
 
 def test_powerdown_table_marks_wake_up_corners_left_to_the_make_target(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(POWERDOWN_RUN, folder)
-    values = folder / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
-                              if not line.startswith("wake_slow,ss_hot")))
+    folder = powerdown_run_without(tmp_path, "wake_slow,ss_hot")
     table = datasheet_table.powerdown_table(folder, "a test run")
     row = next(line for line in table.splitlines() if line.startswith("| The same, slow mode"))
     assert row.count("outside CI") == 1
