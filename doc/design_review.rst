@@ -395,3 +395,8 @@ decimator's modes.
        capacitance, the chop halves are 64 bits; every bench's time-out is at least 4.5 times its
        longest run.
      - The run-time notes of the clean-clone run, with a line for each new bench.
+   * - minor
+     - The start-up rows hold only after a 10 us supply ramp, and power-down current passes 10 uA
+       with fast transistors at 100 C.
+     - Both conditions are stated in the datasheet.
+     - Its operating conditions and power-down section.

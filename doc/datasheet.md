@@ -31,11 +31,13 @@ The decimator (`rtl/sinc3_decimator.sv`) runs from the same `clk` and registers 
 
 ## Operating conditions
 
-The figures assume these conditions, which every bench applies.
+The figures assume these conditions, which every bench applies. The start-up bench alone ramps the supply, and the others start with it up.
 
 | Condition | Value |
 |---|---|
 | Supply | 1.62 to 1.98 V |
+| Supply ramp | from 0 V in 10 us, with the clock, reference, input and bias current following it and `rst` held through the ramp and for 16 cycles after it |
+| Faster supply ramp | with `rst` held as above, the bias lines and the OTA common modes settle only after its 16 cycles have ended, so the common modes at the first counted bit fail their windows |
 | Temperature | -20 to 100 C |
 | Clock | 50% duty, 1 ns edges, through 50 ohm |
 | Clock jitter | 10 ps rms on the input sample (in the model) |
@@ -206,6 +208,8 @@ Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clon
 | The same, slow mode | us | 13.20 | 13.20 | 13.20 | 13.20 |
 | `ibias` pin in power-down, 10 uA from the host | V | 0.695 | 0.729 | 0.678 | 0.690 |
 <!-- powerdown: end -->
+
+These figures are at the four sign-off corners. With fast transistors at 1.98 V and 100 C, which no sign-off corner holds, the power-down current fails the 10 uA row.
 
 ## Chopped mode
 
