@@ -13,10 +13,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from lowfeed import model  # noqa: E402
 from lowfeed.measure import bits_after_reset, read_wrdata  # noqa: E402
+from sine_post import BITS, SKIP  # noqa: E402
 
 SIZE = (6.0, 3.4)
 DPI = 100
@@ -90,7 +93,7 @@ def model_levels(results, worst, out):
 # TRANSISTORS
 def sine_spectrum(run, out):
     data = read_wrdata(os.path.join(folder(run, "sine", "tt"), "sine.txt"))
-    bits = bits_after_reset(data, 2048, skip=64).astype(float)
+    bits = bits_after_reset(data, BITS, skip=SKIP).astype(float)
     fs = 10e6
     frequency = np.fft.rfftfreq(bits.size, 1 / fs)
     figure, axis = plt.subplots(figsize=SIZE)

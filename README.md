@@ -56,14 +56,16 @@ The datasheet, with the performance table of the last clean-clone CI run and its
 <!-- results: begin -->
 ## Results
 
-Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores (119 minutes in all).
+Written by `tools/results_table.py` from the `signoff run` of each configuration in the CI run of .ci/run on a clean clone of commit 89a4b43 on 2026-12-25, with an empty HOME on 8 cores (55 minutes in all).
 Every block of the modulator is drawn, so every modulator bench (dc, sine, startup, powerdown, wakeup,
-and the block runs of the model and agreement benches) simulates the project's extraction of the layouts
-of int1, int2, the quantizer, the bias cell and the clock generator (Magic, capacitance only, parallel
-fingers merged by `tools/merge_fingers.py`). The model, decimator and flow figures come from command benches.
-The OTA benches load each OTA with the schematic network plus the extracted parasitics as lumped loads. In the
-lowfeed table the sign-off command writes "met on the schematic" for every met row, also for the
-rows whose bench holds the extracted cells.
+modechange, chop, and the block runs of the model and agreement benches) simulates the project's extraction
+of the layouts of the drawn cells it holds: int1, int2, the quantizer, the bias cell, the clock generator
+and the input chopper (Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`).
+The model, decimator and flow figures come from command benches. The OTA benches load each OTA with the
+schematic network plus the extracted parasitics as lumped loads. In the lowfeed table the sign-off command
+writes "met on the schematic" for the rows of the OTA, switch, comparator, clock-generator, settle, chop,
+model and agreement benches, also where these simulate extracted cells; the datasheet's performance table
+says what each row was simulated on.
 The open items are listed in `signoff/pending`.
 
 ### lowfeed
@@ -72,24 +74,24 @@ Its last line was SIGNOFF PASS, so it is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | at least 60 | 74.145 | dB | tt | 74.145 | 74.145 | met on the schematic |
-| First integrator peak differential swing at -6 dBFS | at most 0.25 | 0.20483 | V | tt | 0.20483 | 0.20483 | met on the schematic (stretch) |
-| Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt xin=0.5 | 0 | 0 | met on the schematic |
-| Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt slow=1 xin=0.5 | 0 | 0 | met on the schematic |
-| Supply power, fast mode, clock running | at most 3 | 1.1788 | mW | tt xin=0.5 | 1.1788 | 1.1788 | met on the schematic |
-| Supply power, slow mode, clock running | at most 0.8 | 0.29705 | mW | tt slow=1 xin=0.5 | 0.29705 | 0.29705 | met on the schematic |
+| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | at least 60 | 72.506 | dB | tt | 72.506 | 72.506 | met |
+| First integrator peak differential swing at -6 dBFS | at most 0.25 | 0.21333 | V | tt | 0.21333 | 0.21333 | met (stretch) |
+| Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt xin=0.5 | 0 | 0 | met |
+| Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | at most 0.02 | 0 | FS | tt slow=1 xin=0.5 | 0 | 0 | met |
+| Supply power, fast mode, clock running | at most 3 | 1.1792 | mW | tt xin=0.5 | 1.1792 | 1.1792 | met |
+| Supply power, slow mode, clock running | at most 0.8 | 0.29714 | mW | tt slow=1 xin=0.5 | 0.29714 | 0.29714 | met |
 | OTA1 DC gain at the integrator feedback factor and load | at least 55 | 62.115 | dB | ss_hot | 62.115 | 69.576 | met on the schematic |
 | OTA1 differential loop phase margin at the integrator feedback factor and load | at least 60 | 72.174 | deg | ff_cold | 72.174 | 78.82 | met on the schematic |
 | OTA1 common-mode feedback loop phase margin | at least 45 | 95.14 | deg | tt | 95.14 | 96.04 | met on the schematic |
 | OTA2 differential loop phase margin at its feedback factor and load | at least 60 | 73.408 | deg | ff_cold | 73.408 | 79.093 | met on the schematic |
 | OTA2 common-mode feedback loop phase margin | at least 45 | 90.958 | deg | ff_cold | 90.958 | 92.138 | met on the schematic |
-| From the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.29 | us | tt | 0 | 0.29 | met on the schematic |
+| From the end of a 10 us supply ramp, bias currents and OTA output common modes settled | at most 10 | 0.29 | us | tt | 0 | 0.29 | met |
 | First integrator, fast mode: a full DAC step settles to 0.1%, extracted | at most 40 | 34.118 | ns | ss_hot | 20.189 | 34.118 | met on the schematic |
 | OTA1 DC gain, every one of 40 mismatch samples | at least 55 | 59.541 | dB | ss_hot sample 13 | 59.541 | 66.591 | met on the schematic |
 | Comparator input offset, untrimmed, every one of 40 mismatch samples | at most 30 | 13.887 | mV | ss_hot sample 38 | 0.095853 | 13.887 | met on the schematic |
 | Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | at least 68 | 71.86 | dB | tt | 71.86 | 72.58 | met on the schematic |
 | Model SNDR, stretch | at least 72 | 71.86 | dB | tt | 71.86 | 72.58 | missed on the schematic (stretch) |
-| Bitstream mean, model against transistors | at most 0.01 | 0.000297 | FS | ss_hot | 4.6e-05 | 0.000297 | met on the schematic |
+| Bitstream mean, model against transistors | at most 0.01 | 0.000289 | FS | ss_hot | 4.7e-05 | 0.000289 | met on the schematic |
 | First integrator layout area | no limit | 59722 | um2 | the bounding box of int1 | 59722 | 59722 | measured (stretch) |
 | Self-checking bench: output words that differ from the reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking bench: output words compared | at least 1000 | 1280 |  | tt | 1280 | 1280 | met |
@@ -100,40 +102,49 @@ Its last line was SIGNOFF PASS, so it is signed off.
 | flow_hold_slow | at least 0 | 0.638 | ns | tt | 0.638 | 0.638 | met |
 | flow_setup_fast | at least 0 | 36.656 | ns | tt | 36.656 | 36.656 | met |
 | flow_hold_fast | at least 0 | 0.14 | ns | tt | 0.14 | 0.14 | met |
+| Chopped offset (A - B)/2 at zero input, every one of 4 mismatch seeds | at most 50 | 1.295 | uV | ss_hot sample 2 | 0.118 | 1.295 | met on the schematic |
+| Offset with chop low, (A + B)/2, at zero input, the same 4 seeds | no limit | -1741.7 | uV | ss_hot sample 1 | -1782 | 1237.1 | measured on the schematic (stretch) |
+| After a mode change: OTA1 output common mode at the first counted edge, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48855 | V | ss_cold to_slow=0 | 0.48855 | 0.50095 | met |
+| After a mode change: OTA2 output common mode at the first counted edge, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48666 | V | ss_cold to_slow=0 | 0.48666 | 0.50053 | met |
+| After a mode change: OTA1 input common mode at the first counted edge, refn within 30 mV | at least 0.07, at most 0.13 | 0.10189 | V | ss_cold to_slow=0 | 0.10043 | 0.10189 | met |
+| After a mode change: OTA2 input common mode at the first counted edge, refn within 30 mV | at least 0.07, at most 0.13 | 0.10295 | V | ss_cold to_slow=0 | 0.097166 | 0.10295 | met |
+| After a mode change: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.30904 | V | ss_cold to_slow=0 | 0.30904 | 0.36813 | met |
+| After a mode change: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.28146 | V | ss_cold to_slow=0 | 0.28146 | 0.35035 | met |
+| After a mode change, DC input of +0.5 FS: mean of 200 bits, error | at most 0.02 | 0 | FS | ss_cold to_slow=0 | 0 | 0 | met |
 | Input switch resistance from 0.1 to 0.6 V | at most 1000 | 428.58 | ohm | ss_hot | 80.138 | 428.58 | met on the schematic |
 | Phase-2 series path of the first integrator: reference, DAC switch, right-plate switch | at most 1200 | 336.9 | ohm | ss_hot | 119.15 | 336.9 | met on the schematic |
 | CMFB switch (1/0.15 um each side) at 0.8 V | at most 5000 | 1446.1 | ohm | ff_cold | 1446.1 | 1446.1 | met on the schematic |
-| Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | at most 10 | 4.36 | us | ss_cold slow=1 | 1.96 | 4.36 | met on the schematic |
+| Slow mode: from the end of a 10 us supply ramp, bias currents and OTA output common modes settled | at most 10 | 4.36 | us | ss_cold slow=1 | 1.96 | 4.36 | met |
 | Comparator offset search run twice in one run: difference | at most 0 | 0 | mV | tt | 0 | 0 | met on the schematic |
 | Comparator decision at 1 mV, slower sign | at most 3 | 1.3976 | ns | ss_cold | 0.39126 | 1.3976 | met on the schematic |
 | Non-overlap of p1 and p2, shortest gap | at least 0.5 | 0.98048 | ns | ff_cold | 0.98048 | 2.0206 | met on the schematic |
 | Non-overlap of p1 and p2, longest gap | at most 2.5 | 2.1282 | ns | ss_cold | 1.0491 | 2.1282 | met on the schematic |
 | p1e falls ahead of p1 | at least 0.3 | 0.83924 | ns | ff_cold | 0.83924 | 1.8052 | met on the schematic |
 | Slowest 10-90% edge of p1, p2 and dacp | at most 0.5 | 0.39919 | ns | ss_cold | 0.23009 | 0.39919 | met on the schematic |
-| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.49298 | V | ss_cold xin=0.5 | 0.49298 | 0.50576 | met on the schematic |
-| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48944 | V | ss_cold xin=-0.5 | 0.48944 | 0.50362 | met on the schematic |
-| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10255 | V | ff_cold xin=-0.5 | 0.099583 | 0.10255 | met on the schematic |
-| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.097553 | V | tt xin=-0.5 | 0.097553 | 0.10068 | met on the schematic |
-| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.30777 | V | ss_cold xin=-0.5 | 0.30777 | 0.61467 | met on the schematic |
-| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.28161 | V | ss_cold xin=-0.5 | 0.28161 | 0.59945 | met on the schematic |
-| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50645 | V | ff_cold slow=1 xin=0.5 | 0.50041 | 0.50645 | met on the schematic |
-| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50638 | V | ff_cold slow=1 xin=0.5 | 0.50008 | 0.50638 | met on the schematic |
-| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10154 | V | ff_cold slow=1 xin=0.5 | 0.10068 | 0.10154 | met on the schematic |
-| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.095162 | V | ff_cold slow=1 xin=0.5 | 0.095162 | 0.098926 | met on the schematic |
-| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.36813 | V | ss_cold slow=1 xin=0.5 | 0.36813 | 0.67562 | met on the schematic |
-| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.35003 | V | ss_cold slow=1 xin=0.5 | 0.35003 | 0.66564 | met on the schematic |
-| Power-down: vdd current with pd high and the clock running, typical | at most 1 | 0.035294 | uA | tt | 0.035294 | 0.035294 | met |
-| Power-down: vdd current with pd high and the clock running | at most 10 | 0.1245 | uA | ss_hot | 0.01401 | 0.1245 | met |
-| Power-down: p1, p2, both DAC gates and dout, sum of their levels, clock running | at most 0.05 | 1.4968e-05 | V | ss_hot | 4.1834e-06 | 1.4968e-05 | met |
-| Power-down: comparator strobe below vdd, held in reset, clock running | at most 0.05 | 4.4022e-07 | V | ss_hot | 2.7541e-07 | 4.4022e-07 | met |
-| Fast mode: from pd falling to the first counted bit | at most 10 | 3.3005 | us | tt slow=0 | 3.3005 | 3.3005 | met |
-| Slow mode: from pd falling to the first counted bit | no limit | 13.2 | us | tt slow=1 | 13.2 | 13.2 | measured (stretch) |
-| After wake-up: OTA1 output common mode at the first counted edge, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.49001 | V | ss_cold slow=0 | 0.49001 | 0.50654 | met |
-| After wake-up: OTA2 output common mode at the first counted edge, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48795 | V | ss_cold slow=0 | 0.48795 | 0.5065 | met |
-| After wake-up: OTA1 input common mode at the first counted edge, refn within 30 mV | at least 0.07, at most 0.13 | 0.10267 | V | ff_cold slow=0 | 0.10055 | 0.10267 | met |
-| After wake-up: OTA2 input common mode at the first counted edge, refn within 30 mV | at least 0.07, at most 0.13 | 0.095054 | V | ff_cold slow=1 | 0.095054 | 0.10188 | met |
-| After wake-up: OTA1 tail source-drain voltage, least over the first 32 counted bits | at least 0.25 | 0.30967 | V | ss_cold slow=0 | 0.30967 | 0.67633 | met |
-| After wake-up: OTA2 tail source-drain voltage, least over the first 32 counted bits | at least 0.25 | 0.28195 | V | ss_cold slow=0 | 0.28195 | 0.66573 | met |
+| Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.493 | V | ss_cold xin=0.5 | 0.493 | 0.50576 | met |
+| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48964 | V | ss_cold xin=-0.5 | 0.48964 | 0.50375 | met |
+| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10255 | V | ff_cold xin=-0.5 | 0.099588 | 0.10255 | met |
+| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.097526 | V | ff_cold xin=0.5 | 0.097526 | 0.10058 | met |
+| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.30798 | V | ss_cold xin=-0.5 | 0.30798 | 0.61513 | met |
+| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.28149 | V | ss_cold xin=-0.5 | 0.28149 | 0.59946 | met |
+| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50605 | V | ff_cold slow=1 xin=0.5 | 0.50047 | 0.50605 | met |
+| Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.50608 | V | ff_cold slow=1 xin=0.5 | 0.50013 | 0.50608 | met |
+| Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.10168 | V | ff_cold slow=1 xin=0.5 | 0.10068 | 0.10168 | met |
+| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | at least 0.07, at most 0.13 | 0.095482 | V | ff_cold slow=1 xin=0.5 | 0.095482 | 0.098916 | met |
+| Slow mode: OTA1 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.36809 | V | ss_cold slow=1 xin=0.5 | 0.36809 | 0.67573 | met |
+| Slow mode: OTA2 tail source-drain voltage, least over the counted bits | at least 0.25 | 0.35004 | V | ss_cold slow=1 xin=0.5 | 0.35004 | 0.66435 | met |
+| Power-down: vdd current with pd high and the clock running, typical | at most 1 | 0.036468 | uA | tt | 0.036468 | 0.036468 | met |
+| Power-down: vdd current with pd high and the clock running | at most 10 | 0.13079 | uA | ss_hot | 0.01404 | 0.13079 | met |
+| Power-down: p1, p2, both DAC gates and dout, sum of their levels, clock running | at most 0.05 | 1.4965e-05 | V | ss_hot | 4.1775e-06 | 1.4965e-05 | met |
+| Power-down: comparator strobe below vdd, held in reset, clock running | at most 0.05 | 4.4022e-07 | V | ss_hot | 2.7552e-07 | 4.4022e-07 | met |
+| Fast mode: from pd falling to the first counted bit | at most 10 | 3.3005 | us | ss_cold slow=0 | 3.3005 | 3.3005 | met |
+| Slow mode: from pd falling to the first counted bit | no limit | 13.2 | us | ss_cold slow=1 | 13.2 | 13.2 | measured (stretch) |
+| After wake-up: OTA1 output common mode at the first counted edge, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.49007 | V | ss_cold slow=0 | 0.49007 | 0.50072 | met |
+| After wake-up: OTA2 output common mode at the first counted edge, 0.50 V within 30 mV | at least 0.47, at most 0.53 | 0.48802 | V | ss_cold slow=0 | 0.48802 | 0.50039 | met |
+| After wake-up: OTA1 input common mode at the first counted edge, refn within 30 mV | at least 0.07, at most 0.13 | 0.10114 | V | ss_cold slow=0 | 0.10054 | 0.10114 | met |
+| After wake-up: OTA2 input common mode at the first counted edge, refn within 30 mV | at least 0.07, at most 0.13 | 0.09733 | V | ss_cold slow=1 | 0.09733 | 0.10183 | met |
+| After wake-up: OTA1 tail source-drain voltage, least over the first 32 counted bits | at least 0.25 | 0.30965 | V | ss_cold slow=0 | 0.30965 | 0.36871 | met |
+| After wake-up: OTA2 tail source-drain voltage, least over the first 32 counted bits | at least 0.25 | 0.28184 | V | ss_cold slow=0 | 0.28184 | 0.35023 | met |
 
 ### int1
 
@@ -180,6 +191,20 @@ Its last line was SIGNOFF PASS, so it is signed off.
 | Clock generator: shortest gap between p1 and p2, extracted | at least 0.5 | 0.98048 | ns | ff_cold | 0.98048 | 2.0206 | met |
 | Clock generator: longest gap between p1 and p2, extracted | at most 2.5 | 2.1282 | ns | ss_cold | 1.0491 | 2.1282 | met |
 | Clock generator layout area | no limit | 2665 | um2 | the bounding box of clockgen | 2665 | 2665 | measured (stretch) |
+
+### inchop
+
+Its last line was SIGNOFF PASS, so it is signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Path from inp to C1's left plate, chopper and int1's input switch, from 0.1 to 0.6 V, chop low, extracted | at most 1000 | 885.99 | ohm | ss_hot | 185.16 | 885.99 | met |
+| Path from inp to C1's left plate, chopper and int1's input switch, from 0.1 to 0.6 V, chop high, extracted | at most 1000 | 885.99 | ohm | ss_hot | 185.16 | 885.99 | met |
+| Current through the open crossed pair, 0.6 V on inp and 0.1 V on inn, chop low, extracted | at most 1000 | 21.394 | pA | ss_hot | 3.0458 | 21.394 | met |
+| Current through the open straight pair, 0.6 V on inp and 0.1 V on inn, chop high, extracted | at most 1000 | 21.394 | pA | ss_hot | 3.0458 | 21.394 | met |
+| Load on p2 through its fall, extracted | no limit | 5.5987 | fF | tt | 5.5407 | 5.6359 | measured (stretch) |
+| Load on p2b through its rise, extracted | no limit | 5.4166 | fF | tt | 5.3546 | 5.4593 | measured (stretch) |
+| Input chopper layout area | no limit | 1019.6 | um2 | the bounding box of inchop | 1019.6 | 1019.6 | measured (stretch) |
 
 <!-- results: end -->
 

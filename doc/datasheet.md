@@ -2,7 +2,7 @@
 
 Lowfeed is a second-order, 1-bit switched-capacitor delta-sigma modulator on SKY130, the power-telemetry ADC of a processor die. It uses the low-distortion input-feedforward loop with two delaying integrators, a small resonator path (Cg) and a passive summer ahead of a PMOS-input StrongARM comparator. In fast mode it runs from a 10 MHz clock at OSR 64 (78.1 kHz band), and in slow mode from 2.5 MHz at a quarter of the bias current (19.5 kHz band). A sinc3 decimator by 64 in SystemVerilog turns the bitstream into 20-bit words.
 
-Every figure here comes from the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores, unless a line names another run.
+Every figure here comes from the CI run of .ci/run on a clean clone of commit 89a4b43 on 2026-12-25, with an empty HOME on 8 cores, unless a line names another run.
 
 ## Ports
 
@@ -54,32 +54,32 @@ The 200-bit count of the DC rows starts at the first rising `clk` edge after `rs
 
 ## Performance
 
-Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with every block (the two integrators, the quantizer, the bias cell and the clock generator) taken from the extraction of its layout (Magic, capacitance only, parallel fingers merged into one device each). The settle bench is the one exception: it holds a fixed 1 mV at the comparator, so it keeps the summer and the comparator apart as schematics beside the extracted integrators, bias cell and clock generator. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
+Each row says what it was simulated on. The transistor benches hold every analog block as transistors, with every block (the two integrators, the quantizer, the bias cell, the clock generator and the input chopper) taken from the extraction of its layout (Magic, capacitance only, parallel fingers merged into one device each). The settle bench is the one exception: it holds a fixed 1 mV at the comparator, so it keeps the summer and the comparator apart as schematics beside the extracted integrators, bias cell and clock generator. The transistor bitstream is noiseless, because ngspice devices make no noise in a transient. The model's SNDR includes noise, which is an estimate from `.noise` since ngspice has no periodic noise analysis.
 
 <!-- performance: begin -->
-Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores (119 minutes in all). Each figure is the worst over the corners,
+Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit 89a4b43 on 2026-12-25, with an empty HOME on 8 cores (55 minutes in all). Each figure is the worst over the corners,
 modes and samples that its row covers.
 
 | Parameter | Worst | Unit | Where | Limit | Simulated on |
 |---|---|---|---|---|---|
-| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | 74.14 | dB | tt | at least 60 | transistors, every block extracted |
-| First integrator peak differential swing at -6 dBFS (stretch) | 0.2048 | V | tt | at most 0.25 | transistors, every block extracted |
+| Fast mode, -6 dBFS in-band sine, 2048 bits, noiseless transistor SNDR in 78.1 kHz | 72.51 | dB | tt | at least 60 | transistors, every block extracted |
+| First integrator peak differential swing at -6 dBFS (stretch) | 0.2133 | V | tt | at most 0.25 | transistors, every block extracted |
 | Fast mode, DC input of +0.5 and -0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt xin=0.5 | at most 0.02 | transistors, every block extracted |
 | Slow mode, DC input of +0.5 FS: mean of 200 bits after reset, error | 0 | FS | tt slow=1 xin=0.5 | at most 0.02 | transistors, every block extracted |
 | Supply power, fast mode, clock running | 1.179 | mW | tt xin=0.5 | at most 3 | transistors, every block extracted |
-| Supply power, slow mode, clock running | 0.297 | mW | tt slow=1 xin=0.5 | at most 0.8 | transistors, every block extracted |
+| Supply power, slow mode, clock running | 0.2971 | mW | tt slow=1 xin=0.5 | at most 0.8 | transistors, every block extracted |
 | OTA1 DC gain at the integrator feedback factor and load | 62.12 | dB | ss_hot | at least 55 | schematic, extracted loads |
 | OTA1 differential loop phase margin at the integrator feedback factor and load | 72.17 | deg | ff_cold | at least 60 | schematic, extracted loads |
 | OTA1 common-mode feedback loop phase margin | 95.14 | deg | tt | at least 45 | schematic, extracted loads |
 | OTA2 differential loop phase margin at its feedback factor and load | 73.41 | deg | ff_cold | at least 60 | schematic, extracted loads |
 | OTA2 common-mode feedback loop phase margin | 90.96 | deg | ff_cold | at least 45 | schematic, extracted loads |
-| From the end of a supply ramp, bias currents and OTA output common modes settled | 0.29 | us | tt | at most 10 | transistors, every block extracted |
+| From the end of a 10 us supply ramp, bias currents and OTA output common modes settled | 0.29 | us | tt | at most 10 | transistors, every block extracted |
 | First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 34.12 | ns | ss_hot | at most 40 | transistors, extracted int1, int2, bias cell and clock generator |
 | OTA1 DC gain, every one of 40 mismatch samples | 59.54 | dB | ss_hot sample 13 | at least 55 | schematic, extracted loads |
 | Comparator input offset, untrimmed, every one of 40 mismatch samples | 13.89 | mV | ss_hot sample 38 | at most 30 | schematic |
 | Model SNDR in 78.1 kHz at -6 dBFS, fast mode, with this corner's block parameters | 71.86 | dB | tt | at least 68 | model, block runs with every block extracted |
 | Model SNDR, stretch | 71.86 | dB | tt | at least 72 | model, block runs with every block extracted |
-| Bitstream mean, model against transistors | 0.000297 | FS | ss_hot | at most 0.01 | transistors, every block extracted, and model |
+| Bitstream mean, model against transistors | 0.000289 | FS | ss_hot | at most 0.01 | transistors, every block extracted, and model |
 | First integrator layout area (stretch) | 59722 | um2 | the bounding box of int1 | printed | layout |
 | Self-checking bench: output words that differ from the reference model | 0 |  | logic, no corner | at most 0 | RTL in Icarus |
 | Self-checking bench: output words compared | 1280 |  | logic, no corner | at least 1000 | RTL in Icarus |
@@ -90,10 +90,19 @@ modes and samples that its row covers.
 | Decimator flow: worst hold slack, slow corner | 0.638 | ns | the flow's slow and fast corners | at least 0 | decimator layout, OpenROAD |
 | Decimator flow: worst setup slack, fast corner | 36.66 | ns | the flow's slow and fast corners | at least 0 | decimator layout, OpenROAD |
 | Decimator flow: worst hold slack, fast corner | 0.14 | ns | the flow's slow and fast corners | at least 0 | decimator layout, OpenROAD |
+| Chopped offset (A - B)/2 at zero input, every one of 4 mismatch seeds | 1.295 | uV | ss_hot sample 2 | at most 50 | transistors, every block extracted, and block runs |
+| Offset with chop low, (A + B)/2, at zero input, the same 4 seeds (stretch) | 1237 | uV | ss_hot sample 2 | printed | transistors, every block extracted, and block runs |
+| After a mode change: OTA1 output common mode at the first counted edge, 0.50 V within 30 mV | 0.4886 | V | ss_cold to_slow=0 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| After a mode change: OTA2 output common mode at the first counted edge, 0.50 V within 30 mV | 0.4867 | V | ss_cold to_slow=0 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| After a mode change: OTA1 input common mode at the first counted edge, refn within 30 mV | 0.1004 | V | ss_cold to_slow=1 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| After a mode change: OTA2 input common mode at the first counted edge, refn within 30 mV | 0.09717 | V | ss_cold to_slow=1 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| After a mode change: OTA1 tail source-drain voltage, least over the counted bits | 0.309 | V | ss_cold to_slow=0 | at least 0.25 | transistors, every block extracted |
+| After a mode change: OTA2 tail source-drain voltage, least over the counted bits | 0.2815 | V | ss_cold to_slow=0 | at least 0.25 | transistors, every block extracted |
+| After a mode change, DC input of +0.5 FS: mean of 200 bits, error | 0 | FS | ss_cold to_slow=1 | at most 0.02 | transistors, every block extracted |
 | Input switch resistance from 0.1 to 0.6 V | 428.6 | ohm | ss_hot | at most 1000 | schematic |
 | Phase-2 series path of the first integrator: reference, DAC switch, right-plate switch | 336.9 | ohm | ss_hot | at most 1200 | schematic |
 | CMFB switch (1/0.15 um each side) at 0.8 V | 1446 | ohm | ff_cold | at most 5000 | schematic |
-| Slow mode: from the end of a supply ramp, bias currents and OTA output common modes settled | 4.36 | us | ss_cold slow=1 | at most 10 | transistors, every block extracted |
+| Slow mode: from the end of a 10 us supply ramp, bias currents and OTA output common modes settled | 4.36 | us | ss_cold slow=1 | at most 10 | transistors, every block extracted |
 | Comparator offset search run twice in one run: difference | 0 | mV | tt | at most 0 | schematic |
 | Comparator decision at 1 mV, slower sign | 1.398 | ns | ss_cold | at most 3 | schematic |
 | Non-overlap of p1 and p2, shortest gap | 0.9805 | ns | ff_cold | at least 0.5 | extracted clock generator |
@@ -101,29 +110,29 @@ modes and samples that its row covers.
 | p1e falls ahead of p1 | 0.8392 | ns | ff_cold | at least 0.3 | extracted clock generator |
 | Slowest 10-90% edge of p1, p2 and dacp | 0.3992 | ns | ss_cold | at most 0.5 | extracted clock generator |
 | Fast mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.493 | V | ss_cold xin=0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
-| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.4894 | V | ss_cold xin=-0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
-| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.09958 | V | ss_cold xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
-| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09755 | V | tt xin=-0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
-| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3078 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, every block extracted |
-| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | 0.2816 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, every block extracted |
-| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5004 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| Fast mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.4896 | V | ss_cold xin=-0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| Fast mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.09959 | V | ss_cold xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| Fast mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09753 | V | ff_cold xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| Fast mode: OTA1 tail source-drain voltage, least over the counted bits | 0.308 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, every block extracted |
+| Fast mode: OTA2 tail source-drain voltage, least over the counted bits | 0.2815 | V | ss_cold xin=-0.5 | at least 0.25 | transistors, every block extracted |
+| Slow mode: OTA1 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5005 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
 | Slow mode: OTA2 output common mode at the first counted edge after reset, 0.50 V within 30 mV | 0.5001 | V | ss_cold slow=1 xin=0.5 | at least 0.47 and at most 0.53 | transistors, every block extracted |
 | Slow mode: OTA1 input common mode at the first counted edge after reset, refn within 30 mV | 0.1007 | V | ss_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
-| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09516 | V | ff_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| Slow mode: OTA2 input common mode at the first counted edge after reset, refn within 30 mV | 0.09548 | V | ff_cold slow=1 xin=0.5 | at least 0.07 and at most 0.13 | transistors, every block extracted |
 | Slow mode: OTA1 tail source-drain voltage, least over the counted bits | 0.3681 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, every block extracted |
 | Slow mode: OTA2 tail source-drain voltage, least over the counted bits | 0.35 | V | ss_cold slow=1 xin=0.5 | at least 0.25 | transistors, every block extracted |
-| Power-down: vdd current with pd high and the clock running, typical | 0.03529 | uA | tt | at most 1 | transistors, every block extracted |
-| Power-down: vdd current with pd high and the clock running | 0.1245 | uA | ss_hot | at most 10 | transistors, every block extracted |
-| Power-down: p1, p2, both DAC gates and dout, sum of their levels, clock running | 1.497e-05 | V | ss_hot | at most 0.05 | transistors, every block extracted |
+| Power-down: vdd current with pd high and the clock running, typical | 0.03647 | uA | tt | at most 1 | transistors, every block extracted |
+| Power-down: vdd current with pd high and the clock running | 0.1308 | uA | ss_hot | at most 10 | transistors, every block extracted |
+| Power-down: p1, p2, both DAC gates and dout, sum of their levels, clock running | 1.496e-05 | V | ss_hot | at most 0.05 | transistors, every block extracted |
 | Power-down: comparator strobe below vdd, held in reset, clock running | 4.402e-07 | V | ss_hot | at most 0.05 | transistors, every block extracted |
-| Fast mode: from pd falling to the first counted bit | 3.301 | us | tt slow=0 | at most 10 | transistors, every block extracted |
-| Slow mode: from pd falling to the first counted bit (stretch) | 13.2 | us | tt slow=1 | printed | transistors, every block extracted |
-| After wake-up: OTA1 output common mode at the first counted edge, 0.50 V within 30 mV | 0.49 | V | ss_cold slow=0 | at least 0.47 and at most 0.53 | transistors, every block extracted |
+| Fast mode: from pd falling to the first counted bit | 3.3 | us | ss_cold slow=0 | at most 10 | transistors, every block extracted |
+| Slow mode: from pd falling to the first counted bit (stretch) | 13.2 | us | ss_cold slow=1 | printed | transistors, every block extracted |
+| After wake-up: OTA1 output common mode at the first counted edge, 0.50 V within 30 mV | 0.4901 | V | ss_cold slow=0 | at least 0.47 and at most 0.53 | transistors, every block extracted |
 | After wake-up: OTA2 output common mode at the first counted edge, 0.50 V within 30 mV | 0.488 | V | ss_cold slow=0 | at least 0.47 and at most 0.53 | transistors, every block extracted |
 | After wake-up: OTA1 input common mode at the first counted edge, refn within 30 mV | 0.1005 | V | ss_cold slow=1 | at least 0.07 and at most 0.13 | transistors, every block extracted |
-| After wake-up: OTA2 input common mode at the first counted edge, refn within 30 mV | 0.09505 | V | ff_cold slow=1 | at least 0.07 and at most 0.13 | transistors, every block extracted |
-| After wake-up: OTA1 tail source-drain voltage, least over the first 32 counted bits | 0.3097 | V | ss_cold slow=0 | at least 0.25 | transistors, every block extracted |
-| After wake-up: OTA2 tail source-drain voltage, least over the first 32 counted bits | 0.2819 | V | ss_cold slow=0 | at least 0.25 | transistors, every block extracted |
+| After wake-up: OTA2 input common mode at the first counted edge, refn within 30 mV | 0.09733 | V | ss_cold slow=1 | at least 0.07 and at most 0.13 | transistors, every block extracted |
+| After wake-up: OTA1 tail source-drain voltage, least over the first 32 counted bits | 0.3096 | V | ss_cold slow=0 | at least 0.25 | transistors, every block extracted |
+| After wake-up: OTA2 tail source-drain voltage, least over the first 32 counted bits | 0.2818 | V | ss_cold slow=0 | at least 0.25 | transistors, every block extracted |
 | First integrator, fast mode: a full DAC step settles to 0.1%, extracted | 33.02 | ns | ss_hot | at most 40 | extracted int1 alone |
 | First integrator layout area (stretch) | 59722 | um2 | the bounding box of int1 | printed | layout |
 | Second integrator: a full step at its input settles to 0.1% within phase 2, extracted | 29.89 | ns | ss_hot | at most 45 | extracted int2 alone |
@@ -135,6 +144,13 @@ modes and samples that its row covers.
 | Clock generator: shortest gap between p1 and p2, extracted | 0.9805 | ns | ff_cold | at least 0.5 | layout |
 | Clock generator: longest gap between p1 and p2, extracted | 2.128 | ns | ss_cold | at most 2.5 | layout |
 | Clock generator layout area (stretch) | 2665 | um2 | the bounding box of clockgen | printed | layout |
+| Path from inp to C1's left plate, chopper and int1's input switch, from 0.1 to 0.6 V, chop low, extracted | 886 | ohm | ss_hot | at most 1000 | layout |
+| Path from inp to C1's left plate, chopper and int1's input switch, from 0.1 to 0.6 V, chop high, extracted | 886 | ohm | ss_hot | at most 1000 | layout |
+| Current through the open crossed pair, 0.6 V on inp and 0.1 V on inn, chop low, extracted | 21.39 | pA | ss_hot | at most 1000 | layout |
+| Current through the open straight pair, 0.6 V on inp and 0.1 V on inn, chop high, extracted | 21.39 | pA | ss_hot | at most 1000 | layout |
+| Load on p2 through its fall, extracted (stretch) | 5.636 | fF | ff_cold | printed | layout |
+| Load on p2b through its rise, extracted (stretch) | 5.459 | fF | ff_cold | printed | layout |
+| Input chopper layout area (stretch) | 1020 | um2 | the bounding box of inchop | printed | layout |
 | Schreier figure of merit, SNDR + 10 log10(BW/P), from 71.86 dB and 1.179 mW | 150.1 | dB | model tt, power at tt | printed | model, block runs with every block extracted; transistors, every block extracted |
 
 DC accuracy over the 40 mismatch samples of the OTA1 loop bench at each corner (schematic, extracted
@@ -166,7 +182,7 @@ The model (`lowfeed/model.py`) runs the loop's difference equations with one ter
 The comparator offset is the specification's limit of 30 mV at every corner, because a run without mismatch shows only its systematic part. The sampling capacitors for kT/C are the drawn ones (2.0 and 0.5 pF a side).
 
 <!-- model: begin -->
-Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores (119 minutes in all).
+Written by `tools/datasheet_table.py` from the model bench of the CI run of .ci/run on a clean clone of commit 89a4b43 on 2026-12-25, with an empty HOME on 8 cores (55 minutes in all).
 
 | Parameter | Unit | ff_cold | ss_cold | ss_hot | tt |
 |---|---|---|---|---|---|
@@ -199,13 +215,13 @@ While `pd` is high the bias cell opens its mirror units and clamps each gate lin
 After `pd` falls the gate lines recharge from their replicas and the SC CMFB brings the common modes back, so the host must hold `rst` for at least 32 cycles after the fall, twice the count of a normal start. The count was chosen from the wake-up bench at ss_cold in both modes. The first counted bit then comes 33 cycles after `pd` falls.
 
 <!-- powerdown: begin -->
-Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit f30c106 on 2026-12-24, with an empty HOME on 8 cores (119 minutes in all).
+Written by `tools/datasheet_table.py` from the CI run of .ci/run on a clean clone of commit 89a4b43 on 2026-12-25, with an empty HOME on 8 cores (55 minutes in all).
 
 | Quantity | Unit | ff_cold | ss_cold | ss_hot | tt |
 |---|---|---|---|---|---|
-| Supply current in power-down, clock running | uA | 0.040 | 0.014 | 0.125 | 0.035 |
-| From pd falling to the first counted bit, fast mode | us | 3.30 | 3.30 | 3.30 | 3.30 |
-| The same, slow mode | us | 13.20 | 13.20 | 13.20 | 13.20 |
+| Supply current in power-down, clock running | uA | 0.041 | 0.014 | 0.131 | 0.036 |
+| From pd falling to the first counted bit, fast mode | us | outside CI | 3.30 | outside CI | outside CI |
+| The same, slow mode | us | outside CI | 13.20 | outside CI | outside CI |
 | `ibias` pin in power-down, 10 uA from the host | V | 0.695 | 0.729 | 0.678 | 0.690 |
 <!-- powerdown: end -->
 
@@ -263,9 +279,10 @@ Figures of the mode-change bench at +0.5 FS with a 16-cycle reset (`signoff sim`
 | Quantizer (summer, StrongARM and SR latch), drawn | 193.0 x 71.8 um, 13,845 um2 | `make layout` |
 | Bias cell (mirrors, replicas, mode switches and power-down clamps), drawn | 52.9 x 47.5 um, 2,515 um2 | `make layout`, area from the sign-off |
 | Clock generator, drawn | 127.5 x 20.9 um, 2,665 um2 | `make layout` |
+| Input chopper, drawn | 42.7 x 23.9 um, 1,020 um2 | `make layout` |
 | Decimator, stock flow on sky130hd | 26,450 um2 die, 10,187 um2 of cells | `flow` bench |
 
-Every block is drawn, and the five cells add up to 102,460 um2 before the wiring between them. There is no drawn top yet, so the modulator's whole area is not known.
+Every block is drawn, and the six cells add up to 103,480 um2 before the wiring between them. There is no drawn top yet, so the modulator's whole area is not known.
 
 ## Plots
 
@@ -281,7 +298,7 @@ SNDR against input level from the model at tt and at the worst corner, 2^16 samp
 
 ![Transistor spectrum](plots/sine_spectrum.png)
 
-The transistor record at tt: 2048 bits of a -6 dBFS sine in bin 5 after 16 settling cycles, Hann window. The band ends at bin 16, the signal takes bins 3 to 7, and bins 0 to 2 are left out, so the in-band noise is read from nine bins (8 to 16). The record is noiseless, so its SNDR (74.1 dB) is a quantization and distortion figure with a coarse noise floor, not a noise figure. The CI run of commit d2deab0, before the bias cell and the clock generator were drawn, read 77.9 dB from the same record. Nine bins make a coarse floor that moves by several dB with any change of the loop's idle patterns, and we have not isolated which change moved it. The row asks for 60 dB. Outside CI, the same record read 71.53 dB at ss_hot (`signoff sim` on commit 03a878f, the chopper then a schematic) and 69.52 dB at ff_cold (on commit 406010e, with 64 settling cycles). At ff_cold the error of each cycle's integration is the simulator's time step across clock edges that fall between the bench clock's breakpoints, and it falls from 70 to 5 uV rms on w1 at reltol 1e-4 in shorter records, so these figures are records at the default tolerances rather than the circuit's limit. In 20 behavioural runs of the ideal loop with a white input error of 21 to 52 uV rms, a single 2048-bit figure fell anywhere from 70 to 81 dB.
+The transistor record at tt: 2048 bits of a -6 dBFS sine in bin 5 after 16 settling cycles, Hann window. The band ends at bin 16, the signal takes bins 3 to 7, and bins 0 to 2 are left out, so the in-band noise is read from nine bins (8 to 16). The record is noiseless, so its SNDR (72.5 dB) is a quantization and distortion figure with a coarse noise floor, not a noise figure. The CI runs of commit d2deab0, before the bias cell and the clock generator were drawn, and of commit f30c106, before the chopper and with 64 settling cycles, read 77.9 and 74.1 dB. Nine bins make a coarse floor that moves by several dB with any change of the loop's idle patterns, and we have not isolated which change moved it. The row asks for 60 dB. Outside CI, the same record read 71.53 dB at ss_hot (`signoff sim` on commit 03a878f, the chopper then a schematic) and 69.52 dB at ff_cold (on commit 406010e, with 64 settling cycles). At ff_cold the error of each cycle's integration is the simulator's time step across clock edges that fall between the bench clock's breakpoints, and it falls from 70 to 5 uV rms on w1 at reltol 1e-4 in shorter records, so these figures are records at the default tolerances rather than the circuit's limit. In 20 behavioural runs of the ideal loop with a white input error of 21 to 52 uV rms, a single 2048-bit figure fell anywhere from 70 to 81 dB.
 
 ![OTA1 loop gain](plots/ota1_loop.png)
 
@@ -313,10 +330,10 @@ The drawn clock generator (`make doc/clockgen_layout.png`): the PMOS row over th
 
 ## Open items
 
-- OTA1's offset reaches the input nearly one for one: over 40 mismatch samples its sigma is 0.79 mV at ss_hot in the OTA1 bench (0.16% of full scale, about 6% more with the right-plate parasitics of the layout), and the worst sample reads 1.87 mV. The chopped mode removes it (the chopped-mode section), but the decimator does not drive the swap sequence yet, so a user who runs the modulator plain must calibrate the offset out. The DC accuracy note gives the derivation.
+- OTA1's offset reaches the input nearly one for one: over 40 mismatch samples its sigma is 0.761 mV at ss_hot in the OTA1 bench (0.15% of full scale, about 6% more with the right-plate parasitics of the layout), and the worst sample reads 2.23 mV. The chopped mode removes it (the chopped-mode section), but the decimator does not drive the swap sequence yet, so a user who runs the modulator plain must calibrate the offset out. The DC accuracy note gives the derivation.
 - The extracted quantizer decides a 1 mV input in 2.73 ns at ss_cold against 3 ns (1.40 ns on the schematic in the comparator bench), because in the extraction each latch node carries about 30 fF and the pair's tail about 42 fF. Its decision bench also prints a systematic threshold of 1.8 to 3.2 mV over the corners, against 0.1 mV on the schematic, from small asymmetries of the drawn latch. Both are inside their rows, the first with a margin of 9%.
 - The transistor benches are noiseless, and the model's noise is an estimate from `.noise`.
 - The model's SNDR at tt reads 71.86 dB against the 72 dB stretch target (the 68 dB row is met at every corner). It is one record with one noise seed, and its spread is large: with the same block parameters seeds 2 to 4 give 72.2 to 72.5 dB, and moving a1 by 0.004% moves seed 1 from 71.86 to 73.26 dB (a Python rerun of the model on the parameters of a `signoff sim` model run at tt of commit f30c106). With the clock generator as a schematic the same seed read 72.54 dB.
-- The run time of CI on the machine of the run above (119 minutes of wall time, 638 CPU-minutes) leaves 1.5 minutes inside CI's 120-minute wall. The run-time notes, section "Power-down, the drawn bias cell and clock generator", have the figures.
+- CI took 55 minutes of wall time and 298 CPU-minutes in the run above, against the plan's 25 minutes and 150 CPU-minutes, and its sine record alone took 46 minutes. The run of commit f30c106 took 119 minutes on a slower machine. The run-time notes have the figures.
 - The clock generator's own configuration loads clkc with the comparator's schematic, read by the bench's own include, because the sign-off judges a row on the schematic when a cell without layout is listed.
 - The decimator's port delays in the flow (20% of the period) are budgets, not the modulator's own timing, and both flow corners use the flow's one nominal parasitic extraction.

@@ -48,6 +48,7 @@ Each entry is a failure met while building the first cut, with its cause and its
 - **A 1 mV decision that followed the time step.** The settle bench feeds the comparator 1 mV through 2 kohm onto 0.85 pF. At its first 2 ns step it decided the wrong way at ss, 1.98 V and -20 C, and at a 0.25 ns step (clean-clone CI run of commit 3238372) the wrong way at ff_cold, so it had no DAC step to time. A scratch deck showed the input's kickback path is where the transient's error lands, and a neutralizing dummy pair in the comparator did not mend ff_cold. The bench now takes a 0.25 ns step at reltol 1e-4, which decides correctly at every corner and at that crossing (doc/crossings.md).
 - **Sine record 10 dB low at ff_cold.** A run outside CI on commit e4022b5 read 65.9 dB at ff_cold against 76.9 dB at tt, and the full record on commit 406010e read 69.52 dB at ff_cold (`signoff sim` of the sine bench, 96 minutes). Its bits show no tone and harmonics at -73 and -72 dBc, and a per-cycle fit of the first integrator's step against x, the decision and w2 gives the designed coefficients and an error of 258 uV rms at the input, which matches the in-band spectrum of the bits within 1.4 dB. At 1.98 V and -20 C the clock generator switches while the bench clock is still ramping, between the source's breakpoints, where ngspice at the default tolerances steps 150 to 290 ps across edges shorter than that, against 20 to 40 ps at tt. In 300-cycle records at ff_cold the error on w1 fell from 70 uV rms to 5 uV at reltol 1e-4 and to 7 uV at trtol 1 (2.7 to 3.2 times the time points), so the per-cycle error is the simulator's, not the circuit's. No full record at a tight tolerance was run (about 4.5 hours here), so the harmonics are not shown to be numerical too. The circuit and the model are unchanged, since the mechanism is in the bench; the datasheet gives the ff_cold and ss_hot figures as records at default tolerances.
 - **Supply-ramp startup record crawling with the chopper.** The first chopper opened both of its pairs for the whole of every phase 2 and closed the latched pair at p2's fall. In the clean-clone CI run of commit cd653cf the startup bench's fast-mode runs ended after 3 s with a cut log, and its slow-mode runs ran over 20 CPU-minutes each against 3 before. A run of the tt deck alone reached 5.9 us of its 22 us in 4 minutes, against 8.2 us in 90 s with the chopper replaced by wires and with its pairs held closed, so the cost came from the chopper's outputs left floating in every phase 2 while the supply ramped. Each pair's NAND now waits for the other pair's NAND output instead of p2b, so the latched pair stays closed between swaps and a swap still breaks before it makes; the latch still changes only while p2 is high.
+- **Datasheet plot of the sine record stopped on a short record.** Commit 03a878f cut the sine record's settling cycles from 64 to 16 in the deck and its post script, but `tools/datasheet_plots.py` kept its own count of 64 and stopped on the record of the clean-clone CI run of commit 89a4b43 (2064 rising edges after reset, 2112 wanted). The plot script now takes the count of bits and settling cycles from the post script.
 
 ## Model and decimator
 
