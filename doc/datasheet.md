@@ -334,6 +334,6 @@ The drawn clock generator (`make doc/clockgen_layout.png`): the PMOS row over th
 - The extracted quantizer decides a 1 mV input in 2.73 ns at ss_cold against 3 ns (1.40 ns on the schematic in the comparator bench), because in the extraction each latch node carries about 30 fF and the pair's tail about 42 fF. Its decision bench also prints a systematic threshold of 1.8 to 3.2 mV over the corners, against 0.1 mV on the schematic, from small asymmetries of the drawn latch. Both are inside their rows, the first with a margin of 9%.
 - The transistor benches are noiseless, and the model's noise is an estimate from `.noise`.
 - The model's SNDR at tt reads 71.86 dB against the 72 dB stretch target (the 68 dB row is met at every corner). It is one record with one noise seed, and its spread is large: with the same block parameters seeds 2 to 4 give 72.2 to 72.5 dB, and moving a1 by 0.004% moves seed 1 from 71.86 to 73.26 dB (a Python rerun of the model on the parameters of a `signoff sim` model run at tt of commit f30c106). With the clock generator as a schematic the same seed read 72.54 dB.
-- CI took 55 minutes of wall time and 298 CPU-minutes in the run above, against the plan's 25 minutes and 150 CPU-minutes, and its sine record alone took 46 minutes. The run of commit f30c106 took 119 minutes on a slower machine. The run-time notes have the figures.
+- CI took 55 minutes of wall time and 298 CPU-minutes in the run above, against the plan's 25 minutes and 150 CPU-minutes, and its sine record alone took 46 minutes (74 minutes, 419 CPU-minutes and 65 minutes in a second run of commit c144886 on the same machine, with the same figures). The run of commit f30c106 took 119 minutes on a slower machine. The run-time notes have the figures.
 - The clock generator's own configuration loads clkc with the comparator's schematic, read by the bench's own include, because the sign-off judges a row on the schematic when a cell without layout is listed.
 - The decimator's port delays in the flow (20% of the period) are budgets, not the modulator's own timing, and both flow corners use the flow's one nominal parasitic extraction.

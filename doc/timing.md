@@ -5,58 +5,64 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 ## The datasheet conditions of start-up and power-down
 
-`.ci/run` ran once on a clean clone of commit 89a4b43, with an empty HOME and CI=true, under
+`.ci/run` ran on a clean clone of commit 89a4b43, with an empty HOME and CI=true, under
 `/usr/bin/time`, on 2026-12-25 from 15:01 to 15:56, with nothing else of ours running beside it.
 It is the first whole run on the cross-coupled chopper of commit 2c8d6ba and its run-time cuts.
 Every modulator bench simulated the six drawn cells extracted. It ended SIGNOFF PASS in all seven
 configurations (lowfeed 66 of 66 spec items and 4 planted faults, int1, int2, quantizer, bias,
-clockgen, inchop), with 143 tests passed and no antenna violation, exit 0.
+clockgen, inchop), with 143 tests passed and no antenna violation, exit 0. It ran once more on a
+clean clone of commit c144886, which adds the tables and notes of the first run and the two table
+scripts that CI does not run, in the same way on the same machine from 16:07 to 17:21, with the
+same verdicts, and each configuration's table of figures came out byte for byte as in the first.
+The machine ran the benches more slowly the second time (the sine record 1.41 times and the flow
+1.2 times as long), with no other work of ours beside it.
 
-| Quantity | 89a4b43 | cd653cf | Budget of the plan |
-|---|---|---|---|
-| Wall time | 3282 s (54.7 minutes) | 10126 s (168.8 minutes) | 25 minutes: missed |
-| CPU time, user and system, all processes | 17891 s (298.2 CPU-minutes) | 60471 s (1007.9 CPU-minutes) | 150 CPU-minutes: missed |
-| Longest single run, the sine record | 45.9 minutes | 96.7 minutes | 22 minutes: missed |
-| `signoff run signoff/lowfeed.toml`, spec check | 2766 s | | |
-| `signoff run signoff/lowfeed.toml`, the planted faults | 476 s (four) | | |
+| Quantity | 89a4b43 | c144886 | cd653cf | Budget of the plan |
+|---|---|---|---|---|
+| Wall time | 3282 s (54.7 minutes) | 4416 s (73.6 minutes) | 10126 s (168.8 minutes) | 25 minutes: missed |
+| CPU time, user and system, all processes | 17891 s (298.2 CPU-minutes) | 25120 s (418.7 CPU-minutes) | 60471 s (1007.9 CPU-minutes) | 150 CPU-minutes: missed |
+| Longest single run, the sine record | 45.9 minutes | 64.6 minutes | 96.7 minutes | 22 minutes: missed |
+| `signoff run signoff/lowfeed.toml`, spec check | 2766 s | 3891 s | | |
+| `signoff run signoff/lowfeed.toml`, the planted faults | 476 s (four) | 476 s (four) | | |
 
-This machine ran the benches about twice as fast as the one of the cd653cf run (the flow, which
+In the first run the machine ran the benches about twice as fast as the one of the cd653cf run (the flow, which
 holds no circuit, 3.5 against 4.9 minutes; the sine record, dc, settle, agree and modechange 1.9
 to 2.1 times as fast, the model bench 1.7), so the cuts of commit 2c8d6ba cannot be read off the
 wall time alone. The startup bench is back at its cost before the chopper (19.3 run-minutes in
 all, 3.8 at the longest), and the chop records with 64-bit halves took 21.0 run-minutes against
-54.6. The sums come to 281 run-minutes. The sine record ended the spec check, and the faults ran
+54.6. The sums come to 281 run-minutes (399 in the second run). The sine record ended the spec check, and the faults ran
 after it. On a machine of the cd653cf run's speed the same work would take about 110 minutes of
 wall time, inside CI's 120-minute wall by little; CI's own run of the landing of commit 618637c
 passed in 5645 s (94 minutes).
 
-Each bench of this run, from `tools/bench_times.py` on its build folders:
+Each bench of both runs, from `tools/bench_times.py` on their build folders (the longest run named
+is the first run's):
 
-| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min |
-|---|---|---|---|---|---|
-| lowfeed | agree | 4 | ff_cold | 11.3 | 41.8 |
-| lowfeed | chop | 4 | ss_hot_sample_2 | 6.2 | 21.0 |
-| lowfeed | clockgen | 4 | ss_cold | 0.2 | 0.7 |
-| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.7 | 27.8 |
-| lowfeed | dc | 12 | ss_hot_slow_1_xin_0.5 | 7.2 | 67.0 |
-| lowfeed | decimator | 1 | tt | 0.0 | 0.0 |
-| lowfeed | flow | 1 | tt | 3.5 | 3.5 |
-| lowfeed | modechange | 2 | ss_cold_to_slow_1 | 8.1 | 15.2 |
-| lowfeed | model | 4 | ff_cold | 2.0 | 7.0 |
-| lowfeed | ota1 | 84 | ss_cold_sample_25 | 0.2 | 6.7 |
-| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.3 |
-| lowfeed | powerdown | 4 | ss_hot | 0.5 | 1.9 |
-| lowfeed | settle | 4 | ss_hot | 3.4 | 12.4 |
-| lowfeed | sine | 1 | tt | 45.9 | 45.9 |
-| lowfeed | startup | 8 | tt | 3.8 | 19.3 |
-| lowfeed | tgate | 4 | ss_cold | 0.0 | 0.0 |
-| lowfeed | wakeup | 2 | ss_cold_slow_0 | 1.5 | 2.9 |
-| int1 | settle | 4 | tt | 0.8 | 2.5 |
-| int2 | int2_settle | 4 | ss_cold | 0.6 | 1.6 |
-| quantizer | quantizer_decision | 4 | tt | 0.5 | 1.4 |
-| bias | bias_wake | 4 | ss_hot | 0.1 | 0.3 |
-| clockgen | clockgen | 4 | ss_hot | 0.6 | 2.0 |
-| inchop | inchop | 4 | tt | 0.0 | 0.1 |
+| Configuration | Bench | Runs | Longest run | Longest, min | Sum of runs, min | c144886 longest, min | c144886 sum, min |
+|---|---|---|---|---|---|---|---|
+| lowfeed | agree | 4 | ff_cold | 11.3 | 41.8 | 15.7 | 59.7 |
+| lowfeed | chop | 4 | ss_hot_sample_2 | 6.2 | 21.0 | 7.8 | 27.8 |
+| lowfeed | clockgen | 4 | ss_cold | 0.2 | 0.7 | 0.2 | 0.8 |
+| lowfeed | comparator | 84 | ss_hot_sample_22 | 0.7 | 27.8 | 1.0 | 34.5 |
+| lowfeed | dc | 12 | ss_hot_slow_1_xin_0.5 | 7.2 | 67.0 | 10.7 | 100.1 |
+| lowfeed | decimator | 1 | tt | 0.0 | 0.0 | 0.0 | 0.0 |
+| lowfeed | flow | 1 | tt | 3.5 | 3.5 | 4.2 | 4.2 |
+| lowfeed | modechange | 2 | ss_cold_to_slow_1 | 8.1 | 15.2 | 10.3 | 20.6 |
+| lowfeed | model | 4 | ff_cold | 2.0 | 7.0 | 3.7 | 12.3 |
+| lowfeed | ota1 | 84 | ss_cold_sample_25 | 0.2 | 6.7 | 0.2 | 8.3 |
+| lowfeed | ota2 | 4 | ff_cold | 0.1 | 0.3 | 0.2 | 0.4 |
+| lowfeed | powerdown | 4 | ss_hot | 0.5 | 1.9 | 0.9 | 2.8 |
+| lowfeed | settle | 4 | ss_hot | 3.4 | 12.4 | 4.9 | 18.9 |
+| lowfeed | sine | 1 | tt | 45.9 | 45.9 | 64.6 | 64.6 |
+| lowfeed | startup | 8 | tt | 3.8 | 19.3 | 6.1 | 29.9 |
+| lowfeed | tgate | 4 | ss_cold | 0.0 | 0.0 | 0.0 | 0.0 |
+| lowfeed | wakeup | 2 | ss_cold_slow_0 | 1.5 | 2.9 | 2.3 | 4.4 |
+| int1 | settle | 4 | tt | 0.8 | 2.5 | 0.9 | 3.0 |
+| int2 | int2_settle | 4 | ss_cold | 0.6 | 1.6 | 0.6 | 1.9 |
+| quantizer | quantizer_decision | 4 | tt | 0.5 | 1.4 | 0.5 | 1.8 |
+| bias | bias_wake | 4 | ss_hot | 0.1 | 0.3 | 0.1 | 0.2 |
+| clockgen | clockgen | 4 | ss_hot | 0.6 | 2.0 | 0.8 | 2.3 |
+| inchop | inchop | 4 | tt | 0.0 | 0.1 | 0.2 | 0.4 |
 
 ## The chopped mode and the mode change
 
