@@ -31,9 +31,8 @@ def table(folders, run):
         "and the input chopper (Magic, capacitance only, parallel fingers merged by `tools/merge_fingers.py`).",
         "The model, decimator and flow figures come from command benches. The OTA benches load each OTA with the",
         "schematic network plus the extracted parasitics as lumped loads. In the lowfeed table the sign-off command",
-        "writes \"met on the schematic\" for the rows of the OTA, switch, comparator, clock-generator, settle, chop,",
-        "model and agreement benches, also where these simulate extracted cells; the datasheet's performance table",
-        "says what each row was simulated on.",
+        "writes \"met on the schematic\" for some rows whose bench simulates extracted cells too; the datasheet's",
+        "performance table says what each row was simulated on.",
         "The open items are listed in `signoff/pending`.",
         "",
     ]

@@ -7,7 +7,7 @@ simulations beside them, so the figures are those of a loaded machine, as in CI.
 
 `.ci/run` ran on a clean clone of commit 89a4b43, with an empty HOME and CI=true, under
 `/usr/bin/time`, on 2026-12-25 from 15:01 to 15:56, with nothing else of ours running beside it.
-It is the first whole run on the cross-coupled chopper of commit 2c8d6ba and its run-time cuts.
+It is our first clean-clone run on the cross-coupled chopper of commit 2c8d6ba and its run-time cuts.
 Every modulator bench simulated the six drawn cells extracted. It ended SIGNOFF PASS in all seven
 configurations (lowfeed 66 of 66 spec items and 4 planted faults, int1, int2, quantizer, bias,
 clockgen, inchop), with 143 tests passed and no antenna violation, exit 0. It ran once more on a
